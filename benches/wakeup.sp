@@ -1,0 +1,40 @@
+rovstep wake-up from power-down, 32 GHz carrier
+
+.include ../cells/rovstep.spice
+.include ../cells/coil_q15.spice
+
+* supplies
+vddmacro vdd 0 {vdd}
+vddbuf vdd_buf 0 {vdd}
+
+* RF ports
+vrf rf_source 0 sin(0 0.1 32g)
+rsource rf_source rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out d0 d1 d2 d3 pd vdd 0 rovstep
+
+* control: code 0000, pd released at 10 ns
+vd0 d0_in 0 0
+vd1 d1_in 0 0
+vd2 d2_in 0 0
+vd3 d3_in 0 0
+vpd pd_in 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+xbuf0 d0 d0_in vdd_buf 0 sg13g2_buf_1
+xbuf1 d1 d1_in vdd_buf 0 sg13g2_buf_1
+xbuf2 d2 d2_in vdd_buf 0 sg13g2_buf_1
+xbuf3 d3 d3_in vdd_buf 0 sg13g2_buf_1
+xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
+
+.save v(rf_out) v(pd_in)
+.tran 0.5p 35n 0 1p
+
+.control
+run
+linearize v(rf_out) v(pd_in)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(rf_out) v(pd_in)
+.endc
+
+.end

@@ -1,0 +1,310 @@
+"""Figures of each bench, from the files its deck writes."""
+
+from __future__ import annotations
+
+from pathlib import Path
+from typing import Union
+
+import numpy as np
+
+from . import metrics, touchstone
+from .envelope import Envelope, Level, demodulate
+from .errors import BenchError, EnvelopeError
+from .wrdata import read_table
+
+PathLike = Union[str, Path]
+Figures = list[tuple[str, Union[float, int]]]
+
+#: Slots of the states run: codes 0 to 15, then power-down over 0000 and over 0101.
+STATES_SLOTS = 18
+#: Slots of the idle run: codes 0 to 15, then power-down over 0000.
+IDLE_SLOTS = 17
+#: Attenuation against code 0 that the power-down state is judged against, in dB.
+PD_ATTENUATION_DB = (touchstone.N_STATES - 1) * touchstone.STEP_DB
+#: Accepted distance of the held (power-down) level from PD_ATTENUATION_DB in the wakeup run, dB.
+PD_HELD_TOL_DB = 1.0
+#: Source and load resistance of the p1db bench, ohm.
+R_PORT = 50.0
+#: Relative slack when comparing a record's end with a slot boundary.
+_END_RTOL = 1e-6
+
+NS = 1e-9
+GHZ = 1e9
+
+
+def _check_slots(path, t: np.ndarray, n_slots: int, slot_s: float, window_s: float) -> None:
+    """Raise unless the record covers ``n_slots`` slots of ``slot_s`` and no further whole slot."""
+    if not (slot_s > 0 and 0 < window_s <= slot_s):
+        raise BenchError(
+            f"window of {window_s / NS:g} ns must be positive and fit in a slot of "
+            f"{slot_s / NS:g} ns"
+        )
+    end = n_slots * slot_s
+    slack = _END_RTOL * slot_s
+    if t[-1] < end - slack:
+        raise BenchError(
+            f"{path}: record ends at {t[-1] / NS:.6g} ns, shorter than {n_slots} slots of "
+            f"{slot_s / NS:g} ns ({end / NS:g} ns)"
+        )
+    if t[-1] >= end + slot_s - slack:
+        raise BenchError(
+            f"{path}: record ends at {t[-1] / NS:.6g} ns and holds more than {n_slots} slots of "
+            f"{slot_s / NS:g} ns: the slot length disagrees with the deck"
+        )
+    if t[0] > slot_s - window_s + slack:
+        raise BenchError(f"{path}: record starts at {t[0] / NS:.6g} ns, after the first window")
+
+
+def _level(envelope: Envelope, t0: float, t1: float, what: str) -> Level:
+    """Level of ``envelope`` over ``[t0, t1]``; an envelope error is reported against ``what``."""
+    try:
+        return envelope.level(t0, t1)
+    except EnvelopeError as exc:
+        raise BenchError(f"{what}: {exc}") from exc
+
+
+def _window_mean(t: np.ndarray, y: np.ndarray, t0: float, t1: float, what: str) -> float:
+    """Time average of ``y`` over ``[t0, t1]`` by the trapezoid rule, ends interpolated."""
+    inside = (t > t0) & (t < t1)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(
+            f"{what}: window {t0 / NS:.6g} to {t1 / NS:.6g} ns holds fewer than 2 samples"
+        )
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    yw = np.interp(tw, t, y)
+    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (t1 - t0))
+
+
+# --- sparams -----------------------------------------------------------------------------------
+
+
+def run_sparams(folder: PathLike) -> Figures:
+    """Read ``code_00.s2p`` ... ``code_15.s2p`` in ``folder``; return the small-signal figures."""
+    states = touchstone.read_state_set(folder)
+    return metrics.sparam_figures(states).figures()
+
+
+# --- states ------------------------------------------------------------------------------------
+
+
+def states_figures(
+    t, v, *, slot_s: float = 12 * NS, window_s: float = 2 * NS, carrier_hz: float = 32 * GHZ,
+    source: str = "states record",
+) -> Figures:
+    """Return the figures of the whole-circuit states run.
+
+    The run is 18 slots of ``slot_s``: codes 0 to 15 (slots 0 to 15), then
+    power-down over code 0000 (slot 16), then power-down over code 0101
+    (slot 17).  The level ``L`` of each slot is taken over its last
+    ``window_s`` at ``carrier_hz``.  The error of slot ``k`` (1..15) is
+    ``(L_0 - L_k) - 0.5 k`` dB, that of each power-down slot
+    ``(L_0 - L_pd) - 7.5`` dB: 17 errors in all, slot 0 being the
+    reference.
+
+    Figures: ``rms_amp_err_db`` (RMS over the 17 errors), ``pd_error_db``
+    (larger absolute error of the two power-down slots) and
+    ``worst_state_err_db`` (the error of largest magnitude, signed).
+    """
+    t = np.asarray(t, dtype=float)
+    _check_slots(source, t, STATES_SLOTS, slot_s, window_s)
+    envelope = demodulate(t, v, carrier_hz)
+    levels = np.array([
+        _level(envelope, (k + 1) * slot_s - window_s, (k + 1) * slot_s, f"{source}: slot {k}").db
+        for k in range(STATES_SLOTS)
+    ])
+    nominal = np.concatenate(
+        (touchstone.STEP_DB * np.arange(1, touchstone.N_STATES), [PD_ATTENUATION_DB] * 2)
+    )
+    errors = (levels[0] - levels[1:]) - nominal  # errors[k - 1] belongs to slot k
+    worst = int(np.argmax(np.abs(errors)))
+    return [
+        ("rms_amp_err_db", float(np.sqrt(np.mean(np.square(errors))))),
+        ("pd_error_db", float(np.max(np.abs(errors[touchstone.N_STATES - 1:])))),
+        ("worst_state_err_db", float(errors[worst])),
+    ]
+
+
+def run_states(folder: PathLike, **options) -> Figures:
+    """Read ``states.txt`` (time, v(rf_out)) in ``folder`` and return :func:`states_figures`."""
+    table = read_table(Path(folder) / "states.txt", ("time", "v(rf_out)"))
+    return states_figures(table.time, table.column(1), source=str(table.path), **options)
+
+
+# --- wakeup ------------------------------------------------------------------------------------
+
+
+def release_time(t: np.ndarray, pd: np.ndarray, source: str = "wakeup record",
+                 name: str = "v(pd_src)") -> float:
+    """Return the first falling crossing of ``pd`` through half its maximum, linearly interpolated.
+
+    ``name`` is the column name used in messages.
+    """
+    t = np.asarray(t, dtype=float)
+    pd = np.asarray(pd, dtype=float)
+    top = float(np.max(pd))
+    if not top > 0:
+        raise BenchError(f"{source}: {name} never rises above 0 V: no power-down pulse")
+    half = top / 2
+    falling = np.flatnonzero((pd[:-1] >= half) & (pd[1:] < half))
+    if len(falling) == 0:
+        raise BenchError(
+            f"{source}: {name} never falls through half its maximum ({half:.4g} V): "
+            "power-down is never released"
+        )
+    i = int(falling[0])
+    return float(t[i] + (half - pd[i]) * (t[i + 1] - t[i]) / (pd[i + 1] - pd[i]))
+
+
+def wakeup_figures(
+    t, v, pd, *, window_s: float = 2 * NS, carrier_hz: float = 32 * GHZ, tol_db: float = 0.2,
+    source: str = "wakeup record", pd_name: str = "v(pd_src)",
+) -> Figures:
+    """Return the figures of the wake-up run.
+
+    Release is the first falling crossing of ``pd`` (the pulse source of the
+    power-down pin) through half its maximum.  The held level is the level
+    over ``window_s`` before release, the final level that over the last
+    ``window_s`` of the record.  The held level must lie 7.5 dB below the
+    final level within +-1 dB, else :class:`BenchError` (the power-down state
+    was not held).
+
+    Figures: ``held_drop_db`` (final - held level) and ``wake_ns``, the
+    settling time after release to within ``tol_db`` of the final level, ns.
+    """
+    t = np.asarray(t, dtype=float)
+    if not window_s > 0:
+        raise BenchError(f"window must be positive, got {window_s / NS:g} ns")
+    released = release_time(t, pd, source, pd_name)
+    if released - window_s < t[0]:
+        raise BenchError(
+            f"{source}: release at {released / NS:.6g} ns leaves less than {window_s / NS:g} ns "
+            "of power-down before it"
+        )
+    if t[-1] - window_s < released:
+        raise BenchError(
+            f"{source}: record ends {(t[-1] - released) / NS:.6g} ns after release, "
+            f"less than the {window_s / NS:g} ns final window"
+        )
+    envelope = demodulate(t, v, carrier_hz)
+    held = _level(envelope, released - window_s, released, f"{source}: held window").db
+    final = _level(envelope, t[-1] - window_s, t[-1], f"{source}: final window").db
+    drop = final - held
+    if abs(drop - PD_ATTENUATION_DB) > PD_HELD_TOL_DB:
+        raise BenchError(
+            f"{source}: power-down state was not held: the output before release lies "
+            f"{drop:.3f} dB below the final level, expected {PD_ATTENUATION_DB:g} "
+            f"+- {PD_HELD_TOL_DB:g} dB"
+        )
+    try:
+        wake = envelope.settling_time(released, final, tol_db)
+    except EnvelopeError as exc:
+        raise BenchError(f"{source}: {exc}") from exc
+    return [("held_drop_db", float(drop)), ("wake_ns", wake / NS)]
+
+
+def run_wakeup(folder: PathLike, **options) -> Figures:
+    """Read ``wakeup.txt`` (time, v(rf_out), v(pd_src)) in ``folder``; see wakeup_figures."""
+    table = read_table(Path(folder) / "wakeup.txt", ("time", "v(rf_out)", "v(pd_src)"))
+    return wakeup_figures(
+        table.time, table.column(1), table.column(2), source=str(table.path),
+        pd_name=table.names[2], **options
+    )
+
+
+# --- idle --------------------------------------------------------------------------------------
+
+
+def idle_figures(
+    t, idd, *, slot_s: float = 25 * NS, window_s: float = 5 * NS, source: str = "idle record",
+) -> Figures:
+    """Return the figures of the static-current run.
+
+    The run is 17 slots of ``slot_s`` (codes 0 to 15, then power-down); the
+    supply current ``idd`` (A, positive when drawn) is averaged over the last
+    ``window_s`` of each slot.
+
+    Figures: ``idd_max_ua`` (largest of the 17 averages, uA) and
+    ``idd_max_slot`` (its slot index, 0..16).
+    """
+    t = np.asarray(t, dtype=float)
+    idd = np.asarray(idd, dtype=float)
+    _check_slots(source, t, IDLE_SLOTS, slot_s, window_s)
+    means = np.array([
+        _window_mean(t, idd, (k + 1) * slot_s - window_s, (k + 1) * slot_s, f"{source}: slot {k}")
+        for k in range(IDLE_SLOTS)
+    ])
+    worst = int(np.argmax(means))
+    return [("idd_max_ua", float(means[worst] * 1e6)), ("idd_max_slot", worst)]
+
+
+def run_idle(folder: PathLike, **options) -> Figures:
+    """Read ``idle.txt`` (time, idd) in ``folder`` and return :func:`idle_figures`."""
+    table = read_table(Path(folder) / "idle.txt", ("time", "idd"))
+    return idle_figures(table.time, table.column(1), source=str(table.path), **options)
+
+
+# --- p1db --------------------------------------------------------------------------------------
+
+
+def p1db_figures(
+    t, v_src, v_out, *, step_s: float = 1 * NS, carrier_hz: float = 32 * GHZ,
+    source: str = "p1db record",
+) -> Figures:
+    """Return the figures of the compression run.
+
+    ``v_src`` is the open-circuit EMF of a 50 ohm source whose amplitude
+    steps up once per ``step_s`` from t = 0; the levels of each whole step
+    are taken over its last half.  Available input power
+    ``Pin = 10 log10((A_src/2)^2 / (2*50) / 1e-3)`` dBm, output power
+    ``Pout = 10 log10(A_out^2 / (2*50) / 1e-3)`` dBm, gain ``Pout - Pin``.
+    The input 1 dB compression point is the input power where the gain has
+    fallen 1 dB below that of the first step, interpolated linearly between
+    the two steps around it.  A partial step at the end of the record is not
+    used.
+
+    Figures: ``ip1db_dbm`` and ``gain_db`` (small-signal gain, first step).
+    Raises :class:`BenchError` if the gain never falls by 1 dB.
+    """
+    t = np.asarray(t, dtype=float)
+    if not step_s > 0:
+        raise BenchError(f"step must be positive, got {step_s / NS:g} ns")
+    n_steps = int(np.floor(t[-1] / step_s + _END_RTOL))
+    if n_steps < 2:
+        raise BenchError(
+            f"{source}: record ends at {t[-1] / NS:.6g} ns, fewer than 2 steps of "
+            f"{step_s / NS:g} ns"
+        )
+    if t[0] > step_s / 2 + _END_RTOL * step_s:
+        raise BenchError(f"{source}: record starts at {t[0] / NS:.6g} ns, after the first window")
+    env_src = demodulate(t, v_src, carrier_hz)
+    env_out = demodulate(t, v_out, carrier_hz)
+    p_in = np.empty(n_steps)
+    p_out = np.empty(n_steps)
+    for k in range(n_steps):
+        t0, t1 = (k + 0.5) * step_s, (k + 1) * step_s
+        a_src = _level(env_src, t0, t1, f"{source}: step {k}, v(src)").amplitude
+        a_out = _level(env_out, t0, t1, f"{source}: step {k}, v(rf_out)").amplitude
+        p_in[k] = 10 * np.log10((a_src / 2) ** 2 / (2 * R_PORT) / 1e-3)
+        p_out[k] = 10 * np.log10(a_out ** 2 / (2 * R_PORT) / 1e-3)
+    if not (np.diff(p_in) > 0).all():
+        k = int(np.argmin(np.diff(p_in) > 0)) + 1
+        raise BenchError(f"{source}: v(src) does not step up at step {k}")
+    gain = p_out - p_in
+    target = gain[0] - 1.0
+    below = np.flatnonzero(gain[1:] <= target)
+    if len(below) == 0:
+        raise BenchError(
+            f"{source}: gain never falls by 1 dB within the sweep (up to {p_in[-1]:.2f} dBm input, "
+            f"gain {gain[-1] - gain[0]:+.3f} dB from the first step)"
+        )
+    k = int(below[0]) + 1
+    ip1db = p_in[k - 1] + (target - gain[k - 1]) * (p_in[k] - p_in[k - 1]) / (gain[k] - gain[k - 1])
+    return [("ip1db_dbm", float(ip1db)), ("gain_db", float(gain[0]))]
+
+
+def run_p1db(folder: PathLike, **options) -> Figures:
+    """Read ``p1db.txt`` (time, v(src), v(rf_out)) in ``folder``; return :func:`p1db_figures`."""
+    table = read_table(Path(folder) / "p1db.txt", ("time", "v(src)", "v(rf_out)"))
+    return p1db_figures(
+        table.time, table.column(1), table.column(2), source=str(table.path), **options
+    )

@@ -1,0 +1,111 @@
+"""Command line of the bench post-processing: python3 -m rovstep BENCH [FOLDER]."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from typing import Sequence
+
+from . import benches
+from .errors import RovstepError
+
+PROG = "python3 -m rovstep"
+FOLDER_VARIABLE = "SIGNOFF_DIR"
+
+
+def _positive(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
+
+
+def _parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog=PROG,
+        description="Compute the figures of a rovstep bench from the files its ngspice deck wrote.",
+    )
+    sub = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    def bench(name: str, summary: str) -> argparse.ArgumentParser:
+        p = sub.add_parser(name, help=summary, description=summary)
+        p.add_argument(
+            "folder", nargs="?", metavar="FOLDER",
+            help=f"folder holding the bench output (default: ${FOLDER_VARIABLE})",
+        )
+        return p
+
+    def option(p, flag, default, unit, what):
+        p.add_argument(flag, type=_positive, default=default, metavar=unit.upper(),
+                       help=f"{what} in {unit} (default {default:g})")
+
+    bench("sparams", "RMS amplitude and phase error, insertion and return loss, bit steps "
+                     "from code_00.s2p ... code_15.s2p")
+    p = bench("states", "RMS amplitude error of the 16 codes and power-down from states.txt")
+    option(p, "--slot-ns", 12.0, "ns", "slot length")
+    option(p, "--window-ns", 2.0, "ns", "level window at the end of each slot")
+    option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
+    p = bench("wakeup", "held power-down level and wake-up time from wakeup.txt")
+    option(p, "--window-ns", 2.0, "ns", "held and final level windows")
+    option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
+    p = bench("idle", "largest static supply current from idle.txt")
+    option(p, "--slot-ns", 25.0, "ns", "slot length")
+    option(p, "--window-ns", 5.0, "ns", "averaging window at the end of each slot")
+    p = bench("p1db", "input 1 dB compression point and small-signal gain from p1db.txt")
+    option(p, "--step-ns", 1.0, "ns", "length of each input power step")
+    option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
+    return parser
+
+
+def compute(args: argparse.Namespace, folder: str) -> benches.Figures:
+    """Run the bench named by ``args.bench`` on ``folder`` and return its figures."""
+    ns, ghz = benches.NS, benches.GHZ
+    if args.bench == "sparams":
+        return benches.run_sparams(folder)
+    if args.bench == "states":
+        return benches.run_states(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns,
+                                  carrier_hz=args.carrier_ghz * ghz)
+    if args.bench == "wakeup":
+        return benches.run_wakeup(folder, window_s=args.window_ns * ns,
+                                  carrier_hz=args.carrier_ghz * ghz)
+    if args.bench == "idle":
+        return benches.run_idle(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns)
+    if args.bench == "p1db":
+        return benches.run_p1db(folder, step_s=args.step_ns * ns, carrier_hz=args.carrier_ghz * ghz)
+    raise RovstepError(f"unknown bench {args.bench!r}")
+
+
+def format_figures(figures: benches.Figures) -> str:
+    """Return the figures as ``name = number`` lines; raise if a value is not a finite number."""
+    lines = []
+    for name, value in figures:
+        if isinstance(value, int) and not isinstance(value, bool):
+            lines.append(f"{name} = {value}")
+            continue
+        value = float(value)
+        if not math.isfinite(value):
+            raise RovstepError(f"figure {name} is not finite ({value})")
+        lines.append(f"{name} = {value!r}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    """Run the command line; return the exit status."""
+    args = _parser().parse_args(argv)
+    folder = args.folder or os.environ.get(FOLDER_VARIABLE, "")
+    try:
+        if not folder:
+            raise RovstepError(f"no FOLDER given and {FOLDER_VARIABLE} is not set")
+        if not os.path.isdir(folder):
+            raise RovstepError(f"{folder}: no such folder")
+        text = format_figures(compute(args, folder))
+    except (RovstepError, OSError) as exc:
+        print(f"{PROG} {args.bench}: error: {exc}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0

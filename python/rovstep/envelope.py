@@ -1,0 +1,148 @@
+"""Cycle-by-cycle I/Q demodulation of a sampled carrier."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import EnvelopeError
+
+#: Fraction of a carrier period within which a time counts as on a cycle boundary.
+_BOUNDARY_TOL = 1e-6
+
+
+@dataclass(frozen=True)
+class Level:
+    """Mean peak amplitude over whole cycles of a window, in volts and in dB (re 1 V)."""
+
+    amplitude: float
+    db: float
+    cycles: int
+
+
+@dataclass(frozen=True)
+class Envelope:
+    """Complex amplitude of each whole carrier cycle of a sampled record.
+
+    ``t_end[i]`` is the end of cycle ``i`` in seconds and ``amp[i]`` its
+    complex amplitude in volts (peak), phase referred to t = 0.
+    """
+
+    freq_hz: float
+    t_end: np.ndarray
+    amp: np.ndarray
+
+    @property
+    def period(self) -> float:
+        """Carrier period in seconds."""
+        return 1.0 / self.freq_hz
+
+    @property
+    def t_start(self) -> np.ndarray:
+        """Start of each cycle in seconds."""
+        return self.t_end - self.period
+
+    def level(self, t0: float, t1: float) -> Level:
+        """Return the mean of |amplitude| over the whole cycles inside ``[t0, t1]``.
+
+        Raises :class:`EnvelopeError` if the window holds fewer than 2 whole
+        cycles or no carrier at all.
+        """
+        tol = _BOUNDARY_TOL * self.period
+        inside = (self.t_start >= t0 - tol) & (self.t_end <= t1 + tol)
+        count = int(np.count_nonzero(inside))
+        if count < 2:
+            raise EnvelopeError(
+                f"window {t0 * 1e9:.6g} to {t1 * 1e9:.6g} ns holds {count} whole carrier "
+                f"cycle(s) of {self.freq_hz / 1e9:g} GHz; at least 2 are needed"
+            )
+        amplitude = float(np.mean(np.abs(self.amp[inside])))
+        if not amplitude > 0:
+            raise EnvelopeError(
+                f"window {t0 * 1e9:.6g} to {t1 * 1e9:.6g} ns holds no carrier, "
+                "its level is undefined"
+            )
+        return Level(amplitude, 20 * np.log10(amplitude), count)
+
+    def settling_time(self, t_start: float, final_db: float, tol_db: float = 0.2) -> float:
+        """Return the settling time in seconds after ``t_start``.
+
+        It is the end of the last cycle ending after ``t_start`` whose level
+        lies more than ``tol_db`` from ``final_db`` (dB re 1 V peak), minus
+        ``t_start``; 0 if no such cycle exists.  A cycle that straddles
+        ``t_start`` counts as after it.
+
+        Raises :class:`EnvelopeError` if no cycle ends after ``t_start`` or
+        if the last cycle of the record is still outside the band (the
+        envelope never settles).
+        """
+        if not tol_db > 0:
+            raise EnvelopeError(f"settling band must be positive, got {tol_db} dB")
+        after = self.t_end > t_start + _BOUNDARY_TOL * self.period
+        if not after.any():
+            raise EnvelopeError(f"no whole carrier cycle ends after {t_start * 1e9:.6g} ns")
+        t_end = self.t_end[after]
+        with np.errstate(divide="ignore"):
+            deviation = np.abs(20 * np.log10(np.abs(self.amp[after])) - final_db)
+        outside = np.flatnonzero(~(deviation <= tol_db))
+        if len(outside) == 0:
+            return 0.0
+        if outside[-1] == len(t_end) - 1:
+            raise EnvelopeError(
+                f"envelope never settles within {tol_db:g} dB of {final_db:.4g} dB: "
+                f"the last cycle, ending at {t_end[-1] * 1e9:.6g} ns, "
+                f"is {deviation[-1]:.4g} dB away"
+            )
+        return float(t_end[outside[-1]] - t_start)
+
+
+def _check_samples(t: np.ndarray, v: np.ndarray) -> None:
+    if t.ndim != 1 or v.ndim != 1 or t.shape != v.shape:
+        raise EnvelopeError("time and voltage must be 1-D arrays of equal length")
+    if len(t) < 2:
+        raise EnvelopeError("at least 2 samples are needed")
+    if not (np.isfinite(t).all() and np.isfinite(v).all()):
+        raise EnvelopeError("samples must be finite")
+    if not (np.diff(t) > 0).all():
+        raise EnvelopeError("time must increase strictly")
+
+
+def demodulate(t, v, freq_hz: float) -> Envelope:
+    """Demodulate ``v(t)`` at carrier ``freq_hz`` into one complex amplitude per whole cycle.
+
+    Cycles are ``[n/f, (n+1)/f]`` for every integer ``n`` whose cycle lies
+    wholly inside the record; each is time-stamped at its end.  See the
+    module docstring for the integration method.  A record shorter than one
+    cycle gives an empty envelope.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    _check_samples(t, v)
+    if not (np.isfinite(freq_hz) and freq_hz > 0):
+        raise EnvelopeError(f"carrier frequency must be positive, got {freq_hz}")
+    first = int(np.ceil(t[0] * freq_hz - _BOUNDARY_TOL))
+    last = int(np.floor(t[-1] * freq_hz + _BOUNDARY_TOL))
+    if last <= first:
+        return Envelope(float(freq_hz), np.empty(0), np.empty(0, dtype=complex))
+    bounds = np.clip(np.arange(first, last + 1) / freq_hz, t[0], t[-1])
+    t_all = np.union1d(t, bounds)
+    v_all = np.interp(t_all, t, v)
+    y = v_all * np.exp(-2j * np.pi * freq_hz * t_all)
+    steps = 0.5 * (y[1:] + y[:-1]) * np.diff(t_all)
+    cumulative = np.concatenate(([0.0], np.cumsum(steps)))
+    at = np.searchsorted(t_all, bounds)
+    amp = 2 * (cumulative[at[1:]] - cumulative[at[:-1]]) / np.diff(bounds)
+    return Envelope(float(freq_hz), bounds[1:].copy(), amp)
+
+
+def level(t, v, freq_hz: float, t0: float, t1: float) -> Level:
+    """Return the level of ``v(t)`` at carrier ``freq_hz`` over the whole cycles in ``[t0, t1]``."""
+    return demodulate(t, v, freq_hz).level(t0, t1)
+
+
+def settling_time(
+    t, v, freq_hz: float, t_start: float, final_db: float, tol_db: float = 0.2
+) -> float:
+    """Return the settling time of ``v(t)`` after ``t_start`` to ``tol_db`` of ``final_db``."""
+    return demodulate(t, v, freq_hz).settling_time(t_start, final_db, tol_db)

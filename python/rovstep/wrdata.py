@@ -1,0 +1,102 @@
+"""Reading of ngspice wrdata tables."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Sequence, Union
+
+import numpy as np
+
+from .errors import TableError
+
+PathLike = Union[str, Path]
+
+
+@dataclass(frozen=True)
+class Table:
+    """A ``wrdata`` table: the names of its columns and its data, one column per name."""
+
+    path: Path
+    names: tuple[str, ...]
+    data: np.ndarray
+
+    @property
+    def time(self) -> np.ndarray:
+        """The scale column, in seconds."""
+        return self.data[:, 0]
+
+    def column(self, index: int) -> np.ndarray:
+        """Return column ``index`` (0 is time)."""
+        return self.data[:, index]
+
+
+def read_table(path: PathLike, columns: Sequence[str]) -> Table:
+    """Read a ``wrdata`` table expected to hold ``columns`` (the first being ``time``).
+
+    Checks: the file exists and is text ending in a line break; its first
+    line holds exactly ``len(columns)`` names, the first ``time``; every
+    other line holds exactly that many finite numbers; there are at least 2
+    rows and time increases strictly.
+
+    Raises :class:`TableError` naming the file on any failed check.
+    """
+    path = Path(path)
+    expected = ", ".join(columns)
+    try:
+        text = path.read_text(encoding="ascii")
+    except UnicodeDecodeError as exc:
+        raise TableError(f"{path}: not a text file ({exc.reason} at byte {exc.start})") from exc
+    except OSError as exc:
+        raise TableError(f"{path}: cannot be read: {exc.strerror or exc}") from exc
+    if not text:
+        raise TableError(f"{path}: file is empty")
+    if not text.endswith("\n"):
+        raise TableError(f"{path}: file does not end with a line break, it was cut short")
+    lines = text.splitlines()
+
+    names = tuple(lines[0].split())
+    if len(names) != len(columns):
+        raise TableError(
+            f"{path}: line 1 holds {len(names)} column name(s), "
+            f"expected {len(columns)} ({expected})"
+        )
+    if names[0].lower() != "time":
+        raise TableError(
+            f"{path}: line 1: first column is {names[0]!r}, expected 'time' "
+            "(the table must be written with wr_vecnames and wr_singlescale)"
+        )
+
+    rows = []
+    for lineno, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != len(columns):
+            raise TableError(
+                f"{path}: line {lineno}: {len(tokens)} numbers, "
+                f"expected {len(columns)} ({expected})"
+            )
+        try:
+            row = [float(token) for token in tokens]
+        except ValueError:
+            bad = next(token for token in tokens if not _is_number(token))
+            raise TableError(f"{path}: line {lineno}: {bad!r} is not a number") from None
+        if not np.isfinite(row).all():
+            raise TableError(f"{path}: line {lineno}: a value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise TableError(f"{path}: {len(rows)} data row(s), at least 2 are needed")
+
+    data = np.array(rows)
+    steps = np.diff(data[:, 0])
+    if not (steps > 0).all():
+        i = int(np.argmin(steps > 0))
+        raise TableError(f"{path}: line {i + 3}: time does not increase")
+    return Table(path, names, data)
+
+
+def _is_number(token: str) -> bool:
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
