@@ -10,6 +10,7 @@ import numpy as np
 import skrf
 
 from .errors import TouchstoneError
+from .files import read_text
 
 PathLike = Union[str, Path]
 
@@ -39,18 +40,7 @@ def state_file_name(code: int) -> str:
 
 def _parse(path: Path) -> tuple[np.ndarray, np.ndarray]:
     """Parse ``path`` strictly; return frequencies (Hz) and S-parameters of shape (n, 2, 2)."""
-    try:
-        text = path.read_text(encoding="ascii")
-    except UnicodeDecodeError as exc:
-        raise TouchstoneError(
-            f"{path}: not a text file ({exc.reason} at byte {exc.start})"
-        ) from exc
-    except OSError as exc:
-        raise TouchstoneError(f"{path}: cannot be read: {exc.strerror or exc}") from exc
-    if not text:
-        raise TouchstoneError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise TouchstoneError(f"{path}: file does not end with a line break, it was cut short")
+    text = read_text(path, TouchstoneError)
 
     option_seen = False
     rows: list[list[float]] = []

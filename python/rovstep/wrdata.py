@@ -9,6 +9,7 @@ from typing import Sequence, Union
 import numpy as np
 
 from .errors import TableError
+from .files import read_text
 
 PathLike = Union[str, Path]
 
@@ -43,16 +44,7 @@ def read_table(path: PathLike, columns: Sequence[str]) -> Table:
     """
     path = Path(path)
     expected = ", ".join(columns)
-    try:
-        text = path.read_text(encoding="ascii")
-    except UnicodeDecodeError as exc:
-        raise TableError(f"{path}: not a text file ({exc.reason} at byte {exc.start})") from exc
-    except OSError as exc:
-        raise TableError(f"{path}: cannot be read: {exc.strerror or exc}") from exc
-    if not text:
-        raise TableError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise TableError(f"{path}: file does not end with a line break, it was cut short")
+    text = read_text(path, TableError)
     lines = text.splitlines()
 
     names = tuple(lines[0].split())
