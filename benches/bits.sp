@@ -7,8 +7,10 @@ rovstep bits alone: step and phase of each bit in its own section
 .include ../cells/coil_q15.spice
 
 * Each bit sits between 50 ohm ports with the coil halves it sees in the
-* cascade (the whole end coil where it is at an end) and with the core's wiring
-* estimate on both sides. The sp analysis runs once per state, since ngspice
+* cascade (the whole end coil where it is at an end, wiring inductance
+* included) and with the wiring capacitance that Magic extracted on the drawn
+* core: each RF node to everything but the other port, and the two ports to
+* each other across the series switch. The sp analysis runs once per state, since ngspice
 * slows steeply with the number of ports.
 
 .param attenuate=0
@@ -21,41 +23,45 @@ Vcontrol scontrol 0 pulse({attenuate*vdd} {vdd-attenuate*vdd} 1u 50p 50p 1u 2u)
 Xbuffer control scontrol vbuf 0 sg13g2_buf_1
 
 * bit_2db
-Xcoil_2db_left p1_2db in_2db coil_q15 l=190p
-Xwire_est_2db_in in_2db 0 cparasitic c=5f
+Xcoil_2db_left p1_2db in_2db coil_q15 l=172p
+Xwire_2db_in in_2db 0 cparasitic c=12.9f
+Xwire_2db_across in_2db out_2db cparasitic c=16.7f
 Xbit_2db in_2db out_2db ser_2db shu_2db 0 bit_2db
-Xwire_est_2db_out out_2db 0 cparasitic c=5f
-Xcoil_2db_right out_2db p2_2db coil_q15 l=142.5p
+Xwire_2db_out out_2db 0 cparasitic c=13.5f
+Xcoil_2db_right out_2db p2_2db coil_q15 l=157.5p
 Xslice_2db control 0 ser_2db shu_2db vdd 0 driver_slice
 Vport1 p1_2db 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 p2_2db 0 dc 0 ac 1 portnum 2 z0 50
 
 * bit_1db
-Xcoil_1db_left p3_1db in_1db coil_q15 l=142.5p
-Xwire_est_1db_in in_1db 0 cparasitic c=5f
+Xcoil_1db_left p3_1db in_1db coil_q15 l=157.5p
+Xwire_1db_in in_1db 0 cparasitic c=19.1f
+Xwire_1db_across in_1db out_1db cparasitic c=29.7f
 Xbit_1db in_1db out_1db ser_1db shu_1db 0 bit_1db
-Xwire_est_1db_out out_1db 0 cparasitic c=5f
-Xcoil_1db_right out_1db p4_1db coil_q15 l=130p
+Xwire_1db_out out_1db 0 cparasitic c=21.0f
+Xcoil_1db_right out_1db p4_1db coil_q15 l=91.5p
 Xslice_1db control 0 ser_1db shu_1db vdd 0 driver_slice
 Vport3 p3_1db 0 dc 0 ac 1 portnum 3 z0 50
 Vport4 p4_1db 0 dc 0 ac 1 portnum 4 z0 50
 
 * bit_0p5db
-Xcoil_0p5db_left p5_0p5db in_0p5db coil_q15 l=130p
-Xwire_est_0p5db_in in_0p5db 0 cparasitic c=5f
+Xcoil_0p5db_left p5_0p5db in_0p5db coil_q15 l=91.5p
+Xwire_0p5db_in in_0p5db 0 cparasitic c=10.1f
+Xwire_0p5db_across in_0p5db out_0p5db cparasitic c=12.4f
 Xbit_0p5db in_0p5db out_0p5db ser_0p5db shu_0p5db 0 bit_0p5db
-Xwire_est_0p5db_out out_0p5db 0 cparasitic c=5f
-Xcoil_0p5db_right out_0p5db p6_0p5db coil_q15 l=130p
+Xwire_0p5db_out out_0p5db 0 cparasitic c=11.4f
+Xcoil_0p5db_right out_0p5db p6_0p5db coil_q15 l=112p
 Xslice_0p5db control 0 ser_0p5db shu_0p5db vdd 0 driver_slice
 Vport5 p5_0p5db 0 dc 0 ac 1 portnum 5 z0 50
 Vport6 p6_0p5db 0 dc 0 ac 1 portnum 6 z0 50
 
 * bit_4db
-Xcoil_4db_left p7_4db in_4db coil_q15 l=130p
-Xwire_est_4db_in in_4db 0 cparasitic c=5f
+Xcoil_4db_left p7_4db in_4db coil_q15 l=112p
+Xwire_4db_in in_4db 0 cparasitic c=10.7f
+Xwire_4db_across in_4db out_4db cparasitic c=13.9f
 Xbit_4db in_4db out_4db ser_4db shu_4db 0 bit_4db
-Xwire_est_4db_out out_4db 0 cparasitic c=5f
-Xcoil_4db_right out_4db p8_4db coil_q15 l=200p
+Xwire_4db_out out_4db 0 cparasitic c=14.1f
+Xcoil_4db_right out_4db p8_4db coil_q15 l=184p
 Xslice_4db control 0 ser_4db shu_4db vdd 0 driver_slice
 Vport7 p7_4db 0 dc 0 ac 1 portnum 7 z0 50
 Vport8 p8_4db 0 dc 0 ac 1 portnum 8 z0 50

@@ -10,52 +10,52 @@ C {iopin.sym} -520 -380 0 1 {name=p2 lab=out}
 C {ipin.sym} -520 -340 0 0 {name=p3 lab=ser}
 C {ipin.sym} -520 -300 0 0 {name=p4 lab=shu}
 C {iopin.sym} -520 -260 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms l=0.13u w=57.60u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
-as=11.66p ad=10.94p ps=72.12u pd=66.72u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms l=0.13u w=86.76u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X
+as=17.21p ad=16.48p ps=105.9u pd=100.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -330 0 0 {name=l6 lab=in}
 C {lab_pin.sym} -20 -300 0 1 {name=l7 lab=gs}
 C {lab_pin.sym} 20 -270 0 0 {name=l8 lab=out}
 C {lab_pin.sym} 20 -300 0 0 {name=l9 lab=vss}
-T {Ron 11.5 ohm, reference path 3.9 ohm with the T. Wider adds Coff lead and node capacitance} 60 -325 0 0 0.2 0.2 {}
+T {Ron 7.6 ohm, reference path 3.0 ohm with the T. Sized on the drawn core: wider makes the reference loss follow Ron less, narrower adds less off capacitance and lead} 60 -325 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rgs w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -330 0 0 {name=l10 lab=ser}
 C {lab_pin.sym} -160 -270 0 0 {name=l11 lab=gs}
 T {3.3 kOhm keeps the gate floating at RF and RC near 0.6 ns for wake-up} -135 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=R1 w=6e-6 l=1.21e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=R1 w=6e-6 l=0.87e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -90 0 0 {name=l12 lab=in}
 C {lab_pin.sym} -160 -30 0 0 {name=l13 lab=mid}
-T {2.9 ohm, series-heavy T so the step follows Ron over corners} -135 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=1.21e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {2.4 ohm, T arm sized with the shunt arm so the step holds over corners and crossings} -135 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=0.87e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -90 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 160 -30 0 0 {name=l15 lab=out}
-T {2.9 ohm, T drawn symmetric} 185 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=45.58e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {2.4 ohm, T drawn symmetric} 185 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=48.98e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l16 lab=mid}
 C {lab_pin.sym} 0 130 0 0 {name=l17 lab=sh}
-T {325 ohm, with Mp sets the 0.5 dB step} 25 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mp l=0.13u w=2.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.9622p ad=0.9622p ps=6.34u pd=6.34u
+T {348 ohm, with Mp sets the 0.5 dB step} 25 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mp l=0.13u w=5.76u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.958p ad=1.094p ps=12.88u pd=6.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 250 0 0 {name=l18 lab=sh}
 C {lab_pin.sym} -20 280 0 1 {name=l19 lab=gp}
 C {lab_pin.sym} 20 310 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 20 280 0 0 {name=l21 lab=vss}
-T {Ron 233 ohm, kept a small part of the shunt arm because Ron and rsil part ways at ss_cold} 60 255 0 0 0.2 0.2 {}
+T {Ron 115 ohm, a small part of the shunt arm, since Ron and rsil part ways at the crossings} 60 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 280 0 0 {name=Rgp w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 250 0 0 {name=l22 lab=shu}
 C {lab_pin.sym} -160 310 0 0 {name=l23 lab=gp}
 T {10 kOhm, shunt gate floats at RF} -135 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=4.02e-6 l=4.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=4.08e-6 l=4.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l24 lab=mid}
 C {lab_pin.sym} 480 130 0 0 {name=l25 lab=x}
-T {25 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 280 0 0 {name=Cb model=cap_cmim w=10.90e-6 l=10.90e-6 m=1 spiceprefix=X}
+T {26 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 280 0 0 {name=Cb model=cap_cmim w=8.45e-6 l=8.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 250 0 0 {name=l26 lab=sh}
 C {lab_pin.sym} 480 310 0 0 {name=l27 lab=x}
-T {180 fF, grounded through Mp when attenuating, floats in the reference state} 505 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 760 280 0 0 {name=Rs w=0.5e-6 l=86.12e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {108 fF, grounded through Mp when attenuating, floats in the reference state} 505 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 760 280 0 0 {name=Rs w=0.5e-6 l=74.22e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 250 0 0 {name=l28 lab=x}
 C {lab_pin.sym} 760 310 0 0 {name=l29 lab=vss}
-T {1200 ohm sets the depth of the correction and keeps it off the reference path} 785 270 0 0 0.2 0.2 {}
-C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 55 fF: reference state, 32 GHz, tt, 10 fF wiring estimate included"}
+T {1038 ohm sets the depth of the correction and keeps it off the reference path} 785 270 0 0 0.2 0.2 {}
+C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 87 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}

@@ -3,7 +3,8 @@ Design notes
 
 Each entry is a failure met while designing rovstep, with its cause and the fix
 that went into the circuit, a bench or the build. Figures are from the
-schematic at the corner named.
+schematic at the corner named unless the entry says they are from the
+extracted core (Magic's extraction of the drawn core, capacitance only).
 
 Correction capacitor at the T's centre gave no lag
 --------------------------------------------------
@@ -42,7 +43,8 @@ through Ms, the step.
 
 Fix: the bits were sized again over all four corners, which made both
 switches larger so that Ron is a smaller part of each path. The 4 dB step is
-now 3.76 dB at ss_cold (``make bits``, runs/bits). The sparams figure at
+now 3.76 dB at ss_cold (``make bits`` at the time; runs/bits now holds the
+bits as they are). The sparams figure at
 ss_cold is the largest of the four corners.
 
 Ron moves less than the plan assumed
@@ -86,3 +88,148 @@ The plan estimated 90 s per corner for the states transient. It takes about
 0.8 ps at reltol 1e-4 whatever the maximum step. A 0.5 ps maximum step moved
 the steps by at most 0.004 dB against 1 ps, so the deck keeps 1 ps. The four
 corners run in parallel in CI.
+
+The drawn switch couples its own ports
+--------------------------------------
+
+The first drawn core, extracted, lost every step: at tt the RMS amplitude
+error rose from 0.05 dB on the schematic to 0.393 dB, the 4 dB step read
+3.74 dB and the 4 dB bit led by 3.4 deg (runs/crossings/extracted_before.txt,
+extracted). At ss_bcs_cold the error was 0.936 dB, past the 0.6 dB limit.
+Magic puts 15.7, 16.3, 8.4 and 16.0 fF between the ports of the 2, 1, 0.5 and
+4 dB bits, along the interleaved source and drain columns of each series
+switch and its two buses, and 8 to 14 fF from each RF node to the rest. The
+capacitance across a switch adds to its off capacitance, so the attenuating
+state leaks past the T and every step comes out low and leading.
+
+Fix: the bits were sized again with the extraction in the loop (next entry).
+The drawing was kept: the coupling sits mostly inside the switch, where a
+shorter path would need a narrower switch.
+
+Bits rebalanced on the drawn core
+---------------------------------
+
+The crossings of transistors against passives (design review, R1) and the
+drawn core's coupling were taken together. The cascade of the core's four
+sections, each simulated with 50 ohm ports on the extracted netlist in both
+states, was minimised for its worst RMS amplitude error over the five corners
+and the five crossings at once, with the phase error, return loss and
+reference loss held as bounds; the series and shunt switch widths, the T arms,
+the shunt resistors, the correction branches and the five coils were free. A
+first pass with the parasitics held fixed predicted 0.385 dB and read
+0.537 dB once redrawn and extracted, because the larger switches brought
+longer buses and lines; the second pass started from that drawing and its
+prediction held within 0.03 dB. The shunt switches grew by 2 to 4 times, so
+Ron is a smaller part of each shunt arm, and the 1 dB bit's series switch
+grew from 118 to 216 um.
+
+RMS amplitude error in dB, worst frequency in 31-33 GHz, sparams bench. Before
+is the first circuit, after is this one. Schematic before at the crossings
+is runs/crossings/schematic_before.txt, at the corners
+runs/crossings/schematic_before_corners.txt (both without the wiring
+estimates); the rest is runs/crossings/extracted_before.txt,
+runs/crossings/schematic.txt and runs/crossings/extracted.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Schematic, before
+     - Extracted, before
+     - Extracted, after
+     - Schematic, after
+   * - tt
+     - 0.051
+     - 0.393
+     - 0.034
+     - 0.139
+   * - ss_hot
+     - 0.090
+     - 0.281
+     - 0.101
+     - 0.195
+   * - ff_cold
+     - 0.187
+     - 0.331
+     - 0.314
+     - 0.357
+   * - ss_cold
+     - 0.239
+     - 0.688
+     - 0.150
+     - 0.091
+   * - ss_bcs_cold
+     - 0.444
+     - 0.936
+     - 0.225
+     - 0.101
+   * - ff at 1.08 V, 85 C, bcs
+     - 0.265
+     - 0.680
+     - 0.259
+     - 0.174
+   * - ff at 1.08 V, 85 C, wcs
+     - 0.209
+     - 0.146
+     - 0.149
+     - 0.226
+   * - ff, wcs, 85 C
+     - 0.459
+     - 0.165
+     - 0.319
+     - 0.374
+   * - ff, wcs, -40 C
+     - 0.301
+     - 0.157
+     - 0.274
+     - 0.303
+   * - ss, bcs, 85 C
+     - 0.411
+     - 0.847
+     - 0.371
+     - 0.240
+
+On the extracted core the worst point fell from 0.936 dB (ss_bcs_cold) to
+0.371 dB (ss slow transistors with low passives at 85 C), and the RMS phase
+error's worst from 5.65 to 3.84 deg. The schematic alone now misses the
+extracted coupling that the sizes absorb, so its phase error is larger
+(5.96 deg at ff with wcs passives, -40 C) and it is not what is signed off.
+What is left is the spread between slow transistors with low passives, where
+every step is low, and fast ones with high passives, where every step is high.
+The second pass, free to widen each series switch by up to 1.8 times, kept
+them within 0.95 to 1.17 of the first pass's widths.
+
+Magic splits every switch into fingers
+--------------------------------------
+
+Magic extracts a multi-finger sg13_lv_nmos as one device per finger, each
+with ng = 1. Simulated that way, the first drawn core gave 0.450 dB and
+4.73 deg at tt, against 0.393 dB and 3.89 deg with the fingers of each device
+merged back into one (sparams at tt on that core, single runs not kept). The
+kit's model takes the fringe capacitance of a multi-finger device as a whole
+and divides it by ng, which the finger-by-finger netlist counts once per
+finger, and signoff's own notes on IHP say that RF transistors simulated
+finger by finger carry up to 20% more gate capacitance. Every other
+capacitor of the extraction is the same in both.
+
+Fix: ``make extracted`` merges the fingers of each device (same model, gate,
+bulk, drain and source pair and length) into one device with ng and the
+summed w, as, ad, ps and pd, and keeps every extracted capacitor
+(python/rovstep/fingers.py, tests/test_fingers.py); rows are signed off on
+that netlist. ``make fingers`` reruns sparams at the five corners on both
+forms of this core (runs/extracted/fingers.txt, extracted). Merged, the worst
+figures are 0.314 dB (ff_cold) and 3.84 deg (ss_bcs_cold); finger by finger
+they are 0.301 dB and 4.69 deg (both ss_bcs_cold), so every locked row holds
+on either form, and only the 4 deg stretch goal for phase depends on the
+choice.
+
+Bench buffers held every row "on the schematic"
+-----------------------------------------------
+
+With the core's extraction in place, ``signoff run`` still marked every row
+"met on the schematic". The benches drive the control pins through the kit's
+sg13g2_buf_1, which was simulated from the kit's SPICE netlist, so the runs
+were not wholly extracted. Fix: signoff/rovstep.toml lists sg13g2_buf_1 with
+``parasitics = "c"``, so it is simulated from the kit's own layout as Magic
+extracts it. The idle current at tt moved from 0.035596 to 0.035598 uA
+(``signoff sim`` of idle at tt, once each way).

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification, the plan and the locked limits and who worked
 concrete cases by hand. A second reading of the plan and the specification
 added one more case. The table keeps each finding with its failing case,
-its severity, what was done and the test or run that covers it. Figures are
-from the schematic.
+its severity, what was done and the test or run that covers it. Figures in
+this first table are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +39,8 @@ from the schematic.
        switches large enough that Ron is a small part of each shunt arm
        (see the design notes, "Steps fell at ss_cold").
      - sparams, row rms_amp_err at every corner; ``make bits`` records each
-       bit's step and phase at the four corners in runs/bits. The crossing
-       runs outside CI are not made yet.
+       bit's step and phase at the five corners in runs/bits, and ``make
+       crossings`` the five crossings in runs/crossings (finding R1 below).
    * - 3
      - Power-down asserted over code 1111 reads as code 15 whether or not pd
        reaches any slice, so a slice that misses pd goes unseen.
@@ -97,6 +97,90 @@ from the schematic.
        release and decays with a time constant near 4.5 ns (tt) and 7 ns
        (ss_cold) through the eight 10.4 kOhm returns (1.3 kOhm in all), but
        its effect on the level is small, and the envelope settles within
-       0.2 dB in 3.5 ns at ss_cold. The circuit is unchanged.
+       0.2 dB in 3.5 ns at ss_cold. The returns were then shortened to
+       about 9.4 kOhm each (1.2 kOhm in all at tt), and the drawn core
+       carries its own bound on the total: at most 2 kOhm, 1.7 kOhm at
+       ss_cold.
      - wakeup_ac (both ports through 0.5 pF cap_cmim), the project's own
-       row wakeup_ac_coupled at every corner.
+       row wakeup_ac_coupled at every corner; row dc_return of
+       signoff/rovstep_core.toml (bench dc_return) at tt, ss_cold and
+       ff_cold.
+
+Review of the first circuit
+---------------------------
+
+The first circuit (bits, driver bank, core, coils and benches) was rerun on
+a clean clone, and the runs behind each finding were made with ``signoff
+sim`` on the schematic. The rows below keep those findings with what was
+done. Figures after the fix name their run; the extracted ones come from the
+drawn core (Magic's extraction, capacitance only, fingers merged).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Where Ron and rsil part ways every step moves the same way: slow
+       transistors with low passives at -40 C and 1.08 V gave 0.486 dB
+       RMS amplitude error with every step low, fast transistors with high
+       passives at 85 C gave 0.478 dB with every step high, while the four
+       corners then locked showed at most 0.264 dB.
+     - high
+     - The fifth corner ss_bcs_cold runs every row. The bits and coils were
+       sized again on the drawn core over the five corners and the five
+       crossings at once, minimising the worst of the ten RMS amplitude
+       errors; the shunt switches grew so that Ron is a smaller part of
+       each shunt arm. Before and after at every point are in the design
+       notes ("Bits rebalanced on the drawn core").
+     - Every row at ss_bcs_cold in ``signoff run signoff/rovstep.toml``;
+       ``make crossings`` (runs/crossings, schematic and extracted).
+   * - R2
+     - Without the correction branch the RMS phase error is 8.6 deg at tt;
+       the branch carries the phase row. A result, not a fault.
+     - none
+     - None. The planted phase fault is to slip the 4 dB bit's branch,
+       where the lead is largest.
+     - sparams, row rms_phase_err. The circuit phase fault is not built yet
+       (signoff/pending, faults).
+   * - R3
+     - The first circuit's wiring estimates (5 fF per RF node) were small
+       beside a drawn RF path, and the coils were sized on them.
+     - medium
+     - The core is drawn (layout/rovstep_core.py) and every row simulates
+       its extraction; the estimates left rovstep_core.spice. Each bit
+       states its node capacitance as measured on the extracted section
+       (120, 178, 87 and 121 fF for the 2, 1, 0.5 and 4 dB bits). The
+       coils were retuned on the extracted core, and the drawn line's
+       inductance, which Magic does not extract, is estimated from its
+       length and taken out of each coil value (cells/rovstep.spice).
+     - Every row of ``signoff run signoff/rovstep.toml`` on the extracted
+       core at all five corners.
+   * - R4
+     - The p1db stair holds each level 1 ns; holding the source 10 ns at
+       the reported compression level gives the same 0.99 dB.
+     - none
+     - None; the bench was found sound.
+     - p1db
+   * - R5
+     - Code 0 recomputed three times inside one mismatch sample gives the
+       same S-parameters, so one sample is one chip for all 16 codes.
+     - none
+     - None; the bench was found sound.
+     - lowv_yield
+   * - R6
+     - Once rows simulate the extracted core, a circuit fault patched into
+       the schematic alone fails LVS and never reaches its row.
+     - medium
+     - A circuit or logic fault patches the schematic and the layout script
+       together, and its build remakes both (stated in signoff/pending
+       under faults). The layout fault built now patches the layout script
+       alone, since its slip is in the drawing: the 4 dB series switch's
+       gate drawn without contacts.
+     - The faults check of ``signoff run signoff/rovstep_core.toml``: the
+       layout fault makes lvs fail. The circuit and logic faults are not
+       built yet.
