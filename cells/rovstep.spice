@@ -7,7 +7,7 @@
 * gives the total that the cascade was tuned to: 172, 315, 183, 224 and 184 pH.
 *
 * Magic extracts no inductance, so the drawn TopMetal2 line and its stubs to the
-* coil pins are estimated from their length: 0.45 pH/um for the 5.92 um line and
+* coil pins are estimated from their length: 0.45 pH/um for the 5.94 um line and
 * 0.55 pH/um for the 3 um stubs, microstrip 9.8 um over Metal1 (Hammerstad's
 * formulas, eps_r 4.1). Each coil takes the line from its pin to the next series
 * switch; lengths are those printed by layout/rovstep_core.py.
