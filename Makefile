@@ -7,6 +7,9 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCH    ?= sparams
 CORNER   ?= tt
+# the five locked corners, and the crossings of transistors against passives that they leave out
+CORNERS   := tt,ss_hot,ff_cold,ss_cold,ss_bcs_cold
+CROSSINGS := ff_lowv_hot_bcs,ff_lowv_hot_wcs,ff_wcs_hot,ff_wcs_cold,ss_bcs_hot
 
 .PHONY: all setup netlists layout extracted test check sim bits clean
 
@@ -25,7 +28,7 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: build/gds/rovstep_core.gds
 
-build/gds/rovstep_core.gds: layout/rovstep_core.py $(NETLISTS)
+build/gds/rovstep_core.gds: $(wildcard layout/*.py) $(NETLISTS)
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/rovstep_core.py
 
@@ -39,8 +42,8 @@ build/extracted/rovstep_core_merged.spice: build/gds/rovstep_core.gds python/rov
 
 # sparams at the five corners on the merged and on Magic's single-finger netlist, kept under runs/.
 .PHONY: fingers
-FINGERS_MERGED := signoff sim signoff/rovstep.toml sparams --corner tt,ss_hot,ff_cold,ss_cold,ss_bcs_cold -j 8 --out build/fingers/merged
-FINGERS_SPLIT := signoff sim signoff/rovstep.toml sparams --corner tt,ss_hot,ff_cold,ss_cold,ss_bcs_cold -j 8 -D core_netlist=rovstep_core.spice --out build/fingers/split
+FINGERS_MERGED := signoff sim signoff/rovstep.toml sparams --corner $(CORNERS) -j 8 --out build/fingers/merged
+FINGERS_SPLIT := signoff sim signoff/rovstep.toml sparams --corner $(CORNERS) -j 8 -D core_netlist=rovstep_core.spice --out build/fingers/split
 fingers: setup netlists extracted
 	@mkdir -p runs/extracted
 	rm -rf build/fingers
@@ -77,7 +80,7 @@ bits: netlists
 # commands. Not run in CI. The bits and driver_slice decks hold schematic
 # leaves; sparams runs once on the schematic and once on the extracted core.
 .PHONY: crossings
-POINTS := tt,ss_hot,ff_cold,ss_cold,ss_bcs_cold,ff_lowv_hot_bcs,ff_lowv_hot_wcs,ff_wcs_hot,ff_wcs_cold,ss_bcs_hot
+POINTS := $(CORNERS),$(CROSSINGS)
 CROSSINGS_SCHEMATIC := signoff sim signoff/crossings/crossings.toml bits driver_slice sparams --corner $(POINTS) --schematic -j 8 --out build/crossings/schematic
 CROSSINGS_EXTRACTED := signoff sim signoff/crossings/crossings.toml sparams --corner $(POINTS) -j 8 --out build/crossings/extracted
 crossings: setup netlists extracted

@@ -1,13 +1,18 @@
 # Layout of one driver slice (NOR2 of d and pd onto ser, inverter onto shu) from the SG13_dev PCells.
 
+import importlib.util
 import os
-import re
 
 import pya
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
 NETLIST = os.path.join(ROOT, "build", "netlists", "driver_slice.spice")
 GDS = os.path.join(ROOT, "build", "gds", "driver_slice.gds")
+
+_spec = importlib.util.spec_from_file_location("netlist", os.path.join(HERE, "netlist.py"))
+netlist = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(netlist)
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -24,20 +29,9 @@ PIN_LENGTH = 1.0
 
 
 def read_sizes(path=NETLIST):
-    sizes = {}
-    inside = False
-    with open(path) as netlist:
-        for line in netlist:
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                inside = words[1] == "driver_slice"
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and words[0][0] in "xXmM":
-                values = dict(re.findall(r"(\w+)=(\S+)", line))
-                sizes[words[0][1:].upper()] = {key: values[key] for key in ("w", "l", "ng")}
+    """PCell parameters w, l and ng of the six transistors, by name (MP1 for XMP1)."""
+    sizes = {name[1:].upper(): {"w": netlist.um(values["w"]), "l": netlist.um(values["l"]), "ng": str(int(values["ng"]))}
+             for name, (nets, model, values) in netlist.read_subckt(path, "driver_slice").items()}
     missing = {"MP1", "MP2", "MP3", "MN1", "MN2", "MN3"} - set(sizes)
     if missing:
         raise ValueError(f"{path}: no {', '.join(sorted(missing))} in driver_slice")

@@ -2,7 +2,6 @@
 
 import importlib.util
 import os
-import re
 
 import pya
 
@@ -42,38 +41,18 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def um(value):
-    return "%gu" % round(value, 4)
+def load(name):
+    """A sibling script of this folder, as a module."""
+    spec = importlib.util.spec_from_file_location(name, os.path.join(HERE, name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # Netlists
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
-def read_subckt(path, name):
-    """Instances of one subcircuit: {instance: (nets, model, {parameter: value})}, w and l in um."""
-    instances, inside = {}, False
-    for line in open(path):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx":
-            nets = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            values = {key: number(value) * (1e6 if key in ("w", "l") else 1) for key, value in params.items()}
-            instances[words[0]] = (nets[:-1], nets[-1], values)
-    return instances
-
+netlist = load("netlist")
+um, read_subckt = netlist.um, netlist.read_subckt
 
 CORE = read_subckt(os.path.join(ROOT, "cells", "rovstep_core.spice"), "rovstep_core")
 BITS = [(nets, model) for nets, model, _ in CORE.values() if model.startswith("bit_")]
@@ -418,10 +397,7 @@ def bit_alone(model):
 # The core: bits west to east on one RF line, driver slices below them
 
 def load_driver_slice():
-    spec = importlib.util.spec_from_file_location("driver_slice", os.path.join(HERE, "driver_slice.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    cell, ports = module.draw_driver_slice(ly)
+    cell, ports = load("driver_slice").draw_driver_slice(ly)
     return cell, {name: box for name, (number, datatype, box) in ports.items()}
 
 
