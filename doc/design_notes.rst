@@ -96,8 +96,8 @@ The first drawn core, extracted, lost every step: at tt the RMS amplitude
 error rose from 0.05 dB on the schematic to 0.393 dB, the 4 dB step read
 3.74 dB and the 4 dB bit led by 3.4 deg (runs/crossings/extracted_before.txt,
 extracted). At ss_bcs_cold the error was 0.936 dB, past the 0.6 dB limit.
-Magic puts 15.7, 16.3, 8.4 and 16.0 fF between the ports of the 2, 1, 0.5 and
-4 dB bits, along the interleaved source and drain columns of each series
+Summed from the capacitors of that core's merged extraction, Magic puts 15.7,
+16.3, 8.4 and 16.0 fF between the ports of the 2, 1, 0.5 and 4 dB bits, along the interleaved source and drain columns of each series
 switch and its two buses, and 8 to 14 fF from each RF node to the rest. The
 capacitance across a switch adds to its off capacitance, so the attenuating
 state leaks past the T and every step comes out low and leading.
@@ -119,7 +119,11 @@ the shunt resistors, the correction branches and the five coils were free. A
 first pass with the parasitics held fixed predicted 0.385 dB and read
 0.537 dB once redrawn and extracted, because the larger switches brought
 longer buses and lines; the second pass started from that drawing and its
-prediction held within 0.03 dB. The shunt switches grew by 2 to 4 times, so
+prediction held within 0.03 dB of runs/crossings/extracted.txt. These
+predictions and the first pass's reading come from the section runs of the
+sizing script, which is not kept in the project; the sections are the same
+sp runs of the extracted netlist, cascaded with the coils, and at tt they gave
+the sparams bench's figures to the printed digits. The shunt switches grew by 2 to 4 times, so
 Ron is a smaller part of each shunt arm, and the 1 dB bit's series switch
 grew from 118 to 216 um.
 
@@ -233,3 +237,11 @@ were not wholly extracted. Fix: signoff/rovstep.toml lists sg13g2_buf_1 with
 ``parasitics = "c"``, so it is simulated from the kit's own layout as Magic
 extracts it. The idle current at tt moved from 0.035596 to 0.035598 uA
 (``signoff sim`` of idle at tt, once each way).
+
+Plot script had no matplotlib
+-----------------------------
+
+tools/plot_states.py stopped with "No module named 'matplotlib'" on this
+machine, where no Python had it. Fix: pyproject.toml names matplotlib and
+klayout as the optional extra ``plot``; CI does not plot and does not install
+it.

@@ -154,7 +154,9 @@ drawn core (Magic's extraction, capacitance only, fingers merged).
      - The core is drawn (layout/rovstep_core.py) and every row simulates
        its extraction; the estimates left rovstep_core.spice. Each bit
        states its node capacitance as measured on the extracted section
-       (120, 178, 87 and 121 fF for the 2, 1, 0.5 and 4 dB bits). The
+       (120, 178, 87 and 121 fF for the 2, 1, 0.5 and 4 dB bits, extracted,
+       from sp runs of the sections at tt in the sizing script, which is not
+       kept). The
        coils were retuned on the extracted core, and the drawn line's
        inductance, which Magic does not extract, is estimated from its
        length and taken out of each coil value (cells/rovstep.spice).

@@ -99,7 +99,8 @@ Code k = 8 d3 + 4 d2 + 2 d1 + d0 sets 0.5 k dB above the reference state. The
 core (rovstep_core) also brings out rfi, rfo and both ends of the inner coils
 (l1a l1b, l2a l2b, l3a l3b). Its eight RF nodes each return to vss through
 an rhigh of about 9.4 kOhm, 1.2 kOhm in all at tt and at most 1.7 kOhm
-(ss_cold, row dc_return of signoff/rovstep_core.toml, at most 2 kOhm), so the
+(ss_cold, extracted, row dc_return of `signoff run signoff/rovstep_core.toml`,
+at most 2 kOhm), so the
 RF pins may be AC-coupled on the chip: the row wakeup_ac_coupled holds the
 wake-up with 0.5 pF at both ports.
 
