@@ -1,6 +1,9 @@
 # rovstep build and checks
 
 export PDK := ihp-sg13g2
+# The package of this tree, whichever copy pip last installed. The planted
+# faults build in copies of the project, so no build step reinstalls it.
+export PYTHONPATH := $(CURDIR)/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := bit_2db bit_1db bit_0p5db bit_4db driver_slice
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
@@ -9,6 +12,7 @@ BENCH    ?= sparams
 CORNER   ?= tt
 # the five locked corners, and the crossings of transistors against passives that they leave out
 CORNERS   := tt,ss_hot,ff_cold,ss_cold,ss_bcs_cold
+comma := ,
 CROSSINGS := ff_lowv_hot_bcs,ff_lowv_hot_wcs,ff_wcs_hot,ff_wcs_cold,ss_bcs_hot
 
 .PHONY: all setup netlists layout extracted test check sim bits clean
@@ -36,7 +40,7 @@ build/gds/rovstep_core.gds: $(wildcard layout/*.py) $(NETLISTS)
 # transistors merged back into the kit's multi-finger devices (python/rovstep/fingers.py).
 extracted: build/extracted/rovstep_core_merged.spice
 
-build/extracted/rovstep_core_merged.spice: build/gds/rovstep_core.gds python/rovstep/fingers.py | setup
+build/extracted/rovstep_core_merged.spice: build/gds/rovstep_core.gds python/rovstep/fingers.py
 	signoff extract signoff/rovstep_core.toml rovstep_core
 	python3 -m rovstep.fingers build/extracted/rovstep_core.spice $@
 
@@ -88,6 +92,42 @@ crossings: setup netlists extracted
 	rm -rf build/crossings
 	{ echo "$$ $(CROSSINGS_SCHEMATIC)"; $(CROSSINGS_SCHEMATIC); } > runs/crossings/schematic.txt
 	{ echo "$$ $(CROSSINGS_EXTRACTED)"; $(CROSSINGS_EXTRACTED); } > runs/crossings/extracted.txt
+
+# The model's Monte Carlo yield at the five corners: sections at nominal and with
+# 30 fixed-seed mismatch samples, 10,000 model samples each, beside the whole
+# macro's 30 samples at ss_cold. Kept under runs/yield with the commands.
+.PHONY: yield
+YIELD_NOMINAL := signoff sim signoff/rovstep.toml sections --corner $(CORNERS) -j 5 --out build/yield/nominal
+YIELD_MISMATCH := signoff sim signoff/rovstep.toml sections --corner $(CORNERS) --samples 30 -j 8 --out build/yield/mismatch
+YIELD_WHOLE := signoff sim signoff/rovstep.toml sparams --corner ss_cold --samples 30 -j 8 --out build/yield/whole
+YIELD_MODEL := python3 -m rovstep yield --nominal build/yield/nominal/spec/sections \
+    --mismatch build/yield/mismatch/spec/sections --draws 10000 --seed 1
+yield: setup netlists extracted
+	@mkdir -p runs/yield
+	rm -rf build/yield
+	{ for command in "$(YIELD_NOMINAL)" "$(YIELD_MISMATCH)" "$(YIELD_WHOLE)"; do \
+	    echo "$$ $$command"; $$command || exit 1; done; } > runs/yield/runs.txt
+	@for corner in $(subst $(comma), ,$(CORNERS)); do \
+	    command="$(YIELD_MODEL) --corner $$corner"; \
+	    [ $$corner = ss_cold ] && command="$$command --whole build/yield/whole/spec/sparams"; \
+	    echo "$$command > runs/yield/$$corner.txt"; \
+	    { echo "$$ $$command"; $$command; } > runs/yield/$$corner.txt || exit 1; \
+	done
+
+# Datasheet plots from a sign-off run folder and the yield records, and sparams
+# on the extracted core without its phase-correction branches. The second runs
+# ngspice on the sign-off run's own sparams decks, because signoff sim refuses
+# a core that no longer matches its schematic.
+.PHONY: datasheet uncorrected
+SIGNOFF_RUN ?= build/signoff/rovstep/spec
+UNCORRECTED_COMMAND := python3 tools/uncorrected.py --run $(SIGNOFF_RUN) --out build/datasheet/uncorrected
+uncorrected: setup extracted
+	@mkdir -p runs/uncorrected
+	{ echo "$$ $(UNCORRECTED_COMMAND)"; $(UNCORRECTED_COMMAND); } > runs/uncorrected/sparams.txt
+
+datasheet: setup
+	python3 tools/datasheet.py --run $(SIGNOFF_RUN) --uncorrected build/datasheet/uncorrected \
+	    --yield-records runs/yield --out doc/img
 
 clean:
 	rm -rf build

@@ -245,3 +245,20 @@ tools/plot_states.py stopped with "No module named 'matplotlib'" on this
 machine, where no Python had it. Fix: pyproject.toml names matplotlib and
 klayout as the optional extra ``plot``; CI does not plot and does not install
 it.
+
+Model spread drawn state by state
+---------------------------------
+
+The first cut of the model's Monte Carlo drew each section's two states
+independently, each with its own sigma. At ss_cold it gave the RMS amplitude
+error a sigma of 0.013 dB, against 0.0051 dB over the whole macro's 30
+mismatch samples (the same seeds as lowv_yield). A mismatch shift of Rsh or
+of a switch moves both states of its bit the same way, and the step is their
+difference, so independent draws overstate it. In the 30 transistor samples
+of the sections at ss_cold the dB deviations of the two states correlate by
+0.63 (4 dB bit) to 0.99 (1 dB bit).
+
+Fix: python/rovstep/spread.py also estimates, per section, the correlation of
+its four deviations (dB and degrees in both states) and draws them jointly.
+The model's sigma at ss_cold is now 0.0043 dB (runs/yield/ss_cold.txt,
+`make yield`, model on sections of the extracted core).

@@ -27,8 +27,8 @@ this first table are from the schematic.
        (bit_2db) and 100 fF (bit_4db), well above 25 fF. Each bit states
        its node capacitance once, in its schematic, and the five coils were
        sized on the cascade of the real bits at all four corners.
-     - sparams, row return_loss at every corner. The model's per-corner
-       cascade comes with the model, which is not built yet.
+     - sparams, row return_loss at every corner, and the model bench's
+       cascade of the core's sections at every corner (model_return_loss_db).
    * - 2
      - Every step drifts the same way at a corner. A matched T sized at tt is
        off by up to 0.19 dB at ff_cold from rsil alone, and the reference
@@ -76,17 +76,24 @@ this first table are from the schematic.
        moves the phase by about 2 degrees, and one via of many leaves LVS
        matched.
      - medium
-     - No fix yet. The faults come with the model and the layout, and are
-       listed as pending.
-     - The faults check of ``signoff run``, once the faults are built.
+     - The amplitude fault halves the 4 dB bit's Rsh and is held by two
+       rows, rms_amp_err on the macro and model_rms_amp_err on the model, so
+       the slip is seen to move the model's figure (both move alike, so
+       model_agreement cannot catch it). The phase fault sits in the 4 dB
+       bit, where the lead is largest: Cb joined to vss in place of sh, which
+       reads 8.5 to 12.1 deg at the five corners. The layout fault removes
+       every contact of the 4 dB series switch's gate, not one via of many.
+     - The faults check of ``signoff run`` on both configurations (five
+       entries in signoff/rovstep.toml, one in signoff/rovstep_core.toml).
    * - 7
      - Once the core is extracted there is no bit subcircuit left, so a
        model built from per-bit decks would fall back to schematic bits.
      - medium
-     - No fix yet. The model, when built, measures each section of the core
-       between its coil ports, so it runs unchanged on schematic and
-       extracted netlists.
-     - model bench and row model_agreement, not built yet (pending).
+     - The model measures each section of the core between its coil ports
+       (benches/sections.sp, a 50 ohm port on each of the eight RF nodes), so
+       it runs unchanged on schematic and extracted netlists.
+     - model bench, rows model_agreement and model_rms_amp_err at every
+       corner.
    * - 8
      - With AC-coupled ports the pushed gate charge at power-down release
        must leave through the core's DC returns. With 0.5 pF coupling the

@@ -8,8 +8,9 @@ import os
 import sys
 from typing import Sequence
 
-from . import benches
+from . import benches, command
 from .errors import RovstepError
+from .spice import Setting
 
 PROG = "python3 -m rovstep"
 FOLDER_VARIABLE = "SIGNOFF_DIR"
@@ -59,6 +60,28 @@ def _parser() -> argparse.ArgumentParser:
     p = bench("p1db", "input 1 dB compression point and small-signal gain from p1db.txt")
     option(p, "--step-ns", 1.0, "ns", "length of each input power step")
     option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
+
+    # command benches: they simulate, so they take signoff's header and netlist
+    for name, summary in (
+        ("sections", "simulate the core's sections in both states; print each one's step at 32 GHz"),
+        ("model", "simulate the sections and the whole macro; print the cascade model's figures "
+                  "and its agreement with the macro"),
+    ):
+        sub.add_parser(name, help=summary, description=summary + " (run by signoff, which sets "
+                       "SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST)")
+
+    summary = "Monte Carlo yield of the cascade model at one corner, from sections runs"
+    p = sub.add_parser("yield", help=summary, description=summary)
+    p.add_argument("--corner", required=True, help="corner name, as in the run folders")
+    p.add_argument("--nominal", required=True, metavar="FOLDER",
+                   help="signoff output folder (spec/sections) of the nominal sections run")
+    p.add_argument("--mismatch", required=True, metavar="FOLDER",
+                   help="signoff output folder (spec/sections) of the mismatch sections runs")
+    p.add_argument("--whole", metavar="FOLDER",
+                   help="signoff output folder (spec/sparams) of whole-macro mismatch runs")
+    p.add_argument("--draws", type=int, default=10000, help="model samples (default 10000)")
+    p.add_argument("--seed", type=int, default=1, help="seed of the model samples (default 1)")
+    p.add_argument("--macro", default=command.MACRO, help=f"macro netlist (default {command.MACRO})")
     return parser
 
 
@@ -97,6 +120,25 @@ def format_figures(figures: benches.Figures) -> str:
 def main(argv: Sequence[str] | None = None) -> int:
     """Run the command line; return the exit status."""
     args = _parser().parse_args(argv)
+    if args.bench == "yield":
+        try:
+            figures, lines = command.run_yield(args.corner, args.nominal, args.mismatch, args.whole,
+                                               args.draws, args.seed, args.macro)
+            text = format_figures(figures) + "\n".join(lines) + "\n"
+        except (RovstepError, OSError) as exc:
+            print(f"{PROG} yield: error: {exc}", file=sys.stderr)
+            return 1
+        sys.stdout.write(text)
+        return 0
+    if args.bench in ("sections", "model"):
+        run = command.run_sections if args.bench == "sections" else command.run_model
+        try:
+            text = format_figures(run(Setting.from_environment()))
+        except (RovstepError, OSError) as exc:
+            print(f"{PROG} {args.bench}: error: {exc}", file=sys.stderr)
+            return 1
+        sys.stdout.write(text)
+        return 0
     folder = args.folder or os.environ.get(FOLDER_VARIABLE, "")
     try:
         if not folder:

@@ -168,9 +168,8 @@ def bit_steps(s: np.ndarray, freqs_hz: np.ndarray, at_hz: float = CENTRE_HZ) -> 
     )
 
 
-def sparam_figures(states: Mapping[int, skrf.Network], at_hz: float = CENTRE_HZ) -> SParamFigures:
-    """Compute every small-signal figure of a 16-state set ``{code: Network}``."""
-    freqs, s = stack_states(states)
+def state_figures(freqs: np.ndarray, s: np.ndarray, at_hz: float = CENTRE_HZ) -> SParamFigures:
+    """Compute every small-signal figure of S of shape (16, n_freq, 2, 2) in code order."""
     i = grid_index(freqs, at_hz)
     return SParamFigures(
         rms_amp_err=worst_rms(amplitude_error_db(s), freqs),
@@ -179,3 +178,9 @@ def sparam_figures(states: Mapping[int, skrf.Network], at_hz: float = CENTRE_HZ)
         return_loss=worst_return_loss(s, freqs),
         bits=bit_steps(s, freqs, at_hz),
     )
+
+
+def sparam_figures(states: Mapping[int, skrf.Network], at_hz: float = CENTRE_HZ) -> SParamFigures:
+    """Compute every small-signal figure of a 16-state set ``{code: Network}``."""
+    freqs, s = stack_states(states)
+    return state_figures(freqs, s, at_hz)

@@ -166,6 +166,29 @@ def read_touchstone(path: PathLike, freqs_hz: np.ndarray | None = None) -> skrf.
     return network
 
 
+def write_touchstone(path: PathLike, freqs_hz: np.ndarray, s: np.ndarray, title: str) -> Path:
+    """Write a 2-port Touchstone version 1 file in the layout of ngspice ``wrs2p``.
+
+    ``s`` has shape (n, 2, 2); rows hold S11, S21, S12, S22 as real and
+    imaginary parts.  ``title`` goes into the first comment line.
+    """
+    path = Path(path)
+    freqs_hz = np.asarray(freqs_hz, dtype=float)
+    s = np.asarray(s, dtype=complex)
+    if s.shape != (len(freqs_hz), 2, 2):
+        raise TouchstoneError(f"{path}: S of shape {s.shape} is not {len(freqs_hz)} 2-port rows")
+    if not np.isfinite(s).all():
+        raise TouchstoneError(f"{path}: S-parameters are not finite")
+    lines = [f"!{title}", "# Hz S RI R 50"]
+    for f, m in zip(freqs_hz, s):
+        values = [f]
+        for z in (m[0, 0], m[1, 0], m[0, 1], m[1, 1]):
+            values += [z.real, z.imag]
+        lines.append(" ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(lines) + "\n", encoding="ascii")
+    return path
+
+
 def read_state_set(folder: PathLike, freqs_hz: np.ndarray | None = None) -> dict[int, skrf.Network]:
     """Read the 16 state files ``code_00.s2p`` ... ``code_15.s2p`` of ``folder``.
 

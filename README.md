@@ -47,7 +47,7 @@ ss_cold and ff_cold.
 | Wake-up, ports AC-coupled through 0.5 pF | at most 10 ns | 1.44 ns | 2.48 ns (ss_cold) |
 | Static supply current | at most 1 uA (tt) | 0.036 uA | |
 | Input 1 dB compression, reference state | at least 8 dBm (stretch, tt) | 10.7 dBm | |
-| Model against transistors | within 0.15 dB | not built | |
+| Model against transistors | within 0.15 dB | 0.0002 dB | 0.0002 dB (see below) |
 | DC return of the RF line (core, own row) | at most 2 kOhm | 1.18 kOhm | 1.70 kOhm (ss_cold) |
 
 The core is 23,967 um2 (rovstep_core.area_um2 of
@@ -68,6 +68,51 @@ The drawn core (tools/plot_layout.py on build/gds/rovstep_core.gds): the RF
 line on TopMetal2 along the top edge with the coil pins on it, the four bits
 below it in the order 2, 1, 0.5 and 4 dB, and the driver bank along the
 bottom edge.
+
+## Cascade model and yield
+
+The model (python/rovstep/model.py) sees the core as four sections, one bit
+each, between its coil ports. The model bench (`python3 -m rovstep model`,
+bench model of signoff/rovstep.toml) simulates benches/sections.sp through
+signoff's corner header and the extracted core: one sp run with all four bits
+low and one with all four high, with a 50 ohm port on each of the eight RF
+nodes, so every section is seen in both of its states. Each section becomes a
+2-port Touchstone file, the coils and the wiring inductance are read from
+cells/rovstep.spice, and the line is cascaded as ABCD matrices for the 16
+codes. The coils use the coil_q15 model (series resistance 2 pi 32 GHz L / 15).
+The cascade goes through the same RMS formulas as the sparams bench. The same
+command then simulates the whole macro with the sparams deck and prints
+agreement_db, the difference of the two RMS amplitude errors. The coupling
+between sections that the cascade leaves out is printed as
+section_coupling_db; it is -83 dB at tt and ss_bcs_cold, and the model agrees
+with the whole macro to 0.0002 dB there (`signoff sim signoff/rovstep.toml
+model --corner tt`, extracted). A project row holds the model's own RMS
+amplitude error to 0.6 dB, so a slip in a section shows in the model as well.
+
+Mismatch spread comes from transistor Monte Carlo of the sections. `make
+yield` runs the sections bench at each corner once at nominal and for 30
+mismatch samples with seeds 1 to 30 (the kit's mismatch models of the MOS,
+resistor and capacitor libraries). For each section and state it takes the
+sigma of |S21| in dB and of its phase at every frequency, and for each
+section the correlation of those four deviations. The two states of a section
+move together (correlation 0.55 to 0.99 in dB), so drawing them independently
+would overstate the spread about threefold. It then draws 10,000 model samples
+with seed 1 and counts them against 0.6 dB and 7 deg. The records are in
+runs/yield with the commands that made them (model, on sections of the
+extracted core):
+
+| Corner | Nominal | Mean | Sigma | Largest | Largest phase | Within 0.6 dB and 7 deg |
+|---|---|---|---|---|---|---|
+| tt | 0.034 dB | 0.035 dB | 0.0051 dB | 0.055 dB | 1.87 deg | 10,000 of 10,000 |
+| ss_hot | 0.102 dB | 0.102 dB | 0.0028 dB | 0.112 dB | 1.57 deg | 10,000 of 10,000 |
+| ff_cold | 0.314 dB | 0.314 dB | 0.0063 dB | 0.340 dB | 2.77 deg | 10,000 of 10,000 |
+| ss_cold | 0.150 dB | 0.150 dB | 0.0043 dB | 0.168 dB | 1.74 deg | 10,000 of 10,000 |
+| ss_bcs_cold | 0.225 dB | 0.225 dB | 0.0044 dB | 0.242 dB | 3.93 deg | 10,000 of 10,000 |
+
+At ss_cold every model sample is also within the 0.7 dB low-voltage bar. The
+whole macro's 30 mismatch samples there (the lowv_yield samples, rerun by
+`make yield`) give a mean of 0.148 dB, a sigma of 0.0051 dB and at most
+0.157 dB, beside the model's 0.150, 0.0043 and 0.168 dB.
 
 ## Coils to place
 
@@ -122,18 +167,27 @@ it through `signoff extract` and merges the fingers of each transistor
 designing. Longer runs are kept under runs/ with the commands that made
 them and are not part of CI: `make bits` (each bit alone at the five
 corners), `make crossings` (the five crossings and the five corners, on the
-schematic and on the extracted core) and `make fingers` (sparams at the five corners on the
-merged and on Magic's single-finger netlist). tools/plot_layout.py and
-tools/plot_states.py make the PNGs in doc/img; they need matplotlib and
-KLayout's Python module (`python3 -m pip install -e ".[plot]"`). CI runs
-`bash .ci/run`.
+schematic and on the extracted core), `make fingers` (sparams at the five
+corners on the merged and on Magic's single-finger netlist), `make yield`
+(the model's Monte Carlo, above) and `make uncorrected` (sparams on the
+extracted core with its phase-correction branches removed). `make datasheet`
+redraws the plots of doc/datasheet.rst from a sign-off run folder
+(build/signoff/rovstep/spec by default) and the yield records. The plot
+scripts in tools/ need matplotlib and KLayout's Python module
+(`python3 -m pip install -e ".[plot]"`). CI runs `bash .ci/run`.
 
 The project needs `signoff`, the sign-off command installed on this machine.
 It runs the benches at every corner of the locked limits and judges each
 figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-Today the verdict of signoff/rovstep.toml is SIGNOFF OPEN, because the items in
-signoff/pending (the model and its agreement row, the yield records, three
-planted faults and the datasheet) are not built yet.
+Both configurations, signoff/rovstep.toml and signoff/rovstep_core.toml, end
+with SIGNOFF PASS, and signoff/pending holds no row. Each configuration also
+plants its faults in a copy of the project (tests/faults): the 4 dB bit's
+shunt resistor at half length (rows rms_amp_err and model_rms_amp_err), its
+correction capacitor Cb joined to vss (rms_phase_err), pd of the 4 dB driver
+slice tied to vss (function_typical) and the 4 dB series switch's gate left
+without contacts (lvs).
+
+The datasheet for integrating the macro is doc/datasheet.rst.
 
 ## Files
 
@@ -141,10 +195,10 @@ planted faults and the datasheet) are not built yet.
 |---|---|
 | cells/ | leaf schematics and symbols (bits, driver slice), core, coil and macro netlists |
 | layout/ | KLayout scripts that draw the core and the driver slice from the kit's PCells |
-| tools/ | plot scripts for doc/img |
+| tools/ | plot scripts for doc/img, and the run without correction branches |
 | benches/ | ngspice testbenches |
-| python/rovstep/ | Touchstone reading, RMS metrics, envelope demodulation, bench post-processing |
+| python/rovstep/ | Touchstone reading, RMS metrics, envelope demodulation, bench post-processing, the cascade model and its Monte Carlo |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults) |
 | signoff/ | sign-off configurations (the macro, the drawn core, the crossings), the locked limits and the pending list |
-| doc/ | design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, plots |
 | runs/ | recorded runs with the commands that made them |
