@@ -29,8 +29,8 @@ Every figure below comes from the extracted core: Magic's extraction of the
 drawn rovstep_core (capacitance only), with the fingers of each transistor
 merged back into the kit's multi-finger device, between the five coils and
 the estimated inductance of the drawn RF line. They were made by
-`signoff run signoff/rovstep.toml` on the commit that added this table; the
-full table per corner is runs/signoff/values.csv. Worst is the worst of the
+`signoff run signoff/rovstep.toml`, last in CI on a fresh clone of commit
+aa75283; the full table per corner is runs/signoff/values.csv. Worst is the worst of the
 five corners tt, ss_hot, ff_cold, ss_cold and ss_bcs_cold. The DC return row
 is the drawn core's own, from `signoff run signoff/rovstep_core.toml` at tt,
 ss_cold and ff_cold.
@@ -47,7 +47,8 @@ ss_cold and ff_cold.
 | Wake-up, ports AC-coupled through 0.5 pF | at most 10 ns | 1.44 ns | 2.48 ns (ss_cold) |
 | Static supply current | at most 1 uA (tt) | 0.036 uA | |
 | Input 1 dB compression, reference state | at least 8 dBm (stretch, tt) | 10.7 dBm | |
-| Model against transistors | within 0.15 dB | 0.0002 dB | 0.0002 dB (see below) |
+| Model against transistors | within 0.15 dB | 0.00015 dB | 0.00020 dB (ff_cold) |
+| RMS amplitude error of the model (own row) | at most 0.6 dB | 0.034 dB | 0.314 dB (ff_cold) |
 | DC return of the RF line (core, own row) | at most 2 kOhm | 1.18 kOhm | 1.70 kOhm (ss_cold) |
 
 The core is 23,967 um2 (rovstep_core.area_um2 of

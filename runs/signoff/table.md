@@ -10,6 +10,7 @@
 | as function_typical, at every corner | at most 0.6 | 0.29473 | dB | ff_cold | 0.023968 | 0.29473 | met |
 | time from power-down release to the 32 GHz output envelope staying within 0.2 dB of its final reference-state level | at most 10 | 2.2875 | ns | ss_cold | 1.1313 | 2.2875 | met |
 | largest static supply current over the 16 codes and power-down, from a settled transient | at most 1 | 0.035598 | uA | tt | 0.035598 | 0.035598 | met |
-| absolute difference between the model's cascaded and the whole circuit's simulated 16-state RMS amplitude error | at most 0.15 |  | dB |  |  |  | not measured |
+| absolute difference between the model's cascaded and the whole circuit's simulated 16-state RMS amplitude error | at most 0.15 | 0.00019771 | dB | ff_cold | 4.2133e-05 | 0.00019771 | met |
 | input 1 dB compression point of the reference state at 32 GHz | at least 8 | 10.741 | dBm | tt | 10.741 | 10.741 | met (stretch) |
 | as wakeup, with both RF ports AC-coupled through 0.5 pF | at most 10 | 2.475 | ns | ss_cold | 1.1313 | 2.475 | met |
+| RMS amplitude error of the 15 attenuated states of the cascade model, as rms_amp_err | at most 0.6 | 0.31448 | dB | ff_cold | 0.034475 | 0.31448 | met |
