@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from rovstep import metrics, switching  # noqa: E402
-from rovstep.benches import GHZ, NS, R_PORT, release_time  # noqa: E402
+from rovstep.benches import GHZ, NS, power_steps, release_time  # noqa: E402
 from rovstep.envelope import demodulate  # noqa: E402
 from rovstep.touchstone import read_state_set  # noqa: E402
 from rovstep.wrdata import read_table  # noqa: E402
@@ -137,14 +137,9 @@ def plot_wakeup(run, out):
 # compression of the reference state at tt
 def plot_compression(run, out):
     table = read_table(run / "p1db" / "tt" / "p1db.txt", ("time", "v(src)", "v(rf_out)"))
-    source, output = demodulate(table.time, table.column(1), CARRIER), demodulate(
-        table.time, table.column(2), CARRIER)
     steps = int(np.floor(table.time[-1] / NS + 1e-6))
-    p_in, p_out = np.empty(steps), np.empty(steps)
-    for k in range(steps):
-        start, stop = (k + 0.5) * NS, (k + 1) * NS
-        p_in[k] = 10 * np.log10((source.level(start, stop).amplitude / 2) ** 2 / (2 * R_PORT) / 1e-3)
-        p_out[k] = 10 * np.log10(output.level(start, stop).amplitude ** 2 / (2 * R_PORT) / 1e-3)
+    p_in, p_out = power_steps(table.time, table.column(1), table.column(2), steps, NS, CARRIER,
+                              str(table.path))
     gain = p_out - p_in
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.0))

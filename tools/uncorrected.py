@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +11,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from rovstep import RovstepError  # noqa: E402
 from rovstep.benches import run_sparams  # noqa: E402
+from rovstep.spice import run_ngspice  # noqa: E402
+from rovstep.touchstone import N_STATES, state_file_name  # noqa: E402
 
 MERGED = ROOT / "build" / "extracted" / "rovstep_core_merged.spice"
 UNCORRECTED = ROOT / "build" / "extracted" / "rovstep_core_uncorrected.spice"
@@ -112,16 +113,18 @@ def prepare(run: Path, out: Path, corner: str, merged: str, uncorrected: str) ->
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text((source / "run.sp").read_text())
     (folder / "cells.spice").write_text(cells[:start] + uncorrected + cells[end:])
-    for stale in folder.glob("code_*.s2p"):
-        stale.unlink()
     return folder
 
 
-def simulate(folder: Path) -> subprocess.CompletedProcess:
+def simulate(folder: Path) -> str:
+    """Run the copied deck of one corner; return its figures as one line, or the error."""
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.parent))
-    with open(folder / "run.log", "w") as log:
-        return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=environment)
+    try:
+        run_ngspice(folder, [state_file_name(code) for code in range(N_STATES)], environment)
+        figures = run_sparams(folder)
+    except RovstepError as exc:
+        return f"error: {exc}"
+    return ", ".join(f"{name}={value:.5g}" for name, value in figures)
 
 
 def main(argv=None) -> int:
@@ -156,16 +159,9 @@ def main(argv=None) -> int:
         results = list(pool.map(simulate, folders))
 
     status = 0
-    for corner, folder, result in zip(corners, folders, results):
-        try:
-            if result.returncode:
-                raise RovstepError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-            figures = run_sparams(folder)
-        except RovstepError as exc:
-            print(f"sparams {corner}: {exc}")
-            status = 1
-            continue
-        print(f"sparams {corner}: " + ", ".join(f"{name}={value:.5g}" for name, value in figures))
+    for corner, result in zip(corners, results):
+        print(f"sparams {corner}: {result}")
+        status |= result.startswith("error: ")
     print(f"Extracted core without correction branches, decks of {args.run}; runs in {args.out}")
     return status
 

@@ -276,16 +276,7 @@ def p1db_figures(
         )
     if t[0] > step_s / 2 + _END_RTOL * step_s:
         raise BenchError(f"{source}: record starts at {t[0] / NS:.6g} ns, after the first window")
-    env_src = demodulate(t, v_src, carrier_hz)
-    env_out = demodulate(t, v_out, carrier_hz)
-    p_in = np.empty(n_steps)
-    p_out = np.empty(n_steps)
-    for k in range(n_steps):
-        t0, t1 = (k + 0.5) * step_s, (k + 1) * step_s
-        a_src = _level(env_src, t0, t1, f"{source}: step {k}, v(src)").amplitude
-        a_out = _level(env_out, t0, t1, f"{source}: step {k}, v(rf_out)").amplitude
-        p_in[k] = 10 * np.log10((a_src / 2) ** 2 / (2 * R_PORT) / 1e-3)
-        p_out[k] = 10 * np.log10(a_out ** 2 / (2 * R_PORT) / 1e-3)
+    p_in, p_out = power_steps(t, v_src, v_out, n_steps, step_s, carrier_hz, source)
     if not (np.diff(p_in) > 0).all():
         k = int(np.argmin(np.diff(p_in) > 0)) + 1
         raise BenchError(f"{source}: v(src) does not step up at step {k}")
@@ -300,6 +291,22 @@ def p1db_figures(
     k = int(below[0]) + 1
     ip1db = p_in[k - 1] + (target - gain[k - 1]) * (p_in[k] - p_in[k - 1]) / (gain[k] - gain[k - 1])
     return [("ip1db_dbm", float(ip1db)), ("gain_db", float(gain[0]))]
+
+
+def power_steps(t, v_src, v_out, n_steps: int, step_s: float, carrier_hz: float,
+                source: str) -> tuple[np.ndarray, np.ndarray]:
+    """Available input and output power (dBm) of each step, over its last half."""
+    env_src = demodulate(t, v_src, carrier_hz)
+    env_out = demodulate(t, v_out, carrier_hz)
+    p_in = np.empty(n_steps)
+    p_out = np.empty(n_steps)
+    for k in range(n_steps):
+        t0, t1 = (k + 0.5) * step_s, (k + 1) * step_s
+        a_src = _level(env_src, t0, t1, f"{source}: step {k}, v(src)").amplitude
+        a_out = _level(env_out, t0, t1, f"{source}: step {k}, v(rf_out)").amplitude
+        p_in[k] = 10 * np.log10((a_src / 2) ** 2 / (2 * R_PORT) / 1e-3)
+        p_out[k] = 10 * np.log10(a_out ** 2 / (2 * R_PORT) / 1e-3)
+    return p_in, p_out
 
 
 def run_p1db(folder: PathLike, **options) -> Figures:

@@ -117,35 +117,29 @@ def format_figures(figures: benches.Figures) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _text(args: argparse.Namespace) -> str:
+    """The printed output of the bench or command named by ``args.bench``."""
+    if args.bench == "yield":
+        figures, lines = command.run_yield(args.corner, args.nominal, args.mismatch, args.whole,
+                                           args.draws, args.seed, args.macro)
+        return format_figures(figures) + "\n".join(lines) + "\n"
+    if args.bench in ("sections", "model"):
+        run = command.run_sections if args.bench == "sections" else command.run_model
+        return format_figures(run(Setting.from_environment()))
+
+    folder = args.folder or os.environ.get(FOLDER_VARIABLE, "")
+    if not folder:
+        raise RovstepError(f"no FOLDER given and {FOLDER_VARIABLE} is not set")
+    if not os.path.isdir(folder):
+        raise RovstepError(f"{folder}: no such folder")
+    return format_figures(compute(args, folder))
+
+
 def main(argv: Sequence[str] | None = None) -> int:
     """Run the command line; return the exit status."""
     args = _parser().parse_args(argv)
-    if args.bench == "yield":
-        try:
-            figures, lines = command.run_yield(args.corner, args.nominal, args.mismatch, args.whole,
-                                               args.draws, args.seed, args.macro)
-            text = format_figures(figures) + "\n".join(lines) + "\n"
-        except (RovstepError, OSError) as exc:
-            print(f"{PROG} yield: error: {exc}", file=sys.stderr)
-            return 1
-        sys.stdout.write(text)
-        return 0
-    if args.bench in ("sections", "model"):
-        run = command.run_sections if args.bench == "sections" else command.run_model
-        try:
-            text = format_figures(run(Setting.from_environment()))
-        except (RovstepError, OSError) as exc:
-            print(f"{PROG} {args.bench}: error: {exc}", file=sys.stderr)
-            return 1
-        sys.stdout.write(text)
-        return 0
-    folder = args.folder or os.environ.get(FOLDER_VARIABLE, "")
     try:
-        if not folder:
-            raise RovstepError(f"no FOLDER given and {FOLDER_VARIABLE} is not set")
-        if not os.path.isdir(folder):
-            raise RovstepError(f"{folder}: no such folder")
-        text = format_figures(compute(args, folder))
+        text = _text(args)
     except (RovstepError, OSError) as exc:
         print(f"{PROG} {args.bench}: error: {exc}", file=sys.stderr)
         return 1

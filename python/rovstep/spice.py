@@ -71,20 +71,29 @@ def compose(deck: PathLike, setting: Setting) -> str:
 def run_deck(deck: PathLike, setting: Setting, folder: PathLike, outputs: Sequence[str]) -> Path:
     """Run ``deck`` composed with ``setting`` in ``folder``; return the folder.
 
-    The run must end with status 0, print no error, and leave every file
-    named in ``outputs``; otherwise :class:`BenchError` names the log.
-    Each call writes run.sp and run.log in ``folder``.
+    Each call writes run.sp and run.log in ``folder``; see :func:`run_ngspice`.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(compose(deck, setting), encoding="ascii")
+    return run_ngspice(folder, outputs)
+
+
+def run_ngspice(folder: PathLike, outputs: Sequence[str],
+                environment: Mapping[str, str] | None = None) -> Path:
+    """Run ``folder``/run.sp in ngspice, logging to run.log; return the folder.
+
+    The run must end with status 0, print no error, and leave every file
+    named in ``outputs``; otherwise :class:`BenchError` names the log.
+    """
+    folder = Path(folder)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(compose(deck, setting), encoding="ascii")
     log = folder / "run.log"
     with open(log, "w", encoding="ascii", errors="replace") as stream:
         status = subprocess.run(
             ["ngspice", "-b", "run.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-            stdin=subprocess.DEVNULL,
+            stdin=subprocess.DEVNULL, env=None if environment is None else dict(environment),
         ).returncode
     if status != 0:
         raise BenchError(f"{log}: ngspice ended with status {status}")

@@ -188,7 +188,7 @@ def yield_record(nominal: SectionSet, samples: Sequence[SectionSet], gaps: Seque
     samples at the same corner, printed beside the model's spread.
     """
     spread = estimate(samples)
-    centre = np.argmin(np.abs(freqs_hz - metrics.CENTRE_HZ))
+    centre = metrics.grid_index(freqs_hz, metrics.CENTRE_HZ)
     amplitude, phase = monte_carlo(nominal, spread, gaps, freqs_hz, count, seed)
     nominal_amp, nominal_phase = worst_errors(cascade({k: v[None] for k, v in nominal.items()},
                                                       gaps, freqs_hz), freqs_hz)
