@@ -28,13 +28,18 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlists $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# The layout script reads every device size from the leaf netlists.
+# The layout script reads every device size from the leaf netlists. The kit's PCell
+# library writes and deletes one fixed file in Python's temporary folder as it loads,
+# so every KLayout run gets a folder of its own under build/: builds of several
+# copies at once (the faults check) would otherwise race on that file.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_TMP  := $(CURDIR)/build/tmp/klayout
+KLAYOUT      := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout
 layout: build/gds/rovstep_core.gds
 
 build/gds/rovstep_core.gds: $(wildcard layout/*.py) $(NETLISTS)
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/rovstep_core.py
+	@mkdir -p build/gds $(KLAYOUT_TMP)
+	$(KLAYOUT) -zz -r layout/rovstep_core.py
 
 # Magic's extraction, matched to the schematic by signoff, then its single-finger
 # transistors merged back into the kit's multi-finger devices (python/rovstep/fingers.py).
