@@ -65,7 +65,7 @@ build/setup.stamp: pyproject.toml
 	python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
 	@touch $@
 
-test: setup
+test: setup layout
 	python3 -m pytest tests -q
 
 check: netlists layout extracted test

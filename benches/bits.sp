@@ -5,6 +5,7 @@ rovstep bits alone: step and phase of each bit in its own section
 .include ../build/netlists/bit_4db.spice
 .include ../build/netlists/driver_slice.spice
 .include ../cells/coil_q15.spice
+.include ../cells/rovstep.spice
 
 * Each bit sits between 50 ohm ports with the coil halves it sees in the
 * cascade (the whole end coil where it is at an end, wiring inductance
@@ -18,6 +19,9 @@ rovstep bits alone: step and phase of each bit in its own section
 Vdd vdd 0 {vdd}
 Vbuffers vbuf 0 {vdd}
 
+* each bit's RF ground through the estimate of its drawn path, as in the macro
+Xground gnd_0p5db gnd_1db gnd_2db gnd_4db 0 rf_ground
+
 * control, through a buffer and the real slices
 Vcontrol scontrol 0 pulse({attenuate*vdd} {vdd-attenuate*vdd} 1u 50p 50p 1u 2u)
 Xbuffer control scontrol vbuf 0 sg13g2_buf_1
@@ -26,7 +30,7 @@ Xbuffer control scontrol vbuf 0 sg13g2_buf_1
 Xcoil_2db_left p1_2db in_2db coil_q15 l=172p
 Xwire_2db_in in_2db 0 cparasitic c=12.9f
 Xwire_2db_across in_2db out_2db cparasitic c=16.7f
-Xbit_2db in_2db out_2db ser_2db shu_2db 0 bit_2db
+Xbit_2db in_2db out_2db ser_2db shu_2db gnd_2db 0 bit_2db
 Xwire_2db_out out_2db 0 cparasitic c=13.5f
 Xcoil_2db_right out_2db p2_2db coil_q15 l=157.5p
 Xslice_2db control 0 ser_2db shu_2db vdd 0 driver_slice
@@ -37,7 +41,7 @@ Vport2 p2_2db 0 dc 0 ac 1 portnum 2 z0 50
 Xcoil_1db_left p3_1db in_1db coil_q15 l=157.5p
 Xwire_1db_in in_1db 0 cparasitic c=19.1f
 Xwire_1db_across in_1db out_1db cparasitic c=29.7f
-Xbit_1db in_1db out_1db ser_1db shu_1db 0 bit_1db
+Xbit_1db in_1db out_1db ser_1db shu_1db gnd_1db 0 bit_1db
 Xwire_1db_out out_1db 0 cparasitic c=21.0f
 Xcoil_1db_right out_1db p4_1db coil_q15 l=91.5p
 Xslice_1db control 0 ser_1db shu_1db vdd 0 driver_slice
@@ -48,7 +52,7 @@ Vport4 p4_1db 0 dc 0 ac 1 portnum 4 z0 50
 Xcoil_0p5db_left p5_0p5db in_0p5db coil_q15 l=91.5p
 Xwire_0p5db_in in_0p5db 0 cparasitic c=10.1f
 Xwire_0p5db_across in_0p5db out_0p5db cparasitic c=12.4f
-Xbit_0p5db in_0p5db out_0p5db ser_0p5db shu_0p5db 0 bit_0p5db
+Xbit_0p5db in_0p5db out_0p5db ser_0p5db shu_0p5db gnd_0p5db 0 bit_0p5db
 Xwire_0p5db_out out_0p5db 0 cparasitic c=11.4f
 Xcoil_0p5db_right out_0p5db p6_0p5db coil_q15 l=112p
 Xslice_0p5db control 0 ser_0p5db shu_0p5db vdd 0 driver_slice
@@ -59,7 +63,7 @@ Vport6 p6_0p5db 0 dc 0 ac 1 portnum 6 z0 50
 Xcoil_4db_left p7_4db in_4db coil_q15 l=112p
 Xwire_4db_in in_4db 0 cparasitic c=10.7f
 Xwire_4db_across in_4db out_4db cparasitic c=13.9f
-Xbit_4db in_4db out_4db ser_4db shu_4db 0 bit_4db
+Xbit_4db in_4db out_4db ser_4db shu_4db gnd_4db 0 bit_4db
 Xwire_4db_out out_4db 0 cparasitic c=14.1f
 Xcoil_4db_right out_4db p8_4db coil_q15 l=184p
 Xslice_4db control 0 ser_4db shu_4db vdd 0 driver_slice

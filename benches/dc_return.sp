@@ -2,7 +2,9 @@ rovstep core DC return of the RF line, reference state
 
 .include ../cells/coil_q15.spice
 
-xcore rfi rfo l1a l1b l2a l2b l3a l3b d0 d1 d2 d3 pd vdd 0 rovstep_core
+* The bits' RF grounds are tied straight to vss; their estimated paths, an ohm or
+* two each, change nothing at DC.
+xcore rfi rfo l1a l1b l2a l2b l3a l3b 0 0 0 0 d0 d1 d2 d3 pd vdd 0 rovstep_core
 vdd vdd 0 {vdd}
 
 * inner coils, so the eight RF nodes form one DC net as on the chip

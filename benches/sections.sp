@@ -1,8 +1,10 @@
 rovstep core sections: 50 ohm ports on the eight RF nodes, reference and full attenuation
+.include ../cells/rovstep.spice
 
 .param state=0
 
-Xdut rfi rfo l1a l1b l2a l2b l3a l3b d0 d1 d2 d3 pd vdd 0 rovstep_core
+Xdut rfi rfo l1a l1b l2a l2b l3a l3b gnd0 gnd1 gnd2 gnd3 d0 d1 d2 d3 pd vdd 0 rovstep_core
+Xground gnd0 gnd1 gnd2 gnd3 0 rf_ground
 Vdd vdd 0 {vdd}
 Vbuffers vbuf 0 {vdd}
 

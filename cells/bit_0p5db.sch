@@ -9,7 +9,8 @@ C {iopin.sym} -520 -420 0 1 {name=p1 lab=in}
 C {iopin.sym} -520 -380 0 1 {name=p2 lab=out}
 C {ipin.sym} -520 -340 0 0 {name=p3 lab=ser}
 C {ipin.sym} -520 -300 0 0 {name=p4 lab=shu}
-C {iopin.sym} -520 -260 0 1 {name=p5 lab=vss}
+C {iopin.sym} -520 -260 0 1 {name=p5 lab=gnd}
+C {iopin.sym} -520 -220 0 1 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms l=0.13u w=86.76u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X
 as=17.21p ad=16.48p ps=105.9u pd=100.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -39,7 +40,7 @@ as=1.958p ad=1.094p ps=12.88u pd=6.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 250 0 0 {name=l18 lab=sh}
 C {lab_pin.sym} -20 280 0 1 {name=l19 lab=gp}
-C {lab_pin.sym} 20 310 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 20 310 0 0 {name=l20 lab=gnd}
 C {lab_pin.sym} 20 280 0 0 {name=l21 lab=vss}
 T {Ron 115 ohm, a small part of the shunt arm, since Ron and rsil part ways at the crossings} 60 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 280 0 0 {name=Rgp w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -56,6 +57,6 @@ C {lab_pin.sym} 480 310 0 0 {name=l27 lab=x}
 T {108 fF, grounded through Mp when attenuating, floats in the reference state} 505 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 760 280 0 0 {name=Rs w=0.5e-6 l=74.22e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 250 0 0 {name=l28 lab=x}
-C {lab_pin.sym} 760 310 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 760 310 0 0 {name=l29 lab=gnd}
 T {1038 ohm sets the depth of the correction and keeps it off the reference path} 785 270 0 0 0.2 0.2 {}
 C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 87 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}

@@ -2,13 +2,18 @@
 
 * The coils sit outside the core, so each RF node gets its own DC return to
 * vss. Wiring capacitance comes from the extracted layout.
-.subckt rovstep_core rfi rfo l1a l1b l2a l2b l3a l3b d0 d1 d2 d3 pd vdd vss
+*
+* gndK is the RF ground of the bit that dK drives: its shunt switch source and
+* its correction resistor end, drawn as a TopMetal2 island of its own. The
+* switch bodies and every substrate tap stay on vss, so the macro joins each
+* gndK to vss through the estimate of its drawn path (rf_ground in rovstep.spice).
+.subckt rovstep_core rfi rfo l1a l1b l2a l2b l3a l3b gnd0 gnd1 gnd2 gnd3 d0 d1 d2 d3 pd vdd vss
 
 * bits
-Xbit2 rfi l1a ser2 shu2 vss bit_2db
-Xbit1 l1b l2a ser1 shu1 vss bit_1db
-Xbit0 l2b l3a ser0 shu0 vss bit_0p5db
-Xbit3 l3b rfo ser3 shu3 vss bit_4db
+Xbit2 rfi l1a ser2 shu2 gnd2 vss bit_2db
+Xbit1 l1b l2a ser1 shu1 gnd1 vss bit_1db
+Xbit0 l2b l3a ser0 shu0 gnd0 vss bit_0p5db
+Xbit3 l3b rfo ser3 shu3 gnd3 vss bit_4db
 
 * driver bank
 Xslice2 d2 pd ser2 shu2 vdd vss driver_slice

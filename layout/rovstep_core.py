@@ -1,16 +1,21 @@
 # Layout of rovstep_core from the kit's PCells, sized from the netlists.
 
 import importlib.util
+import math
 import os
+import sys
 
 import pya
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "python"))
 
-# klayout -rd cell=bit_2db draws one bit alone, with pins in, out, ser, shu and vss
-TOP = globals().get("cell", "rovstep_core")
+from rovstep import wiring  # noqa: E402
+
+TOP = "rovstep_core"
 OUT = globals().get("out", os.path.join(ROOT, "build", "gds", TOP + ".gds"))
+REPORT = os.path.splitext(OUT)[0] + "_wiring.txt"
 
 GRID = 0.005
 LAYERS = {
@@ -31,10 +36,20 @@ CUTS = {
 BUS = 0.7            # switch drain and source buses
 BAR = 0.4            # gate poly bar
 LINE_GAP = 4.0       # break in the RF line over each series switch
-STUB = 3.0           # stub to a coil pin
-GROUND_GAP = 2.5     # RF line to the TopMetal2 ground strips
-GROUND_WIDTH = 3.0
-BIT_SPACE = 2.0
+SLOT = 3.0           # RF line to the grounds beside it
+NORTH = 6.0          # width of the vss ground north of the line
+STUB = 3.0           # width of a stub to a coil pin
+BREAK = 3.0          # between the line sections at a coil
+ISLAND_GAP = 5.0     # between two bits' grounds; TM2.bR asks 5 um along runs over 50 um
+LEG_CLEAR = 2.0      # lower metal of a leg to the next break
+PAD = (4.0, 3.0)     # least ground pad under a shunt switch, wide by high
+TAP_PAD = 2.0        # ground pad at a correction resistor's end
+TAIL = 3.0           # row along the south edge for a correction resistor laid flat
+MARGIN = 0.25        # a bit's content to the edge of its ground
+STRAP_GAPS = (0, 2)  # the gaps after the first and third bit carry vdd, vss and pd down
+SLIT = 3.0           # opening in a ground wider than 30 um both ways (Slt.c)
+STRAP = 0.7          # supply and pd straps down the gaps
+STRAP_PITCH = 1.3
 
 
 def snap(value):
@@ -58,6 +73,7 @@ CORE = read_subckt(os.path.join(ROOT, "cells", "rovstep_core.spice"), "rovstep_c
 BITS = [(nets, model) for nets, model, _ in CORE.values() if model.startswith("bit_")]
 DRIVER_INPUT = {nets[2]: nets[0] for nets, model, _ in CORE.values() if model == "driver_slice"}
 BIAS = {nets[0]: values for nets, model, values in CORE.values() if model == "rhigh"}
+TECH = wiring.read_interconnect()
 
 
 # Layout primitives
@@ -90,8 +106,8 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(cell, child, x, y):
-    trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
+def place(cell, child, x, y, rotation=0):
+    trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
     cell.insert(pya.DCellInstArray(child.cell_index(), trans))
     return trans
 
@@ -107,12 +123,13 @@ def extent(child, name, trans=pya.DCplxTrans()):
 
 
 def cut_array(cell, cut, x0, y0, x1, y1):
-    """As many cuts as fit inside a box, centred."""
+    """As many cuts as fit inside a box, centred. Returns their number."""
     size, space = CUTS[cut][:2]
     columns = int((x1 - x0 + space) / (size + space) + 1e-6)
     rows = int((y1 - y0 + space) / (size + space) + 1e-6)
     if columns > 3 and rows > 3 and cut.startswith("Via"):
         space = 0.29
+        columns = int((x1 - x0 + space) / (size + space) + 1e-6)
         rows = int((y1 - y0 + space) / (size + space) + 1e-6)
     if columns < 1 or rows < 1:
         raise ValueError("no room for %s in %s" % (cut, (x0, y0, x1, y1)))
@@ -122,6 +139,7 @@ def cut_array(cell, cut, x0, y0, x1, y1):
         for j in range(rows):
             x, y = left + i * (size + space), bottom + j * (size + space)
             rect(cell, cut, x, y, x + size, y + size)
+    return columns * rows
 
 
 def inside(cut, x0, y0, x1, y1):
@@ -131,12 +149,14 @@ def inside(cut, x0, y0, x1, y1):
 
 
 def bus(cell, bottom, top, x0, y0, x1, y1):
-    """One rectangle on every metal from bottom to top, joined by cut arrays."""
+    """One rectangle on every metal from bottom to top, joined by cut arrays. Returns the cuts per level."""
     first, last = METALS.index(bottom), METALS.index(top)
+    counts = []
     for index in range(first, last + 1):
         rect(cell, METALS[index], x0, y0, x1, y1)
         if index > first:
-            cut_array(cell, VIAS[index - 1], *inside(VIAS[index - 1], x0, y0, x1, y1))
+            counts.append(cut_array(cell, VIAS[index - 1], *inside(VIAS[index - 1], x0, y0, x1, y1)))
+    return counts
 
 
 def stack(cell, bottom, top, x, y, columns=2, rows=2):
@@ -151,6 +171,14 @@ def gate_cuts(cell, switch, x0, y0, x1, y1):
     bottom = snap((y0 + y1 - size) / 2)
     for i in range(count):
         rect(cell, "Cont", left + i * (size + space), bottom, left + i * (size + space) + size, bottom + size)
+
+
+def via1(cell, x, y):
+    rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via2(cell, x, y):
+    rect(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 # Devices
@@ -188,16 +216,19 @@ def capacitor(cell, device, x, y):
 
 
 def resistor_ends(child, trans=pya.DCplxTrans()):
-    """Metal1 of the south and north contacts of a resistor PCell."""
-    ends = sorted(shapes(child, "Metal1", trans), key=lambda box: box.bottom)
+    """Metal1 of the two contacts of a resistor PCell, south then north (west then east when laid flat)."""
+    ends = shapes(child, "Metal1", trans)
+    if abs(ends[0].left - ends[-1].left) < abs(ends[0].bottom - ends[-1].bottom):
+        ends = sorted(ends, key=lambda box: box.bottom)
     return ends[0], ends[-1]
 
 
-def switch(cell, name, device, x_centre, y_bottom, up, down):
-    """A multi-finger NMOS with its gate bar on the south side and the gate contact at the west end.
+def switch(cell, name, device, x_centre, y_bottom, up, down, side):
+    """A multi-finger NMOS with its gate bar on the south side and the gate contact at one end.
 
     Odd columns (drain) run north to the bus edge `up`, even columns (source) run south across
-    the gate bar to `down`. Returns the columns and the west end of the gate wire."""
+    the gate bar to `down`. The gate contact sits at the east end for side = +1, the west end for
+    -1. Returns the columns and the outer end of the gate wire."""
     child = nmos(device)
     active = extent(child, "Activ")
     trans = place(cell, child, x_centre - active.width() / 2, y_bottom)
@@ -205,56 +236,63 @@ def switch(cell, name, device, x_centre, y_bottom, up, down):
     fingers = shapes(child, "GatPoly", trans)
     top = y_bottom + active.height()
     bar_top, bar_bottom = y_bottom - 0.18, y_bottom - 0.18 - BAR
-    west = columns[0].left
-    rect(cell, "GatPoly", west - 0.82, bar_bottom, fingers[-1].right, bar_top)
+    end = columns[-1].right if side > 0 else columns[0].left
+    rect(cell, "GatPoly", fingers[0].left if side > 0 else end - 0.82, bar_bottom,
+         end + 0.82 if side > 0 else fingers[-1].right, bar_top)
     for index, column in enumerate(columns):
         if index % 2:
             rect(cell, "Metal1", column.left, top, column.right, up)
         else:
             rect(cell, "Metal1", column.left, down, column.right, y_bottom)
-    gate_cuts(cell, name, west - 0.75, bar_bottom, west - 0.25, bar_top)
+    cut_west, cut_east = sorted((end + side * 0.25, end + side * 0.75))
+    gate_cuts(cell, name, cut_west, bar_bottom, cut_east, bar_top)
     gate_y = (bar_top + bar_bottom) / 2
-    rect(cell, "Metal1", west - 0.80, gate_y - 0.1, west - 0.20, gate_y + 0.1)
-    return columns, (west - 0.80, gate_y)
+    rect(cell, "Metal1", end + side * 0.20, gate_y - 0.1, end + side * 0.80, gate_y + 0.1)
+    return columns, (end + side * 0.80, gate_y)
 
 
-def gate_resistor(cell, device, x, y_top, gate_x, gate_y):
-    """A vertical rhigh whose north contact takes the gate wire. Returns its south contact and body."""
+def gate_resistor(cell, device, x, y_edge, gate_x, gate_y, up=False):
+    """A vertical rhigh whose near contact takes the gate wire, hanging below y_edge or standing
+    above it. Returns its far contact and its body."""
     child = rhigh(device)
     south, north = resistor_ends(child)
-    trans = place(cell, child, x - south.center().x, y_top - north.top)
-    south, north = resistor_ends(child, trans)
-    rect(cell, "Metal1", gate_x, gate_y - 0.1, north.right, gate_y + 0.1)
-    rect(cell, "Metal1", north.left, north.bottom, north.right, gate_y + 0.1)
-    return south, extent(child, "GatPoly", trans)
+    if up:
+        trans = place(cell, child, x - south.center().x, y_edge - south.bottom)
+        near, far = resistor_ends(child, trans)
+        rect(cell, "Metal1", near.left, gate_y - 0.1, near.right, near.top)
+    else:
+        trans = place(cell, child, x - south.center().x, y_edge - north.top)
+        far, near = resistor_ends(child, trans)
+        rect(cell, "Metal1", near.left, near.bottom, near.right, gate_y + 0.1)
+    rect(cell, "Metal1", gate_x, gate_y - 0.1, near.center().x, gate_y + 0.1)
+    return far, extent(child, "GatPoly", trans)
 
 
-def control_line(cell, south, y_end):
-    """Metal2 line from a gate resistor's south contact down to y_end."""
-    x, y = south.center().x, south.center().y
-    rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(cell, "Metal2", x - 0.2, y_end, x + 0.2, y + 0.145)
-    return x
+def ground_pad(cell, x0, y0, x1, y1):
+    """A Metal1 pad stacked up to TopMetal2. Returns a wiring.Stack of its footprint and cuts."""
+    counts = bus(cell, "Metal1", "TopMetal2", x0, y0, x1, y1)
+    return wiring.Stack("Metal1", "TopMetal2", snap(x1 - x0), snap(y1 - y0), tuple(counts))
 
 
-def ptap(cell, x0, x1, y_bottom, height=0.5):
-    child = pcell("ptap1", w=um(x1 - x0), l=um(height))
-    return extent(child, "Metal1", place(cell, child, x0, y_bottom))
+# One bit, with its series switch centred on x = 0 and that switch's active area starting at y = 0.
+#
+# The line runs west to east over the series switch, and the bit hangs south of it: the T arms
+# under the switch's legs, the shunt arm down the middle with the shunt switch at its foot over
+# its ground pad, and the correction branch to one side. The driver slice, the gate resistors and
+# the gate contacts are on the other side, `side` (+1 east, -1 west).
 
-
-# One bit, with the series switch centred on x = 0 and its active area starting at y = 0
-
-def draw_bit(model, bias):
+def draw_bit(model, bias, side, driver, floor=None):
     cell = ly.create_cell(model)
-    netlist = os.path.join(ROOT, "build", "netlists", model + ".spice")
-    devices = {name: values for name, (nets, kind, values) in read_subckt(netlist, model).items()}
+    devices = {name: values for name, (nets, kind, values) in
+               read_subckt(os.path.join(ROOT, "build", "netlists", model + ".spice"), model).items()}
     ms, mp = devices["XMs"], devices["XMp"]
+    caps_side = -side
 
     # series switch and its buses, Metal1 to Metal5
     finger = extent(nmos(ms), "Activ").height()
     y_in = snap(finger + 0.25 + BUS / 2)
     y_out = snap(-0.18 - BAR - 0.2 - BUS / 2)
-    columns, gate = switch(cell, model + ".Ms", ms, 0, 0, y_in - BUS / 2, y_out + BUS / 2)
+    columns, gate = switch(cell, model + ".Ms", ms, 0, 0, y_in - BUS / 2, y_out + BUS / 2, side)
     x_centre = snap((columns[0].left + columns[-1].right) / 2)
     leg_in, leg_out = snap(columns[0].left - 1.8), snap(columns[-1].right + 1.8)
     in_east = max(column.right for index, column in enumerate(columns) if index % 2)
@@ -286,9 +324,12 @@ def draw_bit(model, bias):
         stack(cell, "Metal1", "Metal3", leg, north.center().y, columns=3, rows=1)
         rect(cell, "Metal3", leg - 0.4, north.center().y - 0.1, leg + 0.4, y_bus + BUS / 2)
 
-    # gate resistor of the series switch, with its control line 3 um west of the arm
-    x_gate_resistor = min(leg_in - 4.0, x_arm_1 - 3.25)
-    ser_south, ser_body = gate_resistor(cell, devices["XRgs"], x_gate_resistor, gate[1] - 0.7, *gate)
+    # gate resistor of the series switch, beyond the arm on the slice side
+    if side > 0:
+        x_rgs = snap(max(leg_out + 1.6, x_arm_2 + extent(arm_2, "GatPoly").width() + 1.6))
+    else:
+        x_rgs = snap(min(leg_in - 1.6, x_arm_1 - 1.6))
+    ser_south, _ = gate_resistor(cell, devices["XRgs"], x_rgs, gate[1] - 0.7, *gate)
 
     # centre node and shunt arm
     y_mid = snap(south_1.center().y)
@@ -298,56 +339,165 @@ def draw_bit(model, bias):
     sh_south, sh_north = resistor_ends(shunt, place(cell, shunt, x_centre - rsh["w"] / 2, y_shunt))
     for end in (south_1, south_2, sh_north):
         cut_array(cell, "Via1", end.left + 0.05, end.bottom + 0.035, end.right - 0.05, end.top - 0.035)
-    y_sh = snap(sh_south.center().y)
 
-    # shunt switch, with its gate resistor to the south-west
+    # shunt switch over its ground pad, which is stacked straight up to the bit's TopMetal2 ground
     p_finger = extent(nmos(mp), "Activ").height()
-    y_mp = snap(sh_south.bottom - 1.35 - p_finger)
+    y_mp = snap(sh_south.bottom - 0.8 - p_finger)
     y_sh_bus = y_mp + p_finger + 0.25
-    y_vss_bus = y_mp - 0.18 - BAR - 0.2
-    p_columns, p_gate = switch(cell, model + ".Mp", mp, x_centre, y_mp, y_sh_bus, y_vss_bus)
+    y_pad = snap(y_mp - 0.18 - BAR - 0.2)
+    p_columns, p_gate = switch(cell, model + ".Mp", mp, x_centre, y_mp, y_sh_bus, y_pad, side)
     drains = p_columns[1::2]
     rect(cell, "Metal1", min(drains[0].left, sh_south.left), y_sh_bus,
          max(drains[-1].right, sh_south.right), y_sh_bus + 0.5)
     rect(cell, "Metal1", sh_south.left, y_sh_bus + 0.5, sh_south.right, sh_south.bottom)
-    rect(cell, "Metal1", p_columns[0].left, y_vss_bus - 0.5, p_columns[-1].right, y_vss_bus)
-    tap = ptap(cell, p_columns[0].left - 0.1, p_columns[-1].right + 0.1, y_vss_bus - 1.2)
-    rect(cell, "Metal1", tap.left, tap.bottom, tap.right, y_vss_bus)
-    shu_south, _ = gate_resistor(cell, devices["XRgp"], p_columns[0].left - 2.2, p_gate[1] - 0.7, *p_gate)
+    half_pad = max(PAD[0], p_columns[-1].right - p_columns[0].left) / 2
+    pad_box = pya.DBox(snap(x_centre - half_pad), snap(y_pad - PAD[1]), snap(x_centre + half_pad), y_pad)
+    pad_stack = ground_pad(cell, pad_box.left, pad_box.bottom, pad_box.right, pad_box.top)
+    source_columns = wiring.Bar(("Metal1",), snap(y_mp - y_pad), snap(p_columns[-1].right - p_columns[0].left))
+    pad_side = pad_box.right if side > 0 else pad_box.left
+    x_rgp = snap(pad_side + side * 1.2)
+    shu_south, shu_body = gate_resistor(cell, devices["XRgp"], x_rgp, p_gate[1] + 0.4, *p_gate, up=True)
+    chain_bottom = pad_box.bottom - 0.3
+    centre_side = max(abs(shu_body.left - x_centre), abs(shu_body.right - x_centre)) + 0.8
+    if floor is None:
+        return cell, {"chain_bottom": chain_bottom}
 
-    # correction branch east of the shunt arm: Ca under the centre node, Cb level with sh, Rs beyond
+    # Driver slice: under the shunt chain where the core leaves room below it, else beside the
+    # shunt switch on the slice side, on the floor either way.
+    width, height = driver["width"], driver["height"]
+    deep = chain_bottom - 1.5 - height < floor
+    slice_y = snap(floor)
+    slice_top = slice_y + height
+
+    # Correction branch. Cb sits over the shunt arm right above sh; the capacitors may lie over
+    # resistor bodies, whose coupling to x is well under a femtofarad, but never over a gate line.
     ca, cb, rs = devices["XCa"], devices["XCb"], devices["XRs"]
-    x_sh_stack = snap(max(p_columns[-1].right, sh_south.right) + 1.4)
-    x_column = snap(x_sh_stack + 1.72)
-    x_ca = snap(x_column + ca["w"] / 2)
+    drains_reach = max(abs(column.right - x_centre) for column in p_columns)
+    x_sh_stack = snap(x_centre + caps_side * (max(drains_reach, sh_south.width() / 2) + 0.3 + 0.85))
+    y_sh_stack = snap(max(y_sh_bus - 1.2, y_pad + 1.7 + 0.85))
+    rect(cell, "Metal1", x_centre, y_sh_bus, x_sh_stack, y_sh_bus + 0.5)
+    rect(cell, "Metal1", x_sh_stack - 0.85, y_sh_stack, x_sh_stack + 0.85, y_sh_bus + 0.5)
+    bus(cell, "Metal1", "TopMetal1", x_sh_stack - 0.85, y_sh_stack - 0.85, x_sh_stack + 0.85, y_sh_stack + 0.85)
+    tm1_ceiling = tm_out.bottom - 1.64
+
+    reach = abs(x_rgs - x_centre) - 1.2 - 0.6
+    if deep:
+        reach = min(reach, centre_side - 1.2)
+    cb_inner = min(cb["w"] / 2, reach, cb["w"] - abs(x_sh_stack - x_centre) - 1.2)
+    cb_west = x_centre + side * cb_inner - (cb["w"] if side > 0 else 0)
+    cb_mim, cb_plate = capacitor(cell, cb, cb_west, snap(y_sh_stack + 0.85 + 0.9))
+    rect(cell, "TopMetal1", x_sh_stack - 0.85, y_sh_stack, x_sh_stack + 0.85, cb_plate.bottom + 0.3)
+    if cb_plate.top > tm1_ceiling:
+        raise ValueError(model + ": Cb reaches the line's TopMetal1")
+    ca_child = cmim(ca)
+    ca_inset = extent(ca_child, "TopMetal1").bottom - extent(ca_child, "MIM").bottom
+    ca_height = extent(ca_child, "TopMetal1").top - extent(ca_child, "MIM").bottom
+    ca_above = snap(max(cb_mim.top + 0.6, cb_plate.top + 1.64 - ca_inset))
+    cb_outer = cb_mim.right if caps_side > 0 else cb_mim.left
+    x_metal = [(cb_mim.left - 0.6, cb_mim.bottom - 0.6, cb_mim.right + 0.6, cb_mim.top + 0.6)]
+
     y_ca_stack = snap(min(y_mid, tm_out.bottom - 2.52))
-    rect(cell, "Metal3", x_ca - 0.35, y_ca_stack, x_ca + 0.35, y_mid)
-    if x_ca + 0.35 > south_2.right:
-        rect(cell, "Metal3", south_2.right - 0.5, y_mid - 0.5, x_ca + 0.35, y_mid + 0.5)
-    stack(cell, "Metal3", "TopMetal1", x_ca, y_ca_stack)
-    ca_mim, ca_plate = capacitor(cell, ca, x_column, y_ca_stack - 1.6 - ca["l"])
-    rect(cell, "TopMetal1", x_ca - 0.82, ca_plate.top - 0.3, x_ca + 0.82, y_ca_stack)
+    if not deep and ca_above + ca_height <= tm1_ceiling:
+        # Ca above Cb, tied to the centre node by a stack beside it
+        ca_mim, ca_plate = capacitor(cell, ca, x_centre - ca["w"] / 2, ca_above)
+        x_ca_stack = snap(x_centre + caps_side * (ca["w"] / 2 + 0.6 + 0.3 + 0.85))
+        y_ca = snap(ca_mim.center().y)
+        bus(cell, "Metal3", "TopMetal1", x_ca_stack - 0.85, y_ca - 0.85, x_ca_stack + 0.85, y_ca + 0.85)
+        rect(cell, "Metal3", x_ca_stack - 0.35, y_mid, x_ca_stack + 0.35, y_ca)
+        rect(cell, "TopMetal1", x_ca_stack, y_ca - 0.85, ca_plate.center().x, y_ca + 0.85)
+        rect(cell, "Metal5", ca_mim.left - 0.6, cb_mim.top, ca_mim.right + 0.6, ca_mim.bottom)
+    else:
+        if deep:
+            # Ca under the centre node, with an x strip down to Cb
+            ca_west = x_centre - ca["w"] / 2
+        else:
+            # Ca beside Cb, on the caps side
+            ca_west = cb_outer + caps_side * 1.8 - (0 if caps_side > 0 else ca["w"])
+        ca_mim, ca_plate = capacitor(cell, ca, ca_west, min(y_ca_stack - 1.9, tm1_ceiling) - ca["l"])
+        x_ca = snap(ca_mim.center().x)
+        near = south_2 if caps_side > 0 else south_1
+        if abs(x_ca - x_centre) + 0.35 > abs(near.center().x - x_centre):
+            rect(cell, "Metal3", near.center().x, y_mid - 0.5, x_ca + caps_side * 0.35, y_mid + 0.5)
+        rect(cell, "Metal3", x_ca - 0.35, y_ca_stack, x_ca + 0.35, y_mid)
+        bus(cell, "Metal3", "TopMetal1", x_ca - 0.85, y_ca_stack - 0.85, x_ca + 0.85, y_ca_stack + 0.85)
+        rect(cell, "TopMetal1", x_ca - 0.85, ca_plate.top - 0.3, x_ca + 0.85, y_ca_stack)
+        if deep:
+            x_strip = snap(x_centre + caps_side * ca["w"] / 2)
+            rect(cell, "Metal5", x_strip - 0.5, cb_mim.top + 0.6, x_strip + 0.5, ca_mim.bottom - 0.6)
+            x_metal.append((x_strip - 0.5, cb_mim.top, x_strip + 0.5, ca_mim.bottom))
+        else:
+            gap = sorted((cb_outer, ca_mim.left if caps_side > 0 else ca_mim.right))
+            rect(cell, "Metal5", gap[0], max(cb_mim.bottom, ca_mim.bottom) - 0.6, gap[1],
+                 min(cb_mim.top, ca_mim.top) + 0.6)
+    x_metal.append((ca_mim.left - 0.6, ca_mim.bottom - 0.6, ca_mim.right + 0.6, ca_mim.top + 0.6))
 
-    cb_mim, cb_plate = capacitor(cell, cb, x_column, min(y_sh, ca_mim.bottom - 2.0 - cb["l"] / 2) - cb["l"] / 2)
-    y_sh_stack = snap(min(max(y_sh, cb_plate.bottom + 1.0), cb_plate.top - 1.0))
-    rect(cell, "Via1", x_centre - 0.095, y_sh - 0.095, x_centre + 0.095, y_sh + 0.095)
-    rect(cell, "Metal2", x_centre - 0.2, y_sh - 0.15, x_sh_stack + 0.35, y_sh + 0.15)
-    rect(cell, "Metal2", x_sh_stack - 0.35, min(y_sh, y_sh_stack) - 0.15,
-         x_sh_stack + 0.35, max(y_sh, y_sh_stack) + 0.15)
-    stack(cell, "Metal2", "TopMetal1", x_sh_stack, y_sh_stack)
-    rect(cell, "TopMetal1", x_sh_stack, y_sh_stack - 0.82, cb_plate.left + 0.3, y_sh_stack + 0.82)
-    if cb_mim.top + 0.6 < ca_mim.bottom - 0.6:
-        rect(cell, "Metal5", x_column - 0.6, cb_mim.top + 0.6, x_column + 0.4, ca_mim.bottom - 0.6)
-
-    plate_east = x_column + max(ca["w"], cb["w"]) + 0.6
-    y_tap = snap(ca_mim.center().y)
+    # Rs: in a lane just past the sh stack with its pad below Cb, or past the plates, or else
+    # flat along the south edge under a tail of the bit's ground, its far end to the east.
     rs_cell = rsil(rs)
-    y_rs = y_tap - 0.45 - resistor_ends(rs_cell)[1].top
-    rs_south, rs_north = resistor_ends(rs_cell, place(cell, rs_cell, plate_east + 1.2, y_rs))
-    x_rs = snap(rs_north.center().x)
-    rect(cell, "Metal1", x_rs - 0.35, rs_north.bottom, x_rs + 0.35, y_tap + 0.35)
-    stack(cell, "Metal1", "Metal5", x_rs, y_tap)
-    rect(cell, "Metal5", ca_mim.right, y_tap - 0.31, x_rs, y_tap + 0.31)
+    rs_south, rs_north = resistor_ends(rs_cell)
+    rs_length = rs_north.top - rs_south.bottom
+    x_top = min(max(box[3] for box in x_metal) - 0.5, y_mid - 0.5 - 1.2)
+    plates_outer = max(ca_mim.right, cb_mim.right) + 0.6 if caps_side > 0 else min(ca_mim.left, cb_mim.left) - 0.6
+    lanes = [
+        (snap(x_sh_stack + caps_side * (0.85 + 1.7 + TAP_PAD / 2)), cb_plate.bottom - 1.7 - 0.5),
+        (snap(plates_outer + caps_side * 1.0), x_top),
+    ]
+    x_rs = None
+    for lane_x, pad_ceiling in lanes:
+        lane_top = snap(min(x_top, pad_ceiling + rs_length))
+        if lane_top - rs_length - TAP_PAD - 0.3 >= floor:
+            x_rs, y_top = lane_x, lane_top
+            break
+    if x_rs is not None:
+        rs_head_south, rs_head_north = resistor_ends(rs_cell, place(cell, rs_cell, x_rs - rs_south.center().x,
+                                                                    y_top - rs_north.top))
+        y_head = snap(rs_head_north.center().y)
+        stack(cell, "Metal1", "Metal5", x_rs, y_head)
+        target = min(x_metal, key=lambda box: max(box[1] - y_head, y_head - box[3], 0))
+        x_to = min(max(x_rs, target[0] + 0.3), target[2] - 0.3)
+        y_to = min(max(y_head, target[1] + 0.3), target[3] - 0.3)
+        rect(cell, "Metal5", min(x_rs, x_to) - 0.4, y_head - 0.31, max(x_rs, x_to) + 0.4, y_head + 0.31)
+        rect(cell, "Metal5", x_to - 0.4, y_head, x_to + 0.4, y_to)
+        ground_end = rs_head_south
+        end_box = (x_rs - TAP_PAD / 2, ground_end.top - TAP_PAD, x_rs + TAP_PAD / 2, ground_end.top)
+        ground_pad(cell, *end_box)
+        lane_x = x_rs
+    else:
+        if caps_side > 0:
+            raise ValueError(model + ": Rs is longer than the core is deep, and only a west branch can lie flat")
+        lane_x = None
+
+    # A slice under the chain is too far from the shunt switch to tie its substrate, so a tap
+    # goes beside the switch's gate resistor; the core runs it to the vss strap in the gap.
+    tap = None
+    if not deep:
+        x_tap = snap(x_rgp + side * 1.05 - (0 if side > 0 else 1.0))
+        tap = ptap(cell, x_tap, x_tap + 1.0, snap(y_mp), height=3.0)
+
+    # the slice's edge towards the caps side stays clear of Rs and its pad
+    if deep:
+        inner = x_centre + side * centre_side
+    else:
+        inner = x_centre + caps_side * max(half_pad, abs(lanes[0][0] - x_centre) - TAP_PAD / 2 - 0.8)
+    slice_x = snap(inner if side > 0 else inner - width)
+
+    # Under the chain the shu line drops past the slice's ser port, so the two keep apart.
+    while not deep and abs(slice_x + driver["ser"].center().x - x_rgp) < 0.8:
+        slice_x = snap(slice_x + side * 0.4)
+
+    # gate lines: each drops on Metal2 and jogs on Metal3 into its slice port
+    def control(south, port, track):
+        x, y = south.center().x, south.center().y
+        via1(cell, x, y)
+        x_port = slice_x + driver[port].center().x
+        rect(cell, "Metal2", x - 0.2, min(y, track) - 0.2, x + 0.2, max(y + 0.145, track + 0.2))
+        rect(cell, "Metal3", min(x, x_port) - 0.2, track - 0.2, max(x, x_port) + 0.2, track + 0.2)
+        rect(cell, "Metal2", x_port - 0.2, slice_top - 0.4, x_port + 0.2, track + 0.2)
+        via2(cell, x, track)
+        via2(cell, x_port, track)
+
+    control(ser_south, "ser", snap(slice_top + 1.7))
+    control(shu_south, "shu", snap(slice_top + 0.9))
 
     # bias resistor sites above the input and output legs; the core places the resistors
     b_south, b_north = resistor_ends(rhigh(bias))
@@ -362,185 +512,375 @@ def draw_bit(model, bias):
     stack(cell, "Metal1", "Metal3", leg_out, y_in)
     rect(cell, "Metal3", leg_out - 0.4, y_out, leg_out + 0.4, y_in + 0.3)
 
-    # vss: north strip with taps, south bus, and the east strap between them
-    west = snap(ser_body.left - 1.0)
-    east = snap(max(south_2.right, rs_north.right, leg_out + 0.4, plate_east) + 1.5)
-    bottom = snap(min(rs_south.bottom - 0.2, tap.bottom, shu_south.bottom - 0.2, cb_mim.bottom - 0.6) - 1.0)
-    rect(cell, "Metal1", west, y_north, east + 1.0, y_north + 1.0)
-    ptap(cell, columns[0].left + 1.0, max(columns[-1].right - 1.0, columns[0].left + 2.0), y_north + 0.25)
-    rect(cell, "Metal1", west, bottom - 1.0, east + 1.0, bottom)
-    rect(cell, "Metal1", rs_south.left, bottom - 0.5, rs_south.right, rs_south.top)
-    rect(cell, "Metal1", tap.center().x - 0.5, bottom - 0.5, tap.center().x + 0.5, tap.bottom + 0.1)
-    bus(cell, "Metal1", "Metal2", east, bottom - 1.0, east + 1.0, y_north + 1.0)
-
+    content = cell.dbbox() + pya.DBox(slice_x, slice_y, slice_x + width, slice_top)
+    flat = None
+    if lane_x is None:
+        flat = (rs_cell, snap(cb_mim.left + 0.5), cb_mim.bottom)
+        end_box = (0, 0, 0, 0)
     return cell, {
         "line": (tm_out.bottom, tm_in.top), "line_x": (leg_in - 0.4, leg_out + 0.4), "gap": (gap_west, gap_east),
-        "sites": sites, "north": (y_north, y_north + 1.0), "outline": (west, bottom - 1.0, east + 1.0, y_north + 1.0),
-        "strap": (east, east + 1.0), "ser": control_line(cell, ser_south, bottom - 1.5),
-        "shu": control_line(cell, shu_south, bottom - 1.5), "control_end": bottom - 1.5,
+        "sites": sites, "north": y_north, "x": (content.left, content.right),
+        "slice": (slice_x, slice_y), "pad": pad_box, "pad_stack": pad_stack, "source_columns": source_columns,
+        "end": pya.DBox(*end_box), "tail": flat, "chain_bottom": chain_bottom,
+        "tap": tap, "columns": (columns[0].left, columns[-1].right),
     }
 
 
-def bit_alone(model):
-    cell, ports = draw_bit(model, next(iter(BIAS.values())))
-    (y0, y1), (west, east), (gap_west, gap_east) = ports["line"], ports["line_x"], ports["gap"]
-    pin(cell, "TopMetal2", rect(cell, "TopMetal2", west, y0, gap_west, y1), "in")
-    pin(cell, "TopMetal2", rect(cell, "TopMetal2", gap_east, y0, east, y1), "out")
-    end = ports["control_end"]
-    for name in ("ser", "shu"):
-        pin(cell, "Metal2", pya.DBox(ports[name] - 0.2, end, ports[name] + 0.2, end + 0.4), name)
-    x0, y0 = ports["outline"][:2]
-    pin(cell, "Metal1", pya.DBox(x0, y0, x0 + 1.0, y0 + 1.0), "vss")
-    return cell
-
-
-# The core: bits west to east on one RF line, driver slices below them
+# The core: bits west to east on one RF line, each with its ground island south of the line
 
 def load_driver_slice():
     cell, ports = load("driver_slice").draw_driver_slice(ly)
-    return cell, {name: box for name, (number, datatype, box) in ports.items()}
+    driver = {name: box for name, (number, datatype, box) in ports.items()}
+    driver["width"], driver["height"] = cell.dbbox().width(), cell.dbbox().height()
+    return cell, driver
 
 
 def draw_core(name):
     core = ly.create_cell(name)
+    slice_cell, driver = load_driver_slice()
 
-    # bits, with their line centres on y = 0, each far enough east that its driver slice clears
-    # the slice and the vss strap of the bit before it
-    slice_cell, port = load_driver_slice()
-    slice_width, shu_offset = slice_cell.dbbox().width(), port["shu"].center().x
-    bits, x_next, slice_next = [], 0.0, None
-    for nets, model in BITS:
-        cell, ports = draw_bit(model, BIAS[nets[0]])
-        dx = x_next - ports["outline"][0]
-        if slice_next is not None:
-            dx = max(dx, slice_next - (ports["shu"] - shu_offset))
-        dx, dy = snap(dx), snap(-sum(ports["line"]) / 2)
+    # The slices pair up at the first and third coil, where the supply straps come down.
+    sides = [+1, -1, +1, -1]
+
+    # First pass for the depth of each bit's shunt chain, second pass at the common floor.
+    depths = []
+    for (nets, model), side in zip(BITS, sides):
+        cell, ports = draw_bit(model, BIAS[nets[0]], side, driver)
+        depths.append(ports["chain_bottom"] - sum(draw_line_band(model)) / 2)
+        ly.delete_cell(cell.cell_index())
+    floor = snap(min(depths) - 0.5)
+    core_bottom = snap(floor - TAIL)
+    tail_y = snap(core_bottom + TAIL / 2)
+
+    bits = []
+    for (nets, model), side in zip(BITS, sides):
+        band = draw_line_band(model)
+        dy = snap(-sum(band) / 2)
+        cell, ports = draw_bit(model, BIAS[nets[0]], side, driver, floor - dy)
+        bits.append([nets, model, side, cell, ports, dy])
+
+    line_low = min(ports["line"][0] + dy for nets, model, side, cell, ports, dy in bits)
+    line_high = max(ports["line"][1] + dy for nets, model, side, cell, ports, dy in bits)
+    north_edge = snap(line_high + SLOT + NORTH)
+
+    # columns: each bit's content, its legs clear of the breaks, and half an island gap each side
+    boundaries, x_east = [], None
+    for index, entry in enumerate(bits):
+        nets, model, side, cell, ports, dy = entry
+        west = min(ports["x"][0], ports["line_x"][0] - (LEG_CLEAR if index - 1 in STRAP_GAPS else 0))
+        east = max(ports["x"][1], ports["line_x"][1] + (LEG_CLEAR if index in STRAP_GAPS else 0))
+        if index == 0:
+            dx = MARGIN - west
+        else:
+            dx = x_east + ISLAND_GAP + 2 * MARGIN - west
+            boundaries.append(snap(x_east + ISLAND_GAP / 2 + MARGIN))
+        dx = snap(dx)
+        x_east = dx + east
+        entry.append(dx)
+    west_edge = 0.0
+    east_edge = snap(x_east + MARGIN)
+
+    # A correction resistor too long for the core's depth lies flat in the row under the
+    # floor, reaching as far west as it must for its ground end to stay inside the core.
+    for nets, model, side, cell, ports, dy, dx in bits:
+        if ports["tail"] is not None:
+            rs_cell, x_up, plate_bottom = ports["tail"]
+            span = rs_cell.dbbox().height() + TAP_PAD
+            x_start = snap(min(x_up + dx - 1.0, east_edge - 1.0 - span))
+            end = draw_flat(core, rs_cell, x_start, tail_y, x_up + dx, plate_bottom + dy)
+            east_edge = max(east_edge, snap(end.right + 1.0))
+            ports["end"] = end.moved(pya.DVector(-dx, -dy))
+    starts = [west_edge] + boundaries
+    boundaries = boundaries + [east_edge]
+
+    # bits and their bias resistors
+    for nets, model, side, cell, ports, dy, dx in bits:
         place(core, cell, dx, dy)
         for (x, y), node in zip(ports["sites"], nets[:2]):
             place(core, rhigh(BIAS[node]), x + dx, y + dy)
-        x_next = dx + ports["outline"][2] + BIT_SPACE
-        slice_next = max(ports["strap"][1], ports["shu"] - shu_offset + slice_width) + dx + 1.0
-        bits.append((nets, ports, dx, dy))
-
-    line_low = min(ports["line"][0] + dy for nets, ports, dx, dy in bits)
-    line_high = max(ports["line"][1] + dy for nets, ports, dx, dy in bits)
-    strip_low = min(ports["north"][0] + dy for nets, ports, dx, dy in bits)
-    strip_high = max(ports["north"][1] + dy for nets, ports, dx, dy in bits)
-    y_bus = min(ports["outline"][1] + dy for nets, ports, dx, dy in bits) - 1.0
-    first_slice = bits[0][1]["shu"] + bits[0][2] - shu_offset
-    west, east = snap(min(-3.0, first_slice - 4.0)), snap(max(x_next - BIT_SPACE, slice_next) + 2.0)
-    north = snap(max(line_high + GROUND_GAP + GROUND_WIDTH, strip_high + 1.0))
 
     # RF line on TopMetal2, broken over every series switch and at every coil
     sections, stubs = [], []
-    for index, (nets, ports, dx, dy) in enumerate(bits):
-        line_west, line_east = ports["line_x"][0] + dx, ports["line_x"][1] + dx
-        gap_west, gap_east = ports["gap"][0] + dx, ports["gap"][1] + dx
+    for index, (nets, model, side, cell, ports, dy, dx) in enumerate(bits):
         first, last = index == 0, index == len(bits) - 1
-        line_west = west if first else line_west
-        line_east = east if last else line_east
+        line_west = west_edge if first else starts[index] + BREAK / 2
+        line_east = east_edge if last else boundaries[index] - BREAK / 2
+        gap_west, gap_east = ports["gap"][0] + dx, ports["gap"][1] + dx
         rect(core, "TopMetal2", line_west, line_low, gap_west, line_high)
         rect(core, "TopMetal2", gap_east, line_low, line_east, line_high)
         sections.append((nets[0], nets[1], line_west, gap_west, gap_east, line_east))
         if first:
-            pin(core, "TopMetal2", pya.DBox(west, line_low, west + 2.0, line_high), nets[0])
+            pin(core, "TopMetal2", pya.DBox(west_edge, line_low, west_edge + 2.0, line_high), nets[0])
         else:
             stubs.append((nets[0], line_west))
         if last:
-            pin(core, "TopMetal2", pya.DBox(east - 2.0, line_low, east, line_high), nets[1])
+            pin(core, "TopMetal2", pya.DBox(east_edge - 2.0, line_low, east_edge, line_high), nets[1])
         else:
             stubs.append((nets[1], line_east - STUB))
-
-    # stubs to the coil pins on the north edge
     for node, x0 in stubs:
-        rect(core, "TopMetal2", x0, line_high, x0 + STUB, north)
-        pin(core, "TopMetal2", pya.DBox(x0, north - 2.0, x0 + STUB, north), node)
+        rect(core, "TopMetal2", x0, line_high, x0 + STUB, north_edge)
+        pin(core, "TopMetal2", pya.DBox(x0, north_edge - 2.0, x0 + STUB, north_edge), node)
 
-    # ground strips beside the line, tied to the Metal1 strip of the taps and to the straps
-    straps = [(west, west + 1.0)] + [(ports["strap"][0] + dx, ports["strap"][1] + dx) for nets, ports, dx, dy in bits]
-    start = west
-    for x0, x1 in sorted((x0 - 2.5, x0 + STUB + 2.5) for node, x0 in stubs) + [(east, east)]:
-        if x0 - start >= 4.0:
-            rect(core, "TopMetal2", start, north - GROUND_WIDTH, x0, north)
-            count = max(1, int((x0 - start - 3.0) / 8.0))
-            for i in range(count):
-                x = snap(start + (x0 - start) * (i + 0.5) / count)
-                if all(x + 1.0 < left or x - 1.0 > right for left, right in straps):
-                    stack(core, "Metal1", "TopMetal2", x, (strip_low + strip_high) / 2)
+    # vss ground north of the line: TopMetal2 between the coil stubs, with pins on the north edge
+    # and beside rfi and rfo, stacked onto a Metal1 strip that ties the series switches' bodies
+    strip = (min(ports["north"] + dy for nets, model, side, cell, ports, dy, dx in bits),
+             max(ports["north"] + dy for nets, model, side, cell, ports, dy, dx in bits) + 1.0)
+    ground_low = line_high + SLOT
+    openings = [(x0 - SLOT, x0 + STUB + SLOT) for node, x0 in stubs]
+    pieces, start = [], west_edge
+    for x0, x1 in sorted(openings) + [(east_edge, east_edge)]:
+        if x0 - start >= 2.0:
+            pieces.append((start, x0))
         start = max(start, x1)
-    south = line_low - GROUND_GAP
-    rect(core, "TopMetal2", west, south - GROUND_WIDTH, east, south)
-    rect(core, "Metal1", west, strip_low, east, strip_high)
-    rect(core, "Metal1", west, y_bus - 1.5, east, y_bus)
-    bus(core, "Metal1", "Metal2", west, y_bus - 1.5, west + 1.0, strip_high)
-    for (x0, x1), (nets, ports, dx, dy) in zip(straps[1:], bits):
-        rect(core, "Metal1", x0, y_bus - 1.5, x1, ports["outline"][1] + dy)
-        rect(core, "Metal2", x0, y_bus - 1.5, x1, ports["outline"][1] + dy)
-    for x0, x1 in straps:
-        stack(core, "Metal2", "TopMetal2", (x0 + x1) / 2, south - GROUND_WIDTH / 2)
+    for x0, x1 in pieces:
+        rect(core, "TopMetal2", x0, ground_low, x1, north_edge)
+        pin(core, "TopMetal2", pya.DBox(x0, north_edge - 2.0, x1, north_edge), "vss")
+        for x in (x0 + 2.0, x1 - 2.0):
+            bus(core, "Metal1", "TopMetal2", x - 1.0, strip[0], x + 1.0, strip[1] + 1.0)
+    pin(core, "TopMetal2", pya.DBox(west_edge, ground_low, west_edge + 2.0, north_edge), "vss")
+    pin(core, "TopMetal2", pya.DBox(east_edge - 2.0, ground_low, east_edge, north_edge), "vss")
+    rect(core, "Metal1", west_edge, strip[0], east_edge, strip[1])
+    for nets, model, side, cell, ports, dy, dx in bits:
+        tie_west, tie_east = ports["columns"][0] + dx + 1.0, ports["columns"][1] + dx - 1.0
+        ptap(core, tie_west, tie_east, strip[0] + 0.25)
 
-    # driver slices, each with its shu port under its bit's shu line
-    track = y_bus - 2.7
-    y_slice = snap(track - 1.2 - slice_cell.dbbox().top)
-    y_pd = y_slice - 2.0
-    south_edge = y_slice - 5.0
-    vss_rail = (port["vss"].bottom + y_slice, port["vss"].top + y_slice)
-    vdd_rail = (port["vdd"].bottom + y_slice, port["vdd"].top + y_slice)
-    x_vdd = west + 2.5
-    rect(core, "Metal1", west, vss_rail[0], east, vss_rail[1])
-    rect(core, "Metal1", x_vdd - 0.35, vdd_rail[0], east, vdd_rail[1])
-    pd_drops = []
-    for nets, ports, dx, dy in bits:
-        ser_x, shu_x, end = ports["ser"] + dx, ports["shu"] + dx, ports["control_end"] + dy + 0.1
-        x_slice = snap(shu_x - port["shu"].center().x)
-        place(core, slice_cell, x_slice, y_slice)
+    # vdd and pd along the north, under the vss ground
+    vdd_rail = (snap(strip[1] + 1.6), snap(strip[1] + 2.3))
+    pd_rail = (snap(strip[1] + 2.9), snap(strip[1] + 3.6))
+    rect(core, "Metal2", west_edge + 1.0, vdd_rail[0], east_edge - 1.0, vdd_rail[1])
+    rect(core, "Metal3", west_edge + 1.0, pd_rail[0], east_edge - 1.0, pd_rail[1])
 
-        # gate lines: shu straight down, ser jogs east on Metal3
-        slice_ser = x_slice + port["ser"].center().x
-        rect(core, "Metal2", shu_x - 0.2, y_slice + port["shu"].top, shu_x + 0.2, end)
-        rect(core, "Metal2", ser_x - 0.2, track - 0.2, ser_x + 0.2, end)
-        rect(core, "Metal3", ser_x - 0.2, track - 0.2, slice_ser + 0.2, track + 0.2)
-        rect(core, "Metal2", slice_ser - 0.2, y_slice + port["ser"].top, slice_ser + 0.2, track + 0.2)
-        for x in (ser_x, slice_ser):
-            rect(core, "Via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+    # driver slices, and the supply straps down the first and third coil's gap
+    slice_boxes = []
+    for nets, model, side, cell, ports, dy, dx in bits:
+        x, y = ports["slice"][0] + dx, ports["slice"][1] + dy
+        place(core, slice_cell, x, y)
+        slice_boxes.append((x, y, side, nets))
+    y_pd = snap(floor - 1.0)
+    for index, (nets, model, side, cell, ports, dy, dx) in enumerate(bits):
+        if ports["tap"] is not None:
+            tap = ports["tap"].moved(pya.DVector(dx, dy))
+            x_vss = boundaries[index] if side > 0 else starts[index]
+            y = tap.center().y
+            rect(core, "Metal1", tap.left if side > 0 else x_vss - STRAP / 2, y - 0.5,
+                 x_vss + STRAP / 2 if side > 0 else tap.right, y + 0.5)
+            bus(core, "Metal1", "Metal4", x_vss - STRAP / 2, y - 0.5, x_vss + STRAP / 2, y + 0.5)
+    for gap_index in STRAP_GAPS:
+        x_gap = boundaries[gap_index]
+        x_vdd, x_vss, x_pd = x_gap - STRAP_PITCH, x_gap, x_gap + STRAP_PITCH
+        low = core_bottom if gap_index == 0 else floor
+        rect(core, "Metal2", x_vdd - STRAP / 2, low, x_vdd + STRAP / 2, vdd_rail[1])
+        rect(core, "Metal4", x_vss - STRAP / 2, floor, x_vss + STRAP / 2, strip[1])
+        rect(core, "Metal3", x_pd - STRAP / 2, low if gap_index == 0 else y_pd - 0.35, x_pd + STRAP / 2, pd_rail[1])
+        y = (strip[0] + strip[1]) / 2
+        bus(core, "Metal1", "Metal4", x_vss - STRAP / 2, y - 0.5, x_vss + STRAP / 2, y + 0.5)
+        for x, y, side, nets in slice_boxes[gap_index:gap_index + 2]:
+            vss_box, vdd_box = driver["vss"], driver["vdd"]
+            near = x + (driver["width"] if side > 0 else 0)
+            for rail, strap_x in ((vss_box, x_vss), (vdd_box, x_vdd)):
+                y0, y1 = y + rail.bottom, y + rail.top
+                rect(core, "Metal1", near - side * 0.5, y0, strap_x + side * 0.6, y1)
+            y_rail = y + (vss_box.bottom + vss_box.top) / 2
+            bus(core, "Metal1", "Metal4", x_vss - STRAP / 2, y_rail - 0.5, x_vss + STRAP / 2, y_rail + 0.5)
+            via1(core, x_vdd, y + (vdd_box.bottom + vdd_box.top) / 2)
+            pd_x = x + driver["pd"].center().x
+            rect(core, "Metal2", pd_x - 0.35, y_pd - 0.35, pd_x + 0.35, y + driver["pd"].top)
+            rect(core, "Metal3", min(pd_x, x_pd) - 0.35, y_pd - 0.35, max(pd_x, x_pd) + 0.35, y_pd + 0.35)
+            via2(core, pd_x, y_pd)
+        if gap_index == 0:
+            pin(core, "Metal2", pya.DBox(x_vdd - STRAP / 2, core_bottom, x_vdd + STRAP / 2, core_bottom + 1.0), "vdd")
+            pin(core, "Metal3", pya.DBox(x_pd - STRAP / 2, core_bottom, x_pd + STRAP / 2, core_bottom + 1.0), "pd")
 
-        # control inputs
-        d_x, pd_x = x_slice + port["d"].center().x, x_slice + port["pd"].center().x
-        d_pin = rect(core, "Metal2", d_x - 0.35, south_edge, d_x + 0.35, y_slice + port["d"].top)
-        pin(core, "Metal2", d_pin, DRIVER_INPUT[nets[2]])
-        rect(core, "Metal2", pd_x - 0.35, y_pd - 0.35, pd_x + 0.35, y_slice + port["pd"].top)
-        rect(core, "Via2", pd_x - 0.095, y_pd - 0.095, pd_x + 0.095, y_pd + 0.095)
-        pd_drops.append(pd_x)
-    rect(core, "Metal3", pd_drops[0] - 0.35, y_pd - 0.35, pd_drops[-1] + 0.35, y_pd + 0.35)
-    pin(core, "Metal2", rect(core, "Metal2", pd_drops[0] - 0.35, south_edge, pd_drops[0] + 0.35, y_pd), "pd")
+    # control inputs straight down to the south edge
+    control_pins = []
+    for x, y, side, nets in slice_boxes:
+        d_x = x + driver["d"].center().x
+        pin(core, "Metal2", rect(core, "Metal2", d_x - 0.35, core_bottom, d_x + 0.35, y + driver["d"].top),
+            DRIVER_INPUT[nets[2]])
+        control_pins.append(d_x)
+    control_pins += [boundaries[0] - STRAP_PITCH, boundaries[0] + STRAP_PITCH]
 
-    # supply pins; the straps reach the slices' vss rail between the slices
-    rect(core, "Metal2", x_vdd - 0.35, south_edge, x_vdd + 0.35, vdd_rail[1])
-    cut_array(core, "Via1", *inside("Via1", x_vdd - 0.35, vdd_rail[0], x_vdd + 0.35, vdd_rail[1]))
-    pin(core, "Metal2", pya.DBox(x_vdd - 0.35, south_edge, x_vdd + 0.35, south_edge + 1.0), "vdd")
-    for x0, x1 in straps:
-        rect(core, "Metal2", x0, south_edge if x0 == west else vss_rail[0], x1, y_bus - 1.5)
-        cut_array(core, "Via1", *inside("Via1", x0, vss_rail[0], x1, vss_rail[1]))
-    pin(core, "Metal2", pya.DBox(west, south_edge, west + 1.0, south_edge + 1.0), "vss")
+    # Ground islands, one per bit, from the line's slot to the core's edges. The last bit's
+    # island stops above a tail that another bit lays along the south edge.
+    islands, tails = [], []
+    for index, (nets, model, side, cell, ports, dy, dx) in enumerate(bits):
+        if ports["tail"] is not None:
+            tails.append((index, starts[index] + (0 if index == 0 else ISLAND_GAP / 2),
+                          snap(ports["end"].right + dx + 0.5)))
+    for index, (nets, model, side, cell, ports, dy, dx) in enumerate(bits):
+        x0 = west_edge if index == 0 else starts[index] + ISLAND_GAP / 2
+        x1 = east_edge if index == len(bits) - 1 else boundaries[index] - ISLAND_GAP / 2
+        y1 = line_low - SLOT
+        y0 = core_bottom
+        for owner, t0, t1 in tails:
+            if owner != index and t0 < x1 and t1 > x0:
+                y0 = core_bottom + TAIL + 2.0
+        boxes = [pya.DBox(x0, y0, x1, y1)]
+        for owner, t0, t1 in tails:
+            if owner == index:
+                boxes.append(pya.DBox(t0, core_bottom, t1, core_bottom + TAIL))
+        islands.append((nets[4], boxes))
 
-    report(sections, stubs, line_high - line_low, north - line_high, (west, south_edge, east, north))
+    report = []
+    for (net, boxes), (nets, model, side, cell, ports, dy, dx) in zip(islands, bits):
+        region = pya.Region()
+        for box in boxes:
+            region.insert(box.to_itype(ly.dbu))
+        region.merge()
+        main = boxes[0]
+
+        # the shortest way from the shunt switch's pad to an edge the island reaches
+        pad = ports["pad"].moved(pya.DVector(dx, dy))
+        choices = []
+        if abs(main.bottom - core_bottom) < 1e-6:
+            choices.append(("south", pad.bottom - core_bottom, main.width(), pad.width()))
+        if abs(main.left - west_edge) < 1e-6:
+            choices.append(("west", pad.left - west_edge, main.height(), pad.height()))
+        if abs(main.right - east_edge) < 1e-6:
+            choices.append(("east", east_edge - pad.right, main.height(), pad.height()))
+        # The current spreads from the pad at about 45 degrees, so the bar widens by its length.
+        edge, length, across, footprint = min(choices, key=lambda choice: choice[1])
+        spread = min(across, footprint + length)
+        path = wiring.GroundPath(model, net, (
+            ports["source_columns"], ports["pad_stack"],
+            wiring.Bar(("TopMetal2",), snap(length), snap(spread))))
+        report.append(path)
+
+        # island metal with openings where it is wider than 30 um both ways, kept off the pads
+        keep = [pad.enlarged(3.0, 3.0), ports["end"].moved(pya.DVector(dx, dy)).enlarged(3.0, 3.0)]
+        if edge == "south":
+            keep.append(pya.DBox(pad.left - 2.0, core_bottom, pad.right + 2.0, pad.bottom))
+        elif edge == "west":
+            keep.append(pya.DBox(west_edge, pad.bottom - 2.0, pad.left, pad.top + 2.0))
+        else:
+            keep.append(pya.DBox(pad.right, pad.bottom - 2.0, east_edge, pad.top + 2.0))
+        for box in boxes:
+            for hole in openings_for(box, keep):
+                region -= pya.Region(hole.to_itype(ly.dbu))
+        if not region.sized(int(-14.9 / ly.dbu)).is_empty():
+            raise ValueError(net + ": the ground island is still wider than 30 um both ways somewhere")
+        core.shapes(layer("TopMetal2")).insert(region)
+
+        # pins where the island meets the core's edges, kept clear of the control pins
+        for box in boxes:
+            if abs(box.bottom - core_bottom) < 1e-6:
+                for x0, x1 in clear_spans(box.left, box.right, control_pins):
+                    pin(core, "TopMetal2", pya.DBox(x0, core_bottom, x1, core_bottom + 2.0), net)
+            if abs(box.left - west_edge) < 1e-6:
+                pin(core, "TopMetal2", pya.DBox(west_edge, box.bottom, west_edge + 2.0, box.top), net)
+            if abs(box.right - east_edge) < 1e-6:
+                pin(core, "TopMetal2", pya.DBox(east_edge - 2.0, box.bottom, east_edge, box.top), net)
+
+    outline = (west_edge, core_bottom, east_edge, north_edge)
+    write_report(sections, stubs, line_high - line_low, north_edge - line_high, outline, report,
+                 min(NORTH, min(main.height() for net, (main, *rest) in islands)))
     return core
 
 
-def report(sections, stubs, width, stub_length, outline):
-    """Drawn TopMetal2 between the coil ports, for the estimate of the wiring inductance."""
-    print("RF line on TopMetal2, %.2f um wide" % width)
-    print("%-10s %8s %8s %8s %8s" % ("section", "in", "gap", "out", "total"))
+def draw_flat(core, rs_cell, x_start, y_row, x_up, plate_bottom):
+    """A correction resistor laid flat eastward from x_start, its x end strapped up to Cb on
+    Metal5 at x_up and its ground end on a pad. Returns the pad."""
+    frame = rs_cell.dbbox()
+    trans = place(core, rs_cell, x_start - frame.bottom, y_row + (frame.left + frame.right) / 2, 270)
+    head_west, head_east = resistor_ends(rs_cell, trans)
+    x_head = snap(head_west.center().x)
+    y_head = snap(head_west.center().y)
+    stack(core, "Metal1", "Metal5", x_head, y_head)
+    rect(core, "Metal5", x_head - 0.4, y_head - 0.4, x_up + 0.4, y_head + 0.4)
+    rect(core, "Metal5", x_up - 0.4, y_head, x_up + 0.4, plate_bottom)
+    pad = (head_east.left - 0.1, y_head - TAP_PAD / 2, head_east.left - 0.1 + TAP_PAD, y_head + TAP_PAD / 2)
+    ground_pad(core, *pad)
+    return pya.DBox(*pad)
+
+
+def draw_line_band(model):
+    """The y extent of a bit's line band in its own coordinates, from its series switch alone."""
+    devices = {name: values for name, (nets, kind, values) in
+               read_subckt(os.path.join(ROOT, "build", "netlists", model + ".spice"), model).items()}
+    finger = extent(nmos(devices["XMs"]), "Activ").height()
+    y_in = snap(finger + 0.25 + BUS / 2)
+    y_out = snap(-0.18 - BAR - 0.2 - BUS / 2)
+    return (y_out - 0.82, y_in + 0.82)
+
+
+def ptap(cell, x0, x1, y_bottom, height=0.5):
+    child = pcell("ptap1", w=um(x1 - x0), l=um(height))
+    return extent(child, "Metal1", place(cell, child, x0, y_bottom))
+
+
+def openings_for(box, keep):
+    """Openings that leave no part of a ground box wider than 30 um both ways, clear of `keep`.
+
+    Vertical slits every 24 um at most, each broken where it would cross a kept box, so the
+    pieces stay joined along the ends and through the kept parts."""
+    holes = []
+    if box.width() <= 29.0 or box.height() <= 29.0:
+        return holes
+    count = int(box.width() // 24.0)
+    for i in range(1, count + 1):
+        x = snap(box.left + box.width() * i / (count + 1))
+        spans = [(box.bottom + 4.0, box.top - 4.0)]
+        for kept in keep:
+            if kept.left - 1.0 < x + SLIT / 2 and kept.right + 1.0 > x - SLIT / 2:
+                pieces = []
+                for y0, y1 in spans:
+                    if kept.bottom - 1.0 > y0:
+                        pieces.append((y0, min(y1, kept.bottom - 1.0)))
+                    if kept.top + 1.0 < y1:
+                        pieces.append((max(y0, kept.top + 1.0), y1))
+                spans = pieces
+        holes += [pya.DBox(x - SLIT / 2, y0, x + SLIT / 2, y1) for y0, y1 in spans if y1 - y0 >= 3.0]
+    return holes
+
+
+def clear_spans(x0, x1, pins, clearance=2.0):
+    spans, start = [], x0
+    for x in sorted(p for p in pins if x0 < p < x1):
+        if x - clearance - start >= 2.0:
+            spans.append((start, x - clearance))
+        start = max(start, x + clearance)
+    if x1 - start >= 2.0:
+        spans.append((start, x1))
+    return spans
+
+
+def write_report(sections, stubs, width, stub_length, outline, paths, ground):
+    """Drawn TopMetal2 between the coil ports and each bit's ground path, with their estimates."""
+    lines = ["RF line on TopMetal2, %.2f um wide" % width,
+             "%-10s %8s %8s %8s %8s" % ("section", "in", "gap", "out", "total")]
     for node_in, node_out, x0, gap_west, gap_east, x1 in sections:
-        print("%-10s %8.2f %8.2f %8.2f %8.2f um" % (
+        lines.append("%-10s %8.2f %8.2f %8.2f %8.2f um" % (
             node_in + "-" + node_out, gap_west - x0, gap_east - gap_west, x1 - gap_east, x1 - x0))
     for node, x0 in stubs:
-        print("stub %-5s %.2f um long, %.2f um wide, at x = %.2f um" % (node, stub_length, STUB, x0))
+        lines.append("stub %-5s %.2f um long, %.2f um wide, at x = %.2f um" % (node, stub_length, STUB, x0))
     west, south, east, north = outline
-    print("core %.2f x %.2f um, %.0f um2" % (east - west, north - south, (east - west) * (north - south)))
+    lines.append("core %.2f x %.2f um, %.0f um2" % (east - west, north - south, (east - west) * (north - south)))
+    print("\n".join(lines))
+
+    thickness = TECH.conductors["TopMetal2"].thickness
+    per_um = wiring.coplanar_inductance(width, SLOT, thickness, ground)
+    estimate = [wiring.format_line("TopMetal2", width, SLOT, thickness, ground, per_um)]
+    stub = (stub_length, STUB)
+    parts = [("Lwire0", ("w0", "rfi"), sections[0][3] - sections[0][2], None)]
+    names = ["1", "2", "3"]
+    for index, name in enumerate(names):
+        before, after = sections[index], sections[index + 1]
+        parts.append(("Lwire%sa" % name, (before[1], "w%sa" % name), before[5] - before[4], stub))
+        parts.append(("Lwire%sb" % name, ("w%sb" % name, after[0]), after[3] - after[2], stub))
+    parts.append(("Lwire4", ("rfo", "w4"), sections[-1][5] - sections[-1][4], None))
+    for name, nodes, length, part_stub in parts:
+        length = round(length, 2)
+        estimate.append(wiring.format_wire(name, nodes, length, part_stub,
+                                           wiring.wire_inductance(length, part_stub, round(per_um * 1e12, 4) * 1e-12,
+                                                                  TECH)))
+    for path in paths:
+        estimate += wiring.format_path(path, TECH)
+    print("\n".join(estimate))
+    with open(REPORT, "w") as stream:
+        stream.write("\n".join(estimate) + "\n")
 
 
-top = bit_alone(TOP) if TOP.startswith("bit_") else draw_core(TOP)
+top = draw_core(TOP)
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 options = pya.SaveLayoutOptions()
 options.write_context_info = False

@@ -226,6 +226,14 @@ def test_the_gaps_of_a_known_macro():
         ("rf_in", "rfi"), ("l1a", "l1b"), ("l2a", "l2b"), ("l3a", "l3b"), ("rfo", "rf_out")]
 
 
+def test_a_second_ground_network_fails(tmp_path):
+    text = (CASES / "macro_coils.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Xground"))
+    (tmp_path / "macro.spice").write_text(text.replace(line, line + "\n" + line.replace("Xground", "Xground2")))
+    with pytest.raises(NetlistError, match="2 rf_ground"):
+        read_gaps(tmp_path / "macro.spice", sections.CORE_RF_PORTS)
+
+
 def test_a_branch_on_a_gap_fails():
     with pytest.raises(NetlistError, match="mid"):
         read_gaps(CASES / "macro_branch.spice", sections.CORE_RF_PORTS)

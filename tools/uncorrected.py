@@ -19,6 +19,8 @@ UNCORRECTED = ROOT / "build" / "extracted" / "rovstep_core_uncorrected.spice"
 CORNERS = "tt,ss_hot,ff_cold,ss_cold,ss_bcs_cold"
 BITS = 4
 CORE = "rovstep_core"
+# each bit's correction resistor ends on its own RF ground
+GROUNDS = ("vss", "gnd0", "gnd1", "gnd2", "gnd3")
 
 
 def terminals(tokens):
@@ -28,7 +30,7 @@ def terminals(tokens):
 
 
 def find_branches(lines):
-    """Return {branch node: line indices of its two cap_cmim and its rsil to vss}."""
+    """Return {branch node: line indices of its two cap_cmim and its rsil to a ground}."""
     capacitors, resistors = {}, {}
     for index, line in enumerate(lines):
         tokens = line.split()
@@ -46,9 +48,9 @@ def find_branches(lines):
     for node, found in capacitors.items():
         if len(found) != 2 or node == "vss":
             continue
-        series = [index for index, ends in resistors.get(node, []) if "vss" in ends]
+        series = [index for index, ends in resistors.get(node, []) if any(end in GROUNDS for end in ends)]
         if len(series) != 1:
-            raise SystemExit(f"{node}: two cap_cmim meet here but {len(series)} rsil run to vss")
+            raise SystemExit(f"{node}: two cap_cmim meet here but {len(series)} rsil run to a ground")
         branches[node] = found + series
     return branches
 

@@ -16,6 +16,8 @@ PathLike = Union[str, Path]
 COIL_CELL = "coil_q15"
 #: Instance of the core in the macro.
 CORE_CELL = "rovstep_core"
+#: The bits' RF grounds to vss; it lies on no gap of the line, and the sections hold it.
+GROUND_CELL = "rf_ground"
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 _NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", re.IGNORECASE)
@@ -77,11 +79,11 @@ def _subckt(path: Path, name: str) -> tuple[list[str], list[str]]:
 def read_elements(path: PathLike, macro: str = "rovstep") -> tuple[list[str], list[str], list[Element]]:
     """Return the macro's ports, the core's nodes and every series element of ``macro``.
 
-    Only the core instance, coil_q15 instances and inductors may appear.
+    Only the core instance, one rf_ground instance, coil_q15 instances and inductors may appear.
     """
     path = Path(path)
     ports, body = _subckt(path, macro)
-    core, elements = None, []
+    core, grounds, elements = None, 0, []
     for line in body:
         tokens = line.split()
         name = tokens[0]
@@ -91,6 +93,8 @@ def read_elements(path: PathLike, macro: str = "rovstep") -> tuple[list[str], li
             params = dict(t.lower().split("=", 1) for t in tokens[1:] if "=" in t)
             if cell == CORE_CELL:
                 core = [t for t in tokens[1:-1] if "=" not in t]
+            elif cell == GROUND_CELL:
+                grounds += 1
             elif cell == COIL_CELL:
                 if len(tokens) < 4 or "l" not in params:
                     raise NetlistError(f"{path}: {name}: a coil needs two nodes and l=")
@@ -105,6 +109,8 @@ def read_elements(path: PathLike, macro: str = "rovstep") -> tuple[list[str], li
             raise NetlistError(f"{path}: {name}: the model knows no element of this kind")
     if core is None:
         raise NetlistError(f"{path}: {macro} holds no {CORE_CELL} instance")
+    if grounds > 1:
+        raise NetlistError(f"{path}: {macro} holds {grounds} {GROUND_CELL} instances")
     return ports, core, elements
 
 

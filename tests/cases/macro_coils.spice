@@ -1,6 +1,7 @@
 * Test input: a macro with known coils and wiring for the cascade model's netlist reader
-.subckt rovstep rf_in rf_out d0 d1 d2 d3 pd vdd vss
-Xcore rfi rfo l1a l1b l2a l2b l3a l3b d0 d1 d2 d3 pd vdd vss rovstep_core
+.subckt rovstep rf_in rf_out d0 d1 d2 d3 pd vdd vss ground=1
+Xcore rfi rfo l1a l1b l2a l2b l3a l3b gnd0 gnd1 gnd2 gnd3 d0 d1 d2 d3 pd vdd vss rovstep_core
+Xground gnd0 gnd1 gnd2 gnd3 vss rf_ground scale={ground}
 Lwire0 w0 rfi 10p
 Xl0 rf_in w0 coil_q15 l=100p
 Xl1 l1a l1b coil_q15 l=0.2n
