@@ -8,8 +8,9 @@ degrees of each other, so a phased-array channel can set its amplitude taper
 without moving its beam. It runs from one supply of 1.08 to 1.32 V between
 -40 and 85 C and draws no static current once its control pins settle.
 
-The drawn core (rovstep_core, 205 x 117 um, 23,967 um2) holds four switched-T
-bits and their CMOS drivers. The five coils that match the bits to each other
+The drawn core (rovstep_core, 159.4 x 78.9 um, 12,580 um2) holds four
+switched-T bits and their CMOS drivers, each bit over a TopMetal2 ground of
+its own. The five coils that match the bits to each other
 and to 50 ohm are placed by the chip, beside the core.
 
 Each bit is a T of two rsil series resistors and a shunt arm (Rsh and the
@@ -17,7 +18,8 @@ shunt switch Mp), bypassed by the series switch Ms. In the reference state Ms
 is on and Mp off. To attenuate, Ms turns off and Mp grounds the shunt arm. The
 off capacitance of Ms lets the attenuating state lead the reference state in
 phase, so each bit carries a correction branch (two cap_cmim capacitors and a
-series rsil to vss) that adds the same amount of lag while the bit attenuates.
+series rsil to the bit's RF ground) that adds the same amount of lag while the
+bit attenuates.
 The bits are cascaded in the order 2, 1, 0.5 and 4 dB.
 
 Block diagram
@@ -69,10 +71,10 @@ reference state (k = 0). The control pins are static. Each code pin drives the
 gates of one driver slice and ``pd`` those of all four. In every simulation
 below each control pin was driven by the kit's sg13g2_buf_1.
 
-The core adds the inner RF nodes, where the coils land. All pins of the core
-are labelled in its GDS. Locations are the label positions in um, in the
-cell's own coordinates, in which the cell spans x from -3.5 to 201.5 and y
-from -108.2 to 8.7.
+The core adds the inner RF nodes, where the coils land, and the RF ground of
+each bit. All pins of the core are labelled in its GDS. Locations are the
+label positions in um, in the cell's own coordinates, in which the cell spans
+x from 0 to 159.36 and y from -66.97 to 11.97. The RF line runs along y = 0.
 
 .. list-table::
    :header-rows: 1
@@ -84,32 +86,61 @@ from -108.2 to 8.7.
      - Connects to
    * - rfi
      - TopMetal2
-     - -2.0, 0.0 (west edge)
+     - 1.0, 0.0 (west edge)
      - coil l0 from rf_in
    * - l1a, l1b
      - TopMetal2
-     - 32.4 and 57.9, 7.7 (north edge)
+     - 32.0 and 38.0, 11.0 (north edge)
      - both ends of coil l1
    * - l2a, l2b
      - TopMetal2
-     - 102.3 and 122.2, 7.7
+     - 87.8 and 93.8, 11.0
      - both ends of coil l2
    * - l3a, l3b
      - TopMetal2
-     - 142.2 and 159.3, 7.7
+     - 123.0 and 129.0, 11.0
      - both ends of coil l3
    * - rfo
      - TopMetal2
-     - 200.5, 0.0 (east edge)
+     - 158.4, 0.0 (east edge)
      - coil l4 to rf_out
-   * - d2, pd, d1, d0, d3
+   * - vss
+     - TopMetal2
+     - the north edge between the coil pins (13.7, 62.9, 108.4 and 146.4,
+       11.0), and 1.0 and 158.4, 9.0 (north of rfi and rfo)
+     - ground
+   * - gnd2
+     - TopMetal2
+     - the west edge below rfi (1.0, -36.5) and the south edge (5.4 and 23.7,
+       -66.0)
+     - RF ground of the 2 dB bit
+   * - gnd1
+     - TopMetal2
+     - 42.2 and 69.6, -66.0 (south edge)
+     - RF ground of the 1 dB bit
+   * - gnd0
+     - TopMetal2
+     - 101.9, 127.1 and 150.9, -66.0 (south edge)
+     - RF ground of the 0.5 dB bit
+   * - gnd3
+     - TopMetal2
+     - the east edge below rfo (158.4, -34.0)
+     - RF ground of the 4 dB bit
+   * - d2, d1, d0, d3
      - Metal2
-     - 4.6, 9.6, 66.9, 120.0 and 152.9, -105.2 (pd -106.7, south edge)
+     - 12.8, 48.9, 112.6 and 141.5, -65.0 (south edge)
      - control
-   * - vss, vdd
+   * - vdd, pd
      - Metal2
-     - -2.5 and -0.5, -107.7 (south-west corner)
-     - supply
+     - 33.7 and 36.3, -66.4 (south edge)
+     - supply and power-down
+
+Each ground pin's label marks one place on a pin that runs along the edge.
+The chip's ground plane should meet every vss and gnd pin along its whole
+length. The macro joins each gndK to vss through the estimated series R and L
+of its drawn path, from the shunt switch's source to the pin's edge (0.5 to
+1.6 ohm and 4.0 to 5.7 pH, rf_ground in cells/rovstep.spice). A chip that
+reaches a bit's island by a longer way must add that way's inductance.
 
 Instantiation
 -------------
@@ -120,9 +151,10 @@ Coils
 The coils are not part of the core. Place each between the pins listed, with
 a Q of at least 15 at 32 GHz. The values below already allow for the drawn
 TopMetal2 line and stubs inside the core, whose inductance Magic does not
-extract. That inductance was estimated from the drawn lengths (0.45 pH/um for
-the line, 0.55 pH/um for the stubs) and taken out of each coil, so the value
-to place is that of the coil alone, between the two pins it joins.
+extract. That inductance was estimated from the drawn geometry (0.2547 pH/um
+for the coplanar line, each stub as a straight bar) and taken out of each
+coil, so the value to place is that of the coil alone, between the two pins
+it joins.
 
 .. list-table::
    :header-rows: 1
@@ -134,28 +166,28 @@ to place is that of the coil alone, between the two pins it joins.
      - Total the bits were tuned to
    * - l0
      - rf_in and rfi
-     - 163 pH
-     - 9.2 pH
+     - 168.6 pH
+     - 3.4 pH
      - 172 pH
    * - l1
      - l1a and l1b
-     - 293 pH
-     - 21.8 pH
+     - 298.1 pH
+     - 16.9 pH
      - 315 pH
    * - l2
      - l2a and l2b
-     - 162 pH
-     - 20.5 pH
+     - 167.9 pH
+     - 15.1 pH
      - 183 pH
    * - l3
      - l3a and l3b
-     - 208 pH
-     - 15.4 pH
+     - 209.8 pH
+     - 14.2 pH
      - 224 pH
    * - l4
      - rfo and rf_out
-     - 170 pH
-     - 13.2 pH
+     - 180.5 pH
+     - 3.5 pH
      - 184 pH
 
 In every figure here the coils are ideal inductors with a series resistance
@@ -199,7 +231,10 @@ device, between the five coils and the estimated line inductance. The
 committed copy of its figures is runs/signoff/values.csv. The DC return row
 is from ``signoff run signoff/rovstep_core.toml`` (runs/signoff/core_values.csv).
 The switching time and the error without correction come from the same run's
-records, as described in their own sections. Both ports see 50 ohm.
+records, as described in their own sections. Both ports see 50 ohm. These
+figures are from the core as first drawn, before it was redrawn around each
+bit's RF ground. The sparams figures of the redrawn core, with the ground
+estimate in, are in the design notes ("Bits had no RF ground of their own").
 
 The corners pair slow transistors with the kit's worst-case passives and fast
 ones with best-case passives, and ss_bcs_cold adds slow transistors with
@@ -669,11 +704,11 @@ Layout
 .. figure:: img/rovstep_core_layout.png
 
    The drawn rovstep_core (tools/plot_layout.py on build/gds/rovstep_core.gds).
-   The RF line runs on TopMetal2 along the top edge with the coil pins on it.
-   The four bits sit below it in the order 2, 1, 0.5 and 4 dB, and the driver
-   bank runs along the bottom edge with the control and supply pins.
+   The RF line runs on TopMetal2 near the top edge, with the vss ground and
+   the coil pins north of it. The four bits sit below it in the order 2, 1,
+   0.5 and 4 dB, each with its driver slice over its own ground island.
 
 The core is DRC clean in the kit's KLayout deck and its LVS matches in netgen
-(``signoff run signoff/rovstep_core.toml``, verdict SIGNOFF PASS). The
+(``signoff run signoff/rovstep_core.toml --only drc,lvs``). The
 extraction holds only the core's own metal, so any metal that the chip runs
 over the RF line or the coil stubs is not in these figures.

@@ -262,3 +262,123 @@ Fix: python/rovstep/spread.py also estimates, per section, the correlation of
 its four deviations (dB and degrees in both states) and draws them jointly.
 The model's sigma at ss_cold is now 0.0043 dB (runs/yield/ss_cold.txt,
 `make yield`, model on sections of the extracted core).
+
+Bits had no RF ground of their own
+----------------------------------
+
+In the first drawn core each bit's shunt switch source and correction
+resistor reached the TopMetal2 ground only through 1 um Metal1 and Metal2
+straps, 80 to 125 um long, and the macro met the chip's ground at a single
+1 um Metal2 pin. Magic extracts capacitance only, so all of vss was one ideal
+node and no figure saw those straps. With them estimated (4 to 6 ohm and 90 to
+135 pH per bit) between each bit's grounds and vss, the RMS phase error of the
+extracted core read 7.9 to 11.8 deg against the 7 deg limit (design review,
+"Review of the drawn core", G1). The core was also mostly empty, 23,967 um2
+with the correction capacitors tens of microns from their T.
+
+Fix: every bit now has its own RF ground, a pin ``gnd`` that takes the shunt
+switch's source and the correction resistor's far end, and the core brings
+them out as gnd0 to gnd3 (gndK for the bit that dK drives). In the layout each
+one is a TopMetal2 island south of the line. The shunt switch sits at the foot
+of its shunt arm on a Metal1 pad that is stacked straight up to the island,
+and the correction resistor ends on a small stack of its own, so no strap
+carries RF current to ground. Each island reaches a core edge with a wide pin,
+and vss is the ground north of the line, with its own TopMetal2 pins on the
+north edge and beside rfi and rfo. The switch bodies and every substrate tap
+stay on vss, because two nets that both tap the substrate are shorted in LVS.
+Cb now lies over the shunt arm right above sh, and Ca above Cb or beside it.
+The 0.5 dB bit's 74 um correction resistor is longer than the core is deep,
+so it lies flat along the south edge, its ground end under a strip of its
+own island that runs below the 4 dB bit. The core is 159.4 x 78.9 um,
+12,580 um2 (layout/rovstep_core.py, ``make layout``).
+
+Since the extraction holds no inductance, the layout script estimates what is
+left of each bit's ground path and prints it: the source columns on Metal1,
+the pad's via stack as a vertical bar of its height and footprint, and the
+island out to its nearest pin edge, each piece with Grover's straight bar for
+L and the kit's typical interconnect file for R (python/rovstep/wiring.py).
+The same script gives the coplanar line 0.2547 pH/um by conformal mapping,
+the slot walls of the 3 um thick line added as parallel plates, in place of
+the 0.45 pH/um microstrip figure used before. cells/rovstep.spice joins each
+gndK to vss through its estimate in ``rf_ground``, whose ``scale`` the macro
+sets from its ``ground`` parameter, and tests/test_wiring.py holds the macro
+to the printed values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Ground
+     - Path
+     - R
+     - L
+   * - 0.5 dB
+     - gnd0
+     - 4 x 3 um stack, 5.2 um of island to the south edge
+     - 1.56 ohm
+     - 4.32 pH
+   * - 1 dB
+     - gnd1
+     - 4 x 3 um stack, 3.8 um of island to the south edge
+     - 1.52 ohm
+     - 3.98 pH
+   * - 2 dB
+     - gnd2
+     - 6.3 x 3 um stack, 12.2 um of island to the west edge
+     - 0.97 ohm
+     - 5.72 pH
+   * - 4 dB
+     - gnd3
+     - 11.4 x 3 um stack, 10.0 um of island to the east edge
+     - 0.54 ohm
+     - 4.66 pH
+
+Most of each resistance is in the stack's Via1 to Via4 cuts at 9 ohm each.
+The sparams figures below are from the extracted core. Before is the first
+drawn core with its ground ideal (runs/extracted/fingers.txt, ``make
+fingers``). After is the redrawn core with the ground estimate in and, beside
+it, with ``ground=0`` (runs/ground/sweep.txt, ``make ground``). The bits and
+coils kept their sizes, and each coil to place was reduced by the new wiring
+estimate so that its total stays what the cascade was tuned to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RMS amplitude error, dB: before, after, after with ground=0
+     - RMS phase error, deg: before, after, after with ground=0
+     - Reference loss, dB: before, after
+     - Return loss, dB: before, after
+   * - tt
+     - 0.034, 0.106, 0.112
+     - 1.75, 2.42, 2.09
+     - 5.98, 6.27
+     - 15.5, 15.9
+   * - ss_hot
+     - 0.101, 0.088, 0.095
+     - 1.47, 1.88, 1.64
+     - 6.03, 6.28
+     - 18.3, 18.9
+   * - ff_cold
+     - 0.314, 0.229, 0.232
+     - 2.65, 3.82, 3.31
+     - 6.39, 6.72
+     - 11.6, 11.6
+   * - ss_cold
+     - 0.150, 0.254, 0.257
+     - 1.65, 2.45, 2.08
+     - 6.07, 6.37
+     - 14.8, 14.8
+   * - ss_bcs_cold
+     - 0.225, 0.358, 0.348
+     - 3.84, 4.93, 4.47
+     - 6.80, 7.14
+     - 12.3, 12.3
+
+Every row holds at the five corners, and the ground estimate adds 0.2 to
+0.5 deg of phase error. Doubling it adds another 0.26 to 0.51 deg (5.39 deg at
+ss_bcs_cold, runs/ground/sweep.txt), so the design does not hang on the
+estimate being exact. The phase stretch goal of 4 deg is now missed at
+ss_bcs_cold, where the new drawing's own capacitance takes 0.6 deg of the
+1.1 deg rise. The bits and coils have not been sized again for the new ground
+and drawing yet.

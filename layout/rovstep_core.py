@@ -689,7 +689,9 @@ def draw_core(name):
             via2(core, pd_x, y_pd)
         if gap_index == 0:
             pin(core, "Metal2", pya.DBox(x_vdd - STRAP / 2, core_bottom, x_vdd + STRAP / 2, core_bottom + 1.0), "vdd")
-            pin(core, "Metal3", pya.DBox(x_pd - STRAP / 2, core_bottom, x_pd + STRAP / 2, core_bottom + 1.0), "pd")
+            pd_pin = rect(core, "Metal2", x_pd - STRAP / 2, core_bottom, x_pd + STRAP / 2, core_bottom + 1.2)
+            via2(core, x_pd, core_bottom + 0.8)
+            pin(core, "Metal2", pd_pin, "pd")
 
     # control inputs straight down to the south edge
     control_pins = []
@@ -762,10 +764,15 @@ def draw_core(name):
         core.shapes(layer("TopMetal2")).insert(region)
 
         # pins where the island meets the core's edges, kept clear of the control pins
+        south = pya.Region()
         for box in boxes:
             if abs(box.bottom - core_bottom) < 1e-6:
-                for x0, x1 in clear_spans(box.left, box.right, control_pins):
-                    pin(core, "TopMetal2", pya.DBox(x0, core_bottom, x1, core_bottom + 2.0), net)
+                south.insert(pya.DBox(box.left, core_bottom, box.right, core_bottom + 2.0).to_itype(ly.dbu))
+        for edge_box in south.merged().each():
+            span = edge_box.bbox().to_dtype(ly.dbu)
+            for x0, x1 in clear_spans(span.left, span.right, control_pins):
+                pin(core, "TopMetal2", pya.DBox(x0, core_bottom, x1, core_bottom + 2.0), net)
+        for box in boxes:
             if abs(box.left - west_edge) < 1e-6:
                 pin(core, "TopMetal2", pya.DBox(west_edge, box.bottom, west_edge + 2.0, box.top), net)
             if abs(box.right - east_edge) < 1e-6:

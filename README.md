@@ -28,7 +28,10 @@ rf_in -LLL-[bit_2db]--LLL--[bit_1db]--LLL--[bit_0p5db]--LLL--[bit_4db]-LLL- rf_o
 Every figure below comes from the extracted core: Magic's extraction of the
 drawn rovstep_core (capacitance only), with the fingers of each transistor
 merged back into the kit's multi-finger device, between the five coils and
-the estimated inductance of the drawn RF line. They were made by
+the estimated inductance of the drawn RF line. The table is from the core as
+first drawn, before it was redrawn around its own RF ground; the sparams
+figures of the redrawn core, with each bit's ground estimate in, are in the
+design notes ("Bits had no RF ground of their own"). They were made by
 `signoff run signoff/rovstep.toml`, last in CI on a fresh clone of commit
 aa75283; the full table per corner is runs/signoff/values.csv. Worst is the worst of the
 five corners tt, ss_hot, ff_cold, ss_cold and ss_bcs_cold. The DC return row
@@ -51,9 +54,10 @@ ss_cold and ff_cold.
 | RMS amplitude error of the model (own row) | at most 0.6 dB | 0.034 dB | 0.314 dB (ff_cold) |
 | DC return of the RF line (core, own row) | at most 2 kOhm | 1.18 kOhm | 1.70 kOhm (ss_cold) |
 
-The core is 23,967 um2 (rovstep_core.area_um2 of
-`signoff run signoff/rovstep_core.toml`), with DRC clean in the kit's KLayout
-deck and LVS matched by netgen. At the five crossings of transistors against
+The redrawn core is 12,580 um2 (rovstep_core.area_um2 of
+`signoff run signoff/rovstep_core.toml --only drc,lvs`, against 23,967 um2 as
+first drawn), with DRC clean in the kit's KLayout deck and LVS matched by
+netgen. At the five crossings of transistors against
 passives that the corners leave out, the worst RMS amplitude error on the
 extracted core is 0.371 dB (slow transistors, low passives, 85 C;
 runs/crossings/extracted.txt, `make crossings`).
@@ -66,9 +70,11 @@ amplitude error, from the same run (tools/plot_states.py).
 ![Layout of rovstep_core](doc/img/rovstep_core_layout.png)
 
 The drawn core (tools/plot_layout.py on build/gds/rovstep_core.gds): the RF
-line on TopMetal2 along the top edge with the coil pins on it, the four bits
-below it in the order 2, 1, 0.5 and 4 dB, and the driver bank along the
-bottom edge.
+line on TopMetal2 near the top edge, between the vss ground to the north with
+the coil pins through it and the four bits to the south in the order 2, 1,
+0.5 and 4 dB. Each bit hangs below its series switch with its driver slice,
+over its own ground island, which reaches the core's edge as pin gnd0 to
+gnd3.
 
 ## Cascade model and yield
 
@@ -85,9 +91,11 @@ The cascade goes through the same RMS formulas as the sparams bench. The same
 command then simulates the whole macro with the sparams deck and prints
 agreement_db, the difference of the two RMS amplitude errors. The coupling
 between sections that the cascade leaves out is printed as
-section_coupling_db; it is -83 dB at tt and ss_bcs_cold, and the model agrees
-with the whole macro to 0.0002 dB there (`signoff sim signoff/rovstep.toml
-model --corner tt`, extracted). A project row holds the model's own RMS
+section_coupling_db. On the redrawn core it is -50.6 dB at tt and -51.4 dB at
+ss_bcs_cold (-83 dB as first drawn), and the model agrees with the whole
+macro to 0.0021 and 0.0024 dB
+(`signoff sim signoff/rovstep.toml model --corner tt,ss_bcs_cold --samples 0`,
+extracted). A project row holds the model's own RMS
 amplitude error to 0.6 dB, so a slip in a section shows in the model as well.
 
 Mismatch spread comes from transistor Monte Carlo of the sections. `make
@@ -119,18 +127,18 @@ whole macro's 30 mismatch samples there (the lowv_yield samples, rerun by
 
 The five coils are not part of the core; the chip places them at the core's
 coil pins. Magic extracts no inductance, so the drawn TopMetal2 line and its
-stubs are estimated from their length (0.45 pH/um for the line, 0.55 pH/um
-for the stubs, microstrip 9.8 um over Metal1) and taken out of each coil.
+stubs are estimated by the layout script (0.2547 pH/um for the coplanar line,
+each 9 um stub as a straight bar) and taken out of each coil.
 The values below are the coils to place, each with a Q of at least 15 at
 32 GHz; cells/rovstep.spice holds them with the wiring in series.
 
 | Coil | Between | Inductance to place | Wiring in series | Total |
 |---|---|---|---|---|
-| l0 | rf_in pad and rfi | 163 pH | 9.2 pH | 172 pH |
-| l1 | l1a and l1b | 293 pH | 21.8 pH | 315 pH |
-| l2 | l2a and l2b | 162 pH | 20.5 pH | 183 pH |
-| l3 | l3a and l3b | 208 pH | 15.4 pH | 224 pH |
-| l4 | rfo and rf_out pad | 170 pH | 13.2 pH | 184 pH |
+| l0 | rf_in pad and rfi | 168.6 pH | 3.4 pH | 172 pH |
+| l1 | l1a and l1b | 298.1 pH | 16.9 pH | 315 pH |
+| l2 | l2a and l2b | 167.9 pH | 15.1 pH | 183 pH |
+| l3 | l3a and l3b | 209.8 pH | 14.2 pH | 224 pH |
+| l4 | rfo and rf_out pad | 180.5 pH | 3.5 pH | 184 pH |
 
 ## Ports
 
@@ -142,8 +150,11 @@ The values below are the coils to place, each with a Q of at least 15 at
 | vdd, vss | supply | 1.08 to 1.32 V and ground |
 
 Code k = 8 d3 + 4 d2 + 2 d1 + d0 sets 0.5 k dB above the reference state. The
-core (rovstep_core) also brings out rfi, rfo and both ends of the inner coils
-(l1a l1b, l2a l2b, l3a l3b). Its eight RF nodes each return to vss through
+core (rovstep_core) also brings out rfi, rfo, both ends of the inner coils
+(l1a l1b, l2a l2b, l3a l3b) and the RF ground of each bit (gndK for the bit
+that dK drives), which the macro joins to vss through the estimate of its
+drawn path (rf_ground in cells/rovstep.spice, with the macro's parameter
+ground scaling it). Its eight RF nodes each return to vss through
 an rhigh of about 9.4 kOhm, 1.2 kOhm in all at tt and at most 1.7 kOhm
 (ss_cold, extracted, row dc_return of `signoff run signoff/rovstep_core.toml`,
 at most 2 kOhm), so the
@@ -170,8 +181,10 @@ them and are not part of CI: `make bits` (each bit alone at the five
 corners), `make crossings` (the five crossings and the five corners, on the
 schematic and on the extracted core), `make fingers` (sparams at the five
 corners on the merged and on Magic's single-finger netlist), `make yield`
-(the model's Monte Carlo, above) and `make uncorrected` (sparams on the
-extracted core with its phase-correction branches removed). `make datasheet`
+(the model's Monte Carlo, above), `make uncorrected` (sparams on the
+extracted core with its phase-correction branches removed) and `make ground`
+(sparams on the extracted core with the ground estimate at 0, 0.5, 1 and 2
+times its value). `make datasheet`
 redraws the plots of doc/datasheet.rst from a sign-off run folder
 (build/signoff/rovstep/spec by default) and the yield records. The plot
 scripts in tools/ need matplotlib and KLayout's Python module
