@@ -1,49 +1,51 @@
-driver_slice with its switch gate loads
+driver_slice driving the gate networks of the 4 dB and 1 dB bits
 .include ../build/netlists/driver_slice.spice
+.include ../build/netlists/bit_4db.spice
+.include ../build/netlists/bit_1db.spice
 
 vsupply vdd 0 {vdd}
+vbuffers vdd_buf 0 {vdd}
 
-* inputs, through about the output resistance of a kit buf_1
-vd d_source 0 pulse(0 {vdd} 30n 50p 50p 30n 200n)
-vpd pd_source 0 pulse(0 {vdd} 90n 50p 50p 30n 200n)
-rd d_source d 1k
-rpd pd_source pd 1k
+* inputs through the kit's buffer: d attenuates at 10 ns and releases at 30 ns, pd from 50 to 70 ns
+vd d_in 0 pwl(0 0 10n 0 10.05n {vdd} 30n {vdd} 30.05n 0)
+vpd pd_in 0 pwl(0 0 50n 0 50.05n {vdd} 70n {vdd} 70.05n 0)
+xbufd d d_in vdd_buf 0 sg13g2_buf_1
+xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
 
-xslice d pd ser shu vdd 0 driver_slice
+* One slice per bit, the bits' RF ports held at DC through 50 ohm. The 4 dB bit's shunt gate is
+* the slowest to turn on, the 1 dB bit's series gate the slowest to turn back on.
+xslice4 d pd ser4 shu4 vdd 0 driver_slice
+xbit4 a4 b4 ser4 shu4 0 bit_4db
+xslice1 d pd ser1 shu1 vdd 0 driver_slice
+xbit1 a1 b1 ser1 shu1 0 bit_1db
+ra4 a4 0 50
+rb4 b4 0 50
+ra1 a1 0 50
+rb1 b1 0 50
 
-* gate lines
-* The loads are ideal on purpose, so that the figures move with the driver alone over corners.
-rser ser ser_gate 3k
-cser ser_gate 0 0.2p
-rshu shu shu_gate 10k
-cshu shu_gate 0 25f
+.tran 2p 90n
 
-.tran 2p 150n
+* gate timing from the buffer input, at half swing
+.meas tran attenuate trig v(d_in) val='vdd/2' rise=1 targ v(xbit4.gp) val='vdd/2' rise=1
+.meas tran release trig v(d_in) val='vdd/2' fall=1 targ v(xbit1.gs) val='vdd/2' rise=1
+.meas tran wake trig v(pd_in) val='vdd/2' fall=1 td=60n targ v(xbit1.gs) val='vdd/2' rise=1 td=60n
+.meas tran attenuate_ns param='attenuate*1e9'
+.meas tran release_ns param='release*1e9'
+.meas tran wake_ns param='wake*1e9'
+.meas tran release_margin_ns param='(release-attenuate)*1e9'
 
-* gate edges, 10 to 90 percent
-.meas tran ser_fall trig v(ser_gate) val='0.9*vdd' fall=1 td=29n targ v(ser_gate) val='0.1*vdd' fall=1 td=29n
-.meas tran ser_rise trig v(ser_gate) val='0.1*vdd' rise=1 td=59n targ v(ser_gate) val='0.9*vdd' rise=1 td=59n
-.meas tran ser_wake trig v(ser_gate) val='0.1*vdd' rise=1 td=119n targ v(ser_gate) val='0.9*vdd' rise=1 td=119n
-.meas tran shu_rise trig v(shu_gate) val='0.1*vdd' rise=1 td=29n targ v(shu_gate) val='0.9*vdd' rise=1 td=29n
-.meas tran shu_fall trig v(shu_gate) val='0.9*vdd' fall=1 td=59n targ v(shu_gate) val='0.1*vdd' fall=1 td=59n
-.meas tran ser_fall_ns param='ser_fall*1e9'
-.meas tran ser_rise_ns param='ser_rise*1e9'
-.meas tran ser_wake_ns param='ser_wake*1e9'
-.meas tran shu_rise_ns param='shu_rise*1e9'
-.meas tran shu_fall_ns param='shu_fall*1e9'
+* edges inside the slice and at its ser output, 10 to 90 percent
+.meas tran y_rise trig v(xslice1.y) val='0.1*vdd' rise=1 targ v(xslice1.y) val='0.9*vdd' rise=1
+.meas tran ser_fall trig v(ser1) val='0.9*vdd' fall=1 targ v(ser1) val='0.1*vdd' fall=1
+.meas tran y_rise_ps param='y_rise*1e12'
+.meas tran ser_fall_ps param='ser_fall*1e12'
 
-* driver resistance in each edge, load resistor taken off
-.meas tran ser_pullup_ohm param='ser_rise/(2.197*0.2p)-3k'
-.meas tran ser_pulldown_ohm param='ser_fall/(2.197*0.2p)-3k'
-.meas tran shu_pullup_ohm param='shu_rise/(2.197*25f)-10k'
-.meas tran shu_pulldown_ohm param='shu_fall/(2.197*25f)-10k'
-
-* supply current over the last 5 ns of each held state
-.meas tran iref avg i(vsupply) from=25n to=30n
-.meas tran iatt avg i(vsupply) from=55n to=60n
-.meas tran ipd avg i(vsupply) from=115n to=120n
-.meas tran idd_ref_na param='-iref*1e9'
+* supply current of the two slices over the last 5 ns of each held state
+.meas tran iatt avg i(vsupply) from=25n to=30n
+.meas tran iref avg i(vsupply) from=45n to=50n
+.meas tran ipd avg i(vsupply) from=65n to=70n
 .meas tran idd_att_na param='-iatt*1e9'
+.meas tran idd_ref_na param='-iref*1e9'
 .meas tran idd_pd_na param='-ipd*1e9'
 
 .end
