@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rovstep import EnvelopeError
-from rovstep.envelope import demodulate, level, settling_time
+from rovstep.envelope import demodulate, level, settling_time, without_baseband
 from synthetic import F_CARRIER, carrier, uniform_time
 
 CYCLE = 1 / F_CARRIER
@@ -123,3 +123,25 @@ def test_bad_samples_are_errors():
     v[5] = np.nan
     with pytest.raises(EnvelopeError, match="finite"):
         demodulate(t, v, F_CARRIER)
+
+
+def test_baseband_ramp_is_taken_out_and_the_carrier_kept():
+    t = uniform_time(4 * NS)
+    wave = carrier(t, 0.25, phase_rad=1.1)
+    ramp = 0.08 * t / (4 * NS)
+    cleaned = without_baseband(t, wave + ramp, F_CARRIER)
+    inside = (t >= CYCLE / 2) & (t <= t[-1] - CYCLE / 2)
+    assert cleaned[inside] == pytest.approx(wave[inside], abs=1e-9)
+    # near the ends the period is moved inside, off by at most the slope over half a period
+    assert np.abs(cleaned - wave).max() == pytest.approx(0.08 / 128 / 2, rel=1e-6)
+    # the ramp alone reads as about ramp per cycle / pi of carrier
+    leak = np.abs(demodulate(t, ramp, F_CARRIER).amp)
+    assert leak == pytest.approx(np.full(len(leak), 0.08 / 128 / math.pi), rel=0.02)
+    amplitude = np.abs(demodulate(t, cleaned, F_CARRIER).amp)
+    assert amplitude[1:-1] == pytest.approx(np.full(len(leak) - 2, 0.25), rel=1e-9)
+
+
+def test_baseband_of_a_record_shorter_than_a_period_is_an_error():
+    t = uniform_time(0.5 * CYCLE)
+    with pytest.raises(EnvelopeError, match="shorter than one carrier period"):
+        without_baseband(t, carrier(t, 0.25), F_CARRIER)

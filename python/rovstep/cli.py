@@ -8,7 +8,7 @@ import os
 import sys
 from typing import Sequence
 
-from . import benches, command
+from . import benches, carry, command
 from .errors import RovstepError
 from .spice import Setting
 
@@ -57,6 +57,11 @@ def _parser() -> argparse.ArgumentParser:
     p = bench("idle", "largest static supply current from idle.txt")
     option(p, "--slot-ns", 25.0, "ns", "slot length")
     option(p, "--window-ns", 5.0, "ns", "averaging window at the end of each slot")
+    p = bench("carry", "largest rise of the output envelope above both codes' levels during a code "
+                       "change, from carry.txt")
+    option(p, "--slot-ns", carry.SLOT_S / benches.NS, "ns", "slot length")
+    option(p, "--window-ns", carry.WINDOW_S / benches.NS, "ns", "level window at the end of each slot")
+    option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
     p = bench("p1db", "input 1 dB compression point and small-signal gain from p1db.txt")
     option(p, "--step-ns", 1.0, "ns", "length of each input power step")
     option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
@@ -98,6 +103,9 @@ def compute(args: argparse.Namespace, folder: str) -> benches.Figures:
                                   carrier_hz=args.carrier_ghz * ghz)
     if args.bench == "idle":
         return benches.run_idle(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns)
+    if args.bench == "carry":
+        return carry.run_carry(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns,
+                               carrier_hz=args.carrier_ghz * ghz)
     if args.bench == "p1db":
         return benches.run_p1db(folder, step_s=args.step_ns * ns, carrier_hz=args.carrier_ghz * ghz)
     raise RovstepError(f"unknown bench {args.bench!r}")

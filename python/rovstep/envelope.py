@@ -136,6 +136,32 @@ def demodulate(t, v, freq_hz: float) -> Envelope:
     return Envelope(float(freq_hz), bounds[1:].copy(), amp)
 
 
+def without_baseband(t, v, freq_hz: float) -> np.ndarray:
+    """Return ``v`` less its mean over the carrier period centred on each sample.
+
+    A whole period of the carrier averages to zero, so the moving mean is the
+    baseband alone, exactly so where the baseband is linear over a period.
+    Within one cycle a baseband ramp of size d reads as d / pi of carrier
+    amplitude, so a kick at the output from the switches' gate charge would
+    read as carrier. Within half a period of either end of the record the
+    period is moved inside the record.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    _check_samples(t, v)
+    if not (np.isfinite(freq_hz) and freq_hz > 0):
+        raise EnvelopeError(f"carrier frequency must be positive, got {freq_hz}")
+    period = 1.0 / freq_hz
+    if t[-1] - t[0] < period:
+        raise EnvelopeError(
+            f"record of {(t[-1] - t[0]) * 1e9:.6g} ns is shorter than one carrier period"
+        )
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    start = np.clip(t - period / 2, t[0], t[-1] - period)
+    mean = (np.interp(start + period, t, area) - np.interp(start, t, area)) / period
+    return v - mean
+
+
 def level(t, v, freq_hz: float, t0: float, t1: float) -> Level:
     """Return the level of ``v(t)`` at carrier ``freq_hz`` over the whole cycles in ``[t0, t1]``."""
     return demodulate(t, v, freq_hz).level(t0, t1)

@@ -1,0 +1,113 @@
+"""Rise of the output envelope above both settled levels during each code change (bench carry)."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Sequence, Union
+
+import numpy as np
+
+from .benches import GHZ, NS, Figures, _check_slots, _level
+from .envelope import demodulate, without_baseband
+from .errors import BenchError, EnvelopeError
+from .switching import code_changes
+from .wrdata import read_table
+
+PathLike = Union[str, Path]
+
+#: Codes of the carry run, one per slot: the major carries in both directions, joined so
+#: that every change between neighbours is measured as well.
+CARRY_CODES = (7, 8, 7, 3, 4, 3, 11, 12, 11, 1, 2, 1, 0, 15, 0)
+SLOT_S = 6 * NS
+WINDOW_S = 1 * NS
+
+_BOUNDARY_TOL = 1e-6
+
+
+@dataclass(frozen=True)
+class Rise:
+    """One code change: the slot it starts, the codes on either side and its rise (dB)."""
+
+    slot: int
+    before: int
+    after: int
+    rise_db: float
+
+
+def code_rises(
+    t, v, codes: Sequence[int] = CARRY_CODES, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
+    carrier_hz: float = 32 * GHZ, source: str = "carry record",
+) -> list[Rise]:
+    """Return the rise of every change between consecutive slots of ``codes``.
+
+    Slot ``k`` holds ``codes[k]`` from ``k * slot_s``, and its level is the
+    level over its last ``window_s``. The rise of the change into slot ``k``
+    is the largest cycle amplitude from ``k * slot_s`` to the end of the
+    slot, in dB, less the higher of the levels of slots ``k - 1`` and ``k``.
+    The baseband is taken out of ``v`` before it is demodulated, so that the
+    kick of gate charge at each change does not count as carrier.
+    """
+    t = np.asarray(t, dtype=float)
+    if len(codes) < 2:
+        raise BenchError(f"{source}: {len(codes)} code(s) make no change")
+    _check_slots(source, t, len(codes), slot_s, window_s)
+    try:
+        envelope = demodulate(t, without_baseband(t, v, carrier_hz), carrier_hz)
+    except EnvelopeError as exc:
+        raise BenchError(f"{source}: {exc}") from exc
+
+    levels = [
+        _level(envelope, (slot + 1) * slot_s - window_s, (slot + 1) * slot_s,
+               f"{source}: slot {slot} (code {code})").db
+        for slot, code in enumerate(codes)
+    ]
+
+    rises = []
+    tol = _BOUNDARY_TOL * envelope.period
+    for slot in range(1, len(codes)):
+        start, stop = slot * slot_s, (slot + 1) * slot_s
+        inside = (envelope.t_end > start + tol) & (envelope.t_end <= stop + tol)
+        peak = float(np.max(np.abs(envelope.amp[inside]), initial=0.0))
+        if not peak > 0:
+            raise BenchError(f"{source}: no carrier after the change at {start / NS:g} ns")
+        rise = 20 * np.log10(peak) - max(levels[slot - 1], levels[slot])
+        rises.append(Rise(slot, codes[slot - 1], codes[slot], float(rise)))
+    return rises
+
+
+def largest(rises: Sequence[Rise]) -> Rise:
+    """The change with the largest rise; the first of equals."""
+    if not rises:
+        raise BenchError("no code changes to choose from")
+    return max(rises, key=lambda rise: rise.rise_db)
+
+
+def carry_figures(t, v, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
+                  carrier_hz: float = 32 * GHZ, source: str = "carry record") -> Figures:
+    """Return the largest rise with the codes of its change, and the slowest settling.
+
+    The settling (to 0.2 dB of each slot's level, as in the switching time)
+    is printed so that the slot length can be judged against it. A slot that
+    never settles is an error, because its level would then be no settled
+    level.
+    """
+    options = dict(slot_s=slot_s, window_s=window_s, carrier_hz=carrier_hz, source=source)
+    worst = largest(code_rises(t, v, CARRY_CODES, **options))
+    try:
+        carrier = without_baseband(t, v, carrier_hz)
+    except EnvelopeError as exc:
+        raise BenchError(f"{source}: {exc}") from exc
+    settling = max(change.settling_s for change in code_changes(t, carrier, CARRY_CODES, **options))
+    return [
+        ("carry_rise_db", worst.rise_db),
+        ("carry_rise_from_code", worst.before),
+        ("carry_rise_to_code", worst.after),
+        ("carry_settling_ns", settling / NS),
+    ]
+
+
+def run_carry(folder: PathLike, **options) -> Figures:
+    """Read ``carry.txt`` (time, v(rf_out)) in ``folder`` and return :func:`carry_figures`."""
+    table = read_table(Path(folder) / "carry.txt", ("time", "v(rf_out)"))
+    return carry_figures(table.time, table.column(1), source=str(table.path), **options)
