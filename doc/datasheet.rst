@@ -8,7 +8,7 @@ degrees of each other, so a phased-array channel can set its amplitude taper
 without moving its beam. It runs from one supply of 1.08 to 1.32 V between
 -40 and 85 C and draws no static current once its control pins settle.
 
-The drawn core (rovstep_core, 205 x 117 um, 23,967 um2) holds four switched-T
+The drawn core (rovstep_core, 203 x 117 um, 23,759 um2) holds four switched-T
 bits and their CMOS drivers. The five coils that match the bits to each other
 and to 50 ohm are placed by the chip, beside the core.
 
@@ -30,14 +30,17 @@ Block diagram
                     ser2 shu2               ser1 shu1                ser0 shu0                ser3 shu3
                         |                       |                        |                        |
                 +-------+-----------------------+------------------------+------------------------+------+
-                |            driver bank: one slice per bit, ser = NOR(d, pd), shu = NOT ser             |
+                | driver bank: one slice per bit, ser = NOR(d, pd) with its rise delayed, shu = NOT ser  |
                 +----------------------------------------------------------------------------------------+
                                                    d0 d1 d2 d3 pd vdd vss
 
 The core holds everything from rfi to rfo and the driver bank. The coils, in
 parentheses, are placed by the chip. Each driver slice drives ``ser`` as the
 NOR of its code bit and ``pd``, and ``shu`` as its inverse. A high code bit, or
-a high ``pd``, turns the bit to its attenuating state.
+a high ``pd``, turns the bit to its attenuating state. The slice passes an
+attenuating edge at once and holds back a releasing one, so that every bit
+attenuates before any other releases and a code change passes through more
+attenuation than either code, never less.
 
 Pins
 ----
@@ -71,7 +74,7 @@ below each control pin was driven by the kit's sg13g2_buf_1.
 
 The core adds the inner RF nodes, where the coils land. All pins of the core
 are labelled in its GDS. Locations are the label positions in um, in the
-cell's own coordinates, in which the cell spans x from -3.5 to 201.5 and y
+cell's own coordinates, in which the cell spans x from -3.5 to 199.7 and y
 from -108.2 to 8.7.
 
 .. list-table::
@@ -96,15 +99,15 @@ from -108.2 to 8.7.
      - both ends of coil l2
    * - l3a, l3b
      - TopMetal2
-     - 142.2 and 159.3, 7.7
+     - 142.2 and 157.5, 7.7
      - both ends of coil l3
    * - rfo
      - TopMetal2
-     - 200.5, 0.0 (east edge)
+     - 198.7, 0.0 (east edge)
      - coil l4 to rf_out
    * - d2, pd, d1, d0, d3
      - Metal2
-     - 4.6, 9.6, 66.9, 120.0 and 152.9, -105.2 (pd -106.7, south edge)
+     - 7.4, 10.5, 69.7, 122.8 and 154.0, -105.2 (pd -106.7, south edge)
      - control
    * - vss, vdd
      - Metal2
@@ -185,9 +188,11 @@ Supply and controls
 
 vdd feeds the driver bank only. No current flows through the RF path, and the
 largest static current over the 16 codes and power-down is 0.036 uA at tt.
-Drive d0 to d3 and pd from standard cells in the same supply domain. Note that
-codes which toggle several bits at once (the 7 to 8 carry above all) pass
-briefly through a less attenuating level, as described under Switching time.
+Drive d0 to d3 and pd from standard cells in the same supply domain. A change
+that toggles several bits at once (the 7 to 8 carry above all) passes through
+more attenuation than either code, as described under Switching time. A bit
+that releases less than about 2 ns after it attenuated gets a shorter release
+delay.
 
 Electrical characteristics
 --------------------------
@@ -200,6 +205,14 @@ committed copy of its figures is runs/signoff/values.csv. The DC return row
 is from ``signoff run signoff/rovstep_core.toml`` (runs/signoff/core_values.csv).
 The switching time and the error without correction come from the same run's
 records, as described in their own sections. Both ports see 50 ohm.
+
+These figures predate the driver slice that holds back each release. With
+it, on the extracted core, the slowest wake-up is 3.04 ns, or 3.26 ns with
+AC-coupled ports (ss_cold), the envelope RMS error moves by at most 0.002 dB,
+the small-signal rows by at most 0.02 dB and 0.005 deg, and the static current
+at tt is 0.024 uA (``signoff sim`` of the wakeup, wakeup_ac, states, sparams
+and idle benches at the five corners, idle at tt). The tables below have not
+been rerun.
 
 The corners pair slow transistors with the kit's worst-case passives and fast
 ones with best-case passives, and ss_bcs_cold adds slow transistors with
@@ -494,12 +507,24 @@ which ``make datasheet`` also prints.
      - 7 to 8
      - 1.33 dB
 
-The overshoot is how far the output goes beyond the levels of the two codes
-during the change. On the 7 to 8 carry the three smaller bits leave their
-attenuating state before the 4 dB bit has entered its own, so for a few
-hundred picoseconds the output rises above the level of code 7, toward the
-reference state (figure below). Changes of the 0.5 dB bit alone settle in
-0.28 to 0.53 ns.
+The table and the switching figure below come from the sign-off run of commit
+aa75283, whose driver slice released a bit as fast as it attenuated one, and
+have not been rerun since. The overshoot is how far the output went beyond the
+levels of the two codes during the change. On the 7 to 8 carry the three
+smaller bits left their attenuating state before the 4 dB bit had entered its
+own, so for a few hundred picoseconds the output rose above the level of code
+7, toward the reference state. Changes of the 0.5 dB bit alone settled in 0.28
+to 0.53 ns.
+
+The driver slice now holds back every release until the slowest shunt gate is
+on (design notes, section Carries passed through less attenuation). The carry
+bench steps through codes 7 8 7 3 4 3 11 12 11 1 2 1 0 15 0 and takes the
+largest rise of each change above the higher of its two codes' levels, with
+the baseband kick of the gate charge taken out. On the extracted core it reads
+at most 0.006 dB over the five corners, against 0.36 to 1.27 dB with the
+earlier slice (row carry_rise, at most 0.3 dB,
+``signoff sim signoff/rovstep.toml carry``). The delay adds about half a
+nanosecond to every change that releases a bit.
 
 Phase correction
 ~~~~~~~~~~~~~~~~

@@ -262,3 +262,92 @@ Fix: python/rovstep/spread.py also estimates, per section, the correlation of
 its four deviations (dB and degrees in both states) and draws them jointly.
 The model's sigma at ss_cold is now 0.0043 dB (runs/yield/ss_cold.txt,
 `make yield`, model on sections of the extracted core).
+
+Carries passed through less attenuation
+---------------------------------------
+
+On the change from code 7 to 8 the 32 GHz output rose 1.27 dB above the level
+of code 7 at ss_bcs_cold before it settled at code 8. The three small bits
+turned their series switches back on while the 4 dB bit was still turning on
+its shunt switch through the 10 kOhm gate resistor, so for a few hundred
+picoseconds the line saw less attenuation than either code. Each slice drove
+``ser`` as the NOR of ``d`` and ``pd``, so a bit released as fast as it
+attenuated. The other carries did the same on a smaller scale, and at ss_hot
+the change from 8 to 7 was the worst.
+
+Fix: a slice now releases later than it attenuates. The NOR output ``n``
+charges MC, an sg13_lv_nmos used as a gate capacitor, through Rd, a 20 kOhm
+rhigh, and ``ser`` is driven from the NAND of ``n`` and the delayed ``nd``. An
+attenuating edge passes the NAND at once, while a releasing one waits for
+``nd``. Rd and MC are the same kinds of device as the bits' gate resistors and
+switches, so the delay follows the gate RC of the bits over corners. In the
+driver_slice bench the 1 dB bit's series gate, the slowest to turn back on,
+now reaches half swing 0.50 to 0.90 ns after the 4 dB bit's shunt gate
+(release_margin_ns). With the earlier slice it came up to 0.14 ns before it,
+and at best together with it at ff_cold. Both are from
+``signoff sim signoff/rovstep.toml driver_slice`` at the five corners, on the
+schematic slice and bits. The ``shu`` driver follows ``ser``, as before.
+
+The NAND is drawn with 0.6 um devices, so that ``ser`` falls in 130 ps at tt
+(ser_fall_ps of the same bench). Every code change pushes the switches' gate
+charge into the RF line, which shows at ``rf_out`` as a baseband kick of up to
+24 mV at ff_cold. With the sharper edges of a first cut with 2 um NAND
+devices the kick stepped by 17 mV within one carrier cycle at ff_cold,
+against 11 mV with the earlier slice and with this one (carry runs on the
+extracted core).
+
+The new carry bench steps through codes 7 8 7 3 4 3 11 12 11 1 2 1 0 15 0, 6 ns
+per code, and ``python3 -m rovstep carry`` takes the largest rise of each
+change above the higher of its two codes' levels (last 1 ns of each slot). A
+baseband ramp of d within one cycle reads as d / pi of carrier amplitude, so
+the gate kick alone made the 0 to 15 change, where no bit releases, read
+0.39 dB on the earlier slice at ff_cold (its carry run, demodulated as it
+is). The post therefore takes out the baseband first, as the mean over the
+carrier period around each sample. The slowest change settles to 0.2 dB in
+2.9 ns (ss_cold), well before the level window.
+
+carry_rise_db on the extracted core, ``signoff sim signoff/rovstep.toml carry
+--corner tt,ss_hot,ff_cold,ss_cold,ss_bcs_cold -j 3``, before on the earlier
+slice and after on this one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - Worst change before
+     - After
+     - Worst change after
+   * - tt
+     - 0.506 dB
+     - 7 to 8
+     - 0.003 dB
+     - 1 to 2
+   * - ss_hot
+     - 0.364 dB
+     - 8 to 7
+     - 0.004 dB
+     - 1 to 2
+   * - ff_cold
+     - 0.526 dB
+     - 7 to 8
+     - 0.005 dB
+     - 7 to 8
+   * - ss_cold
+     - 0.882 dB
+     - 7 to 8
+     - 0.006 dB
+     - 1 to 2
+   * - ss_bcs_cold
+     - 1.272 dB
+     - 7 to 8
+     - 0.002 dB
+     - 11 to 1
+
+The delay costs wake-up time, since the end of power-down releases every bit.
+On the extracted core the slowest wake-up grew from 2.29 to 3.04 ns, and with
+AC-coupled ports from 2.48 to 3.26 ns (ss_cold, ``signoff sim`` of wakeup and
+wakeup_ac at the five corners, against the sign-off record of commit
+aa75283). The envelope error of the states bench moved by at most 0.002 dB
+(0.296 dB at ff_cold), and the largest static current at tt fell from 0.036
+to 0.024 uA (``signoff sim`` of states at the five corners and of idle at tt).

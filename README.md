@@ -51,7 +51,7 @@ ss_cold and ff_cold.
 | RMS amplitude error of the model (own row) | at most 0.6 dB | 0.034 dB | 0.314 dB (ff_cold) |
 | DC return of the RF line (core, own row) | at most 2 kOhm | 1.18 kOhm | 1.70 kOhm (ss_cold) |
 
-The core is 23,967 um2 (rovstep_core.area_um2 of
+The core is 23,759 um2 (rovstep_core.area_um2 of
 `signoff run signoff/rovstep_core.toml`), with DRC clean in the kit's KLayout
 deck and LVS matched by netgen. At the five crossings of transistors against
 passives that the corners leave out, the worst RMS amplitude error on the
@@ -185,8 +185,9 @@ with SIGNOFF PASS, and signoff/pending holds no row. Each configuration also
 plants its faults in a copy of the project (tests/faults): the 4 dB bit's
 shunt resistor at half length (rows rms_amp_err and model_rms_amp_err), its
 correction capacitor Cb joined to vss (rms_phase_err), pd of the 4 dB driver
-slice tied to vss (function_typical) and the 4 dB series switch's gate left
-without contacts (lvs).
+slice tied to vss (function_typical), a NOR2 in place of the NAND2 of every
+driver slice, which turns the release delay onto attenuation (carry_rise),
+and the 4 dB series switch's gate left without contacts (lvs).
 
 The datasheet for integrating the macro is doc/datasheet.rst.
 
