@@ -23,15 +23,15 @@ C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rgs w=0.5e-6 l=1.00e-6 model=rhigh b
 C {lab_pin.sym} -160 -330 0 0 {name=l10 lab=ser}
 C {lab_pin.sym} -160 -270 0 0 {name=l11 lab=gs}
 T {3.3 kOhm keeps the gate floating at RF and RC near 0.6 ns for wake-up} -135 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=R1 w=6e-6 l=5.82e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=R1 w=6e-6 l=5.80e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -90 0 0 {name=l12 lab=in}
 C {lab_pin.sym} -160 -30 0 0 {name=l13 lab=mid}
-T {8.2 ohm, T arm sized with the shunt arm so the step holds over corners and crossings} -135 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=5.82e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {8.1 ohm, T arm sized with the shunt arm so the step holds over corners and crossings} -135 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=5.80e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -90 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 160 -30 0 0 {name=l15 lab=out}
-T {8.2 ohm, T drawn symmetric} 185 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=19.61e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {8.1 ohm, T drawn symmetric} 185 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=19.56e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l16 lab=mid}
 C {lab_pin.sym} 0 130 0 0 {name=l17 lab=sh}
 T {145 ohm, with Mp sets the 2 dB step} 25 90 0 0 0.2 0.2 {}
@@ -47,10 +47,10 @@ C {sg13g2_pr/rhigh.sym} -160 280 0 0 {name=Rgp w=0.5e-6 l=3.40e-6 model=rhigh bo
 C {lab_pin.sym} -160 250 0 0 {name=l22 lab=shu}
 C {lab_pin.sym} -160 310 0 0 {name=l23 lab=gp}
 T {10 kOhm, shunt gate floats at RF} -135 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=3.91e-6 l=3.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=4.22e-6 l=4.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l24 lab=mid}
 C {lab_pin.sym} 480 130 0 0 {name=l25 lab=x}
-T {24 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
+T {27 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 280 0 0 {name=Cb model=cap_cmim w=19.17e-6 l=19.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 250 0 0 {name=l26 lab=sh}
 C {lab_pin.sym} 480 310 0 0 {name=l27 lab=x}

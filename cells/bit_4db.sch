@@ -23,18 +23,18 @@ C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rgs w=0.5e-6 l=1.00e-6 model=rhigh b
 C {lab_pin.sym} -160 -330 0 0 {name=l10 lab=ser}
 C {lab_pin.sym} -160 -270 0 0 {name=l11 lab=gs}
 T {3.3 kOhm keeps the gate floating at RF and RC near 0.6 ns for wake-up} -135 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=R1 w=6e-6 l=11.17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=R1 w=6e-6 l=11.13e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -90 0 0 {name=l12 lab=in}
 C {lab_pin.sym} -160 -30 0 0 {name=l13 lab=mid}
 T {14.4 ohm, T arm sized with the shunt arm so the step holds over corners and crossings} -135 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=11.17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=11.13e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -90 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 160 -30 0 0 {name=l15 lab=out}
 T {14.4 ohm, T drawn symmetric} 185 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=9.09e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=9.50e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l16 lab=mid}
 C {lab_pin.sym} 0 130 0 0 {name=l17 lab=sh}
-T {72 ohm, with Mp sets the 4 dB step} 25 90 0 0 0.2 0.2 {}
+T {75 ohm, with Mp sets the 4 dB step} 25 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mp l=0.13u w=57.64u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X
 as=11.74p ad=10.95p ps=71.84u pd=66u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -47,16 +47,16 @@ C {sg13g2_pr/rhigh.sym} -160 280 0 0 {name=Rgp w=0.5e-6 l=3.40e-6 model=rhigh bo
 C {lab_pin.sym} -160 250 0 0 {name=l22 lab=shu}
 C {lab_pin.sym} -160 310 0 0 {name=l23 lab=gp}
 T {10 kOhm, shunt gate floats at RF} -135 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=5.50e-6 l=5.50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l24 lab=mid}
 C {lab_pin.sym} 480 130 0 0 {name=l25 lab=x}
-T {39 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 280 0 0 {name=Cb model=cap_cmim w=14.69e-6 l=14.69e-6 m=1 spiceprefix=X}
+T {46 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 280 0 0 {name=Cb model=cap_cmim w=11.37e-6 l=11.37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 250 0 0 {name=l26 lab=sh}
 C {lab_pin.sym} 480 310 0 0 {name=l27 lab=x}
-T {326 fF, grounded through Mp when attenuating, floats in the reference state} 505 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 760 280 0 0 {name=Rs w=0.5e-6 l=24.36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {196 fF, grounded through Mp when attenuating, floats in the reference state} 505 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 760 280 0 0 {name=Rs w=0.5e-6 l=29.19e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 250 0 0 {name=l28 lab=x}
 C {lab_pin.sym} 760 310 0 0 {name=l29 lab=gnd}
-T {352 ohm sets the depth of the correction and keeps it off the reference path} 785 270 0 0 0.2 0.2 {}
+T {425 ohm sets the depth of the correction and keeps it off the reference path} 785 270 0 0 0.2 0.2 {}
 C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 121 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}
