@@ -131,14 +131,13 @@ uncorrected: setup extracted
 	{ echo "$$ $(UNCORRECTED_COMMAND)"; $(UNCORRECTED_COMMAND); } > runs/uncorrected/sparams.txt
 
 # sparams on the extracted core with each bit's RF ground estimate at 0, 0.5, 1 and 2 times
-# its value (the macro's ground parameter), kept under runs/ with the commands.
+# its value (the sparams deck's ground parameter), kept under runs/ with the command.
 .PHONY: ground
-GROUND_SIM := signoff sim signoff/rovstep.toml sparams --corner $(CORNERS) --samples 0 -j 3 --out build/ground/sim
-GROUND_SWEEP := python3 tools/ground_sweep.py --run build/ground/sim/spec --out build/ground/sweep -j 3
+GROUND_COMMAND := signoff sim signoff/rovstep.toml sparams --corner $(CORNERS) --at ground=0,0.5,1,2 --samples 0 -j 8 --out build/ground
 ground: setup netlists extracted
 	@mkdir -p runs/ground
 	rm -rf build/ground
-	{ echo "$$ $(GROUND_SIM)"; $(GROUND_SIM); echo "$$ $(GROUND_SWEEP)"; $(GROUND_SWEEP); } > runs/ground/sweep.txt
+	{ echo "$$ $(GROUND_COMMAND)"; $(GROUND_COMMAND); } > runs/ground/sweep.txt
 
 datasheet: setup
 	python3 tools/datasheet.py --run $(SIGNOFF_RUN) --uncorrected build/datasheet/uncorrected \

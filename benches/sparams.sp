@@ -2,9 +2,10 @@ rovstep S-parameters of the 16 codes, 31 to 33 GHz
 .include ../cells/rovstep.spice
 .include ../cells/coil_q15.spice
 
-.param code0=0 code1=0 code2=0 code3=0
+* ground scales each bit's RF ground estimate (make ground sweeps it)
+.param code0=0 code1=0 code2=0 code3=0 ground=1
 
-Xdut rf_in rf_out d0 d1 d2 d3 pd vdd 0 rovstep
+Xdut rf_in rf_out d0 d1 d2 d3 pd vdd 0 rovstep ground={ground}
 Vdd vdd 0 {vdd}
 Vbuffers vbuf 0 {vdd}
 
