@@ -11,7 +11,7 @@ from synthetic import F_CARRIER, carrier, uniform_time, write_table
 NS = 1e-9
 SLOT_NS = 6.0
 TAU_NS = 0.3
-NAMES = ["carry_rise_db", "carry_rise_from_code", "carry_rise_to_code", "carry_settling_ns"]
+NAMES = ["carry_rise_db", "carry_rise_from_code", "carry_rise_to_code", "carry_settling_ns", "carry_video_mv"]
 
 
 def level(code):
@@ -79,6 +79,18 @@ def test_gate_kick_is_no_rise():
     after = (cycles.t_end > start) & (cycles.t_end <= start + SLOT_NS * NS)
     assert 20 * np.log10(np.abs(cycles.amp[after]).max() / level(0)) > 0.3
     assert code_rises(t, v)[11].rise_db < 0.05
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_video_feedthrough(cli, tmp_path, sign):
+    # 12 mV of baseband held through the 3 to 4 slot, and 5 mV of the other sign in the next one
+    t, v = carry_record()
+    slot = np.minimum((t // (SLOT_NS * NS)).astype(int), len(CARRY_CODES) - 1)
+    v = v + sign * (0.012 * (slot == 4) - 0.005 * (slot == 5))
+    write_table(tmp_path / "carry.txt", ["time", "v(rf_out)"], [t, v])
+    result = cli("carry", tmp_path)
+    assert result.status == 0, result.err
+    assert result.figures["carry_video_mv"] == pytest.approx(12.0, abs=0.3)
 
 
 def test_clean_changes_rise_by_nothing(cli, tmp_path):

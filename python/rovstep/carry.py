@@ -85,12 +85,14 @@ def largest(rises: Sequence[Rise]) -> Rise:
 
 def carry_figures(t, v, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
                   carrier_hz: float = 32 * GHZ, source: str = "carry record") -> Figures:
-    """Return the largest rise with the codes of its change, and the slowest settling.
+    """Return the largest rise with the codes of its change, the slowest settling and the
+    largest baseband at the output.
 
     The settling (to 0.2 dB of each slot's level, as in the switching time)
     is printed so that the slot length can be judged against it. A slot that
     never settles is an error, because its level would then be no settled
-    level.
+    level. The baseband is the gate charge that the changes push into the
+    line (video feedthrough), which the rise leaves out.
     """
     options = dict(slot_s=slot_s, window_s=window_s, carrier_hz=carrier_hz, source=source)
     worst = largest(code_rises(t, v, CARRY_CODES, **options))
@@ -99,11 +101,13 @@ def carry_figures(t, v, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
     except EnvelopeError as exc:
         raise BenchError(f"{source}: {exc}") from exc
     settling = max(change.settling_s for change in code_changes(t, carrier, CARRY_CODES, **options))
+    video = float(np.max(np.abs(np.asarray(v, dtype=float) - carrier)))
     return [
         ("carry_rise_db", worst.rise_db),
         ("carry_rise_from_code", worst.before),
         ("carry_rise_to_code", worst.after),
         ("carry_settling_ns", settling / NS),
+        ("carry_video_mv", video * 1e3),
     ]
 
 
