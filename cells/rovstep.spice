@@ -20,20 +20,20 @@ Xground gnd0 gnd1 gnd2 gnd3 vss rf_ground scale={ground}
 Lwire0 w0 rfi 3.4p
 Xl0 rf_in w0 coil_q15 l=168.6p
 
-* wiring: line 16.17 um and stub at l1a, stub and line 25.35 um at l1b
-Lwire1a l1a w1a 7.3p
-Xl1 w1a w1b coil_q15 l=298.1p
-Lwire1b w1b l1b 9.6p
+* wiring: line 14.30 um and stub at l1a, stub and line 23.48 um at l1b
+Lwire1a l1a w1a 6.8p
+Xl1 w1a w1b coil_q15 l=299.1p
+Lwire1b w1b l1b 9.1p
 
 * wiring: line 23.48 um and stub at l2a, stub and line 11.24 um at l2b
 Lwire2a l2a w2a 9.1p
 Xl2 w2a w2b coil_q15 l=167.9p
 Lwire2b w2b l2b 6.0p
 
-* wiring: line 16.98 um and stub at l3a, stub and line 14.13 um at l3b
-Lwire3a l3a w3a 7.5p
-Xl3 w3a w3b coil_q15 l=209.8p
-Lwire3b w3b l3b 6.7p
+* wiring: line 11.24 um and stub at l3a, stub and line 12.26 um at l3b
+Lwire3a l3a w3a 6.0p
+Xl3 w3a w3b coil_q15 l=211.7p
+Lwire3b w3b l3b 6.3p
 
 * wiring: line 13.71 um from the 4 dB bit
 Lwire4 rfo w4 3.5p

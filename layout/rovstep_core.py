@@ -41,15 +41,16 @@ NORTH = 6.0          # width of the vss ground north of the line
 STUB = 3.0           # width of a stub to a coil pin
 BREAK = 3.0          # between the line sections at a coil
 ISLAND_GAP = 5.0     # between two bits' grounds; TM2.bR asks 5 um along runs over 50 um
-LEG_CLEAR = 2.0      # lower metal of a leg to the next break
+LEG_CLEAR = 0.5      # a leg's TopMetal1 to the next break
+CONTENT_GAP = 0.6    # lower metal of one bit to the next where no strap runs between them
+STRAP_CLEAR = 0.3    # lower metal of a bit to the vss strap beside it
 PAD = (4.0, 3.0)     # least ground pad under a shunt switch, wide by high
 TAP_PAD = 2.0        # ground pad at a correction resistor's end
 TAIL = 3.0           # row along the south edge for a correction resistor laid flat
 MARGIN = 0.25        # a bit's content to the edge of its ground
-STRAP_GAPS = (0, 2)  # the gaps after the first and third bit carry vdd, vss and pd down
+STRAP_GAPS = (0, 2)  # the gaps after the first and third bit carry vss down
 SLIT = 3.0           # opening in a ground wider than 30 um both ways (Slt.c)
-STRAP = 0.7          # supply and pd straps down the gaps
-STRAP_PITCH = 1.3
+STRAP = 0.7          # vss straps down the gaps
 
 
 def snap(value):
@@ -159,6 +160,11 @@ def bus(cell, bottom, top, x0, y0, x1, y1):
     return counts
 
 
+def bus_box(cell, bottom, top, x0, y0, x1, y1):
+    bus(cell, bottom, top, x0, y0, x1, y1)
+    return pya.DBox(x0, y0, x1, y1)
+
+
 def stack(cell, bottom, top, x, y, columns=2, rows=2):
     place(cell, pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows), x, y)
 
@@ -171,6 +177,15 @@ def gate_cuts(cell, switch, x0, y0, x1, y1):
     bottom = snap((y0 + y1 - size) / 2)
     for i in range(count):
         rect(cell, "Cont", left + i * (size + space), bottom, left + i * (size + space) + size, bottom + size)
+
+
+def via_up(cell, bottom, top, x, y):
+    """Single cuts from one metal up to another at (x, y), with square pads on the metals between."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for index in range(first, last):
+        rect(cell, VIAS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if index > first:
+            rect(cell, METALS[index], x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
 def via1(cell, x, y):
@@ -318,8 +333,13 @@ def draw_bit(model, bias, side, driver, floor=None):
     x_arm_2 = snap(max(leg_out + 0.75 - r2["w"], x_centre + rsh["w"] / 2 + 1.2))
     arm_1, arm_2 = rsil(r1), rsil(r2)
     y_arm = snap(y_out - BUS / 2 - 1.0 - resistor_ends(arm_1)[1].top)
-    south_1, north_1 = resistor_ends(arm_1, place(cell, arm_1, x_arm_1, y_arm))
-    south_2, north_2 = resistor_ends(arm_2, place(cell, arm_2, x_arm_2, y_arm))
+    trans_1, trans_2 = place(cell, arm_1, x_arm_1, y_arm), place(cell, arm_2, x_arm_2, y_arm)
+    south_1, north_1 = resistor_ends(arm_1, trans_1)
+    south_2, north_2 = resistor_ends(arm_2, trans_2)
+
+    # What the bit's own ground must cover: the line's legs and every part that carries RF. Gate
+    # resistors, gate lines and the slice may reach under the gap to the next bit.
+    rf = pya.DBox(leg_in - 0.4, y_out, leg_out + 0.4, y_in) + trans_1 * arm_1.dbbox() + trans_2 * arm_2.dbbox()
     for leg, north, y_bus in ((leg_in, north_1, y_in), (leg_out, north_2, y_out)):
         stack(cell, "Metal1", "Metal3", leg, north.center().y, columns=3, rows=1)
         rect(cell, "Metal3", leg - 0.4, north.center().y - 0.1, leg + 0.4, y_bus + BUS / 2)
@@ -336,7 +356,9 @@ def draw_bit(model, bias, side, driver, floor=None):
     bus(cell, "Metal2", "Metal3", south_1.left - 0.02, y_mid - 0.5, south_2.right + 0.02, y_mid + 0.5)
     shunt = rsil(rsh)
     y_shunt = y_mid - resistor_ends(shunt)[1].center().y
-    sh_south, sh_north = resistor_ends(shunt, place(cell, shunt, x_centre - rsh["w"] / 2, y_shunt))
+    shunt_trans = place(cell, shunt, x_centre - rsh["w"] / 2, y_shunt)
+    sh_south, sh_north = resistor_ends(shunt, shunt_trans)
+    rf += shunt_trans * shunt.dbbox()
     for end in (south_1, south_2, sh_north):
         cut_array(cell, "Via1", end.left + 0.05, end.bottom + 0.035, end.right - 0.05, end.top - 0.035)
 
@@ -353,6 +375,7 @@ def draw_bit(model, bias, side, driver, floor=None):
     half_pad = max(PAD[0], p_columns[-1].right - p_columns[0].left) / 2
     pad_box = pya.DBox(snap(x_centre - half_pad), snap(y_pad - PAD[1]), snap(x_centre + half_pad), y_pad)
     pad_stack = ground_pad(cell, pad_box.left, pad_box.bottom, pad_box.right, pad_box.top)
+    rf += pad_box
     source_columns = wiring.Bar(("Metal1",), snap(y_mp - y_pad), snap(p_columns[-1].right - p_columns[0].left))
     pad_side = pad_box.right if side > 0 else pad_box.left
     x_rgp = snap(pad_side + side * 1.2)
@@ -402,7 +425,7 @@ def draw_bit(model, bias, side, driver, floor=None):
         ca_mim, ca_plate = capacitor(cell, ca, x_centre - ca["w"] / 2, ca_above)
         x_ca_stack = snap(x_centre + caps_side * (ca["w"] / 2 + 0.6 + 0.3 + 0.85))
         y_ca = snap(ca_mim.center().y)
-        bus(cell, "Metal3", "TopMetal1", x_ca_stack - 0.85, y_ca - 0.85, x_ca_stack + 0.85, y_ca + 0.85)
+        rf += bus_box(cell, "Metal3", "TopMetal1", x_ca_stack - 0.85, y_ca - 0.85, x_ca_stack + 0.85, y_ca + 0.85)
         rect(cell, "Metal3", x_ca_stack - 0.35, y_mid, x_ca_stack + 0.35, y_ca)
         rect(cell, "TopMetal1", x_ca_stack, y_ca - 0.85, ca_plate.center().x, y_ca + 0.85)
         rect(cell, "Metal5", ca_mim.left - 0.6, cb_mim.top, ca_mim.right + 0.6, ca_mim.bottom)
@@ -419,7 +442,7 @@ def draw_bit(model, bias, side, driver, floor=None):
         if abs(x_ca - x_centre) + 0.35 > abs(near.center().x - x_centre):
             rect(cell, "Metal3", near.center().x, y_mid - 0.5, x_ca + caps_side * 0.35, y_mid + 0.5)
         rect(cell, "Metal3", x_ca - 0.35, y_ca_stack, x_ca + 0.35, y_mid)
-        bus(cell, "Metal3", "TopMetal1", x_ca - 0.85, y_ca_stack - 0.85, x_ca + 0.85, y_ca_stack + 0.85)
+        rf += bus_box(cell, "Metal3", "TopMetal1", x_ca - 0.85, y_ca_stack - 0.85, x_ca + 0.85, y_ca_stack + 0.85)
         rect(cell, "TopMetal1", x_ca - 0.85, ca_plate.top - 0.3, x_ca + 0.85, y_ca_stack)
         if deep:
             x_strip = snap(x_centre + caps_side * ca["w"] / 2)
@@ -430,6 +453,9 @@ def draw_bit(model, bias, side, driver, floor=None):
             rect(cell, "Metal5", gap[0], max(cb_mim.bottom, ca_mim.bottom) - 0.6, gap[1],
                  min(cb_mim.top, ca_mim.top) + 0.6)
     x_metal.append((ca_mim.left - 0.6, ca_mim.bottom - 0.6, ca_mim.right + 0.6, ca_mim.top + 0.6))
+    for box in x_metal:
+        rf += pya.DBox(*box)
+    rf += pya.DBox(x_sh_stack - 0.85, y_sh_stack - 0.85, x_sh_stack + 0.85, y_sh_stack + 0.85)
 
     # Rs: in a lane just past the sh stack with its pad below Cb, or past the plates, or else
     # flat along the south edge under a tail of the bit's ground, its far end to the east.
@@ -449,8 +475,9 @@ def draw_bit(model, bias, side, driver, floor=None):
             x_rs, y_top = lane_x, lane_top
             break
     if x_rs is not None:
-        rs_head_south, rs_head_north = resistor_ends(rs_cell, place(cell, rs_cell, x_rs - rs_south.center().x,
-                                                                    y_top - rs_north.top))
+        rs_trans = place(cell, rs_cell, x_rs - rs_south.center().x, y_top - rs_north.top)
+        rs_head_south, rs_head_north = resistor_ends(rs_cell, rs_trans)
+        rf += rs_trans * rs_cell.dbbox()
         y_head = snap(rs_head_north.center().y)
         stack(cell, "Metal1", "Metal5", x_rs, y_head)
         target = min(x_metal, key=lambda box: max(box[1] - y_head, y_head - box[3], 0))
@@ -461,6 +488,7 @@ def draw_bit(model, bias, side, driver, floor=None):
         ground_end = rs_head_south
         end_box = (x_rs - TAP_PAD / 2, ground_end.top - TAP_PAD, x_rs + TAP_PAD / 2, ground_end.top)
         ground_pad(cell, *end_box)
+        rf += pya.DBox(*end_box)
         lane_x = x_rs
     else:
         if caps_side > 0:
@@ -519,7 +547,7 @@ def draw_bit(model, bias, side, driver, floor=None):
         end_box = (0, 0, 0, 0)
     return cell, {
         "line": (tm_out.bottom, tm_in.top), "line_x": (leg_in - 0.4, leg_out + 0.4), "gap": (gap_west, gap_east),
-        "sites": sites, "north": y_north, "x": (content.left, content.right),
+        "sites": sites, "north": y_north, "x": (content.left, content.right), "rf_x": (rf.left, rf.right),
         "slice": (slice_x, slice_y), "pad": pad_box, "pad_stack": pad_stack, "source_columns": source_columns,
         "end": pya.DBox(*end_box), "tail": flat, "chain_bottom": chain_bottom,
         "tap": tap, "columns": (columns[0].left, columns[-1].right),
@@ -563,22 +591,28 @@ def draw_core(name):
     line_high = max(ports["line"][1] + dy for nets, model, side, cell, ports, dy in bits)
     north_edge = snap(line_high + SLOT + NORTH)
 
-    # columns: each bit's content, its legs clear of the breaks, and half an island gap each side
-    boundaries, x_east = [], None
+    # Columns. Neighbouring islands keep ISLAND_GAP apart around each bit's RF parts, and the gap
+    # is centred on the break in the line. Gate resistors, gate lines and slices may reach under
+    # the gap, but keep clear of the vss strap down its middle where there is one.
+    boundaries, previous = [], None
     for index, entry in enumerate(bits):
         nets, model, side, cell, ports, dy = entry
-        west = min(ports["x"][0], ports["line_x"][0] - (LEG_CLEAR if index - 1 in STRAP_GAPS else 0))
-        east = max(ports["x"][1], ports["line_x"][1] + (LEG_CLEAR if index in STRAP_GAPS else 0))
-        if index == 0:
-            dx = MARGIN - west
+        (west, east), (rf_west, rf_east) = ports["x"], ports["rf_x"]
+        line_west, line_east = ports["line_x"]
+        if previous is None:
+            dx = MARGIN - min(west, rf_west)
         else:
-            dx = x_east + ISLAND_GAP + 2 * MARGIN - west
-            boundaries.append(snap(x_east + ISLAND_GAP / 2 + MARGIN))
+            keep = STRAP / 2 + STRAP_CLEAR if index - 1 in STRAP_GAPS else CONTENT_GAP / 2
+            x_break = snap(max(previous[0] + ISLAND_GAP / 2 + MARGIN, previous[1] + keep,
+                               previous[2] + BREAK / 2 + LEG_CLEAR))
+            dx = max(x_break + ISLAND_GAP / 2 + MARGIN - rf_west, x_break + keep - west,
+                     x_break + BREAK / 2 + LEG_CLEAR - line_west)
+            boundaries.append(x_break)
         dx = snap(dx)
-        x_east = dx + east
+        previous = (dx + rf_east, dx + east, dx + line_east)
         entry.append(dx)
     west_edge = 0.0
-    east_edge = snap(x_east + MARGIN)
+    east_edge = snap(max(previous[:2]) + MARGIN)
 
     # A correction resistor too long for the core's depth lies flat in the row under the
     # floor, reaching as far west as it must for its ground end to stay inside the core.
@@ -587,7 +621,7 @@ def draw_core(name):
             rs_cell, x_up, plate_bottom = ports["tail"]
             span = rs_cell.dbbox().height() + TAP_PAD
             x_start = snap(min(x_up + dx - 1.0, east_edge - 1.0 - span))
-            end = draw_flat(core, rs_cell, x_start, tail_y, x_up + dx, plate_bottom + dy)
+            end, ports["head"] = draw_flat(core, rs_cell, x_start, tail_y, x_up + dx, plate_bottom + dy)
             east_edge = max(east_edge, snap(end.right + 1.0))
             ports["end"] = end.moved(pya.DVector(-dx, -dy))
     starts = [west_edge] + boundaries
@@ -644,19 +678,15 @@ def draw_core(name):
         tie_west, tie_east = ports["columns"][0] + dx + 1.0, ports["columns"][1] + dx - 1.0
         ptap(core, tie_west, tie_east, strip[0] + 0.25)
 
-    # vdd and pd along the north, under the vss ground
-    vdd_rail = (snap(strip[1] + 1.6), snap(strip[1] + 2.3))
-    pd_rail = (snap(strip[1] + 2.9), snap(strip[1] + 3.6))
-    rect(core, "Metal2", west_edge + 1.0, vdd_rail[0], east_edge - 1.0, vdd_rail[1])
-    rect(core, "Metal3", west_edge + 1.0, pd_rail[0], east_edge - 1.0, pd_rail[1])
-
-    # driver slices, and the supply straps down the first and third coil's gap
+    # driver slices
     slice_boxes = []
     for nets, model, side, cell, ports, dy, dx in bits:
         x, y = ports["slice"][0] + dx, ports["slice"][1] + dy
         place(core, slice_cell, x, y)
         slice_boxes.append((x, y, side, nets))
-    y_pd = snap(floor - 1.0)
+
+    # vss straps down the middle of the first and third coil's gap, from the strip under the
+    # north ground to the substrate taps and the slices on either side
     for index, (nets, model, side, cell, ports, dy, dx) in enumerate(bits):
         if ports["tap"] is not None:
             tap = ports["tap"].moved(pya.DVector(dx, dy))
@@ -666,41 +696,56 @@ def draw_core(name):
                  x_vss + STRAP / 2 if side > 0 else tap.right, y + 0.5)
             bus(core, "Metal1", "Metal4", x_vss - STRAP / 2, y - 0.5, x_vss + STRAP / 2, y + 0.5)
     for gap_index in STRAP_GAPS:
-        x_gap = boundaries[gap_index]
-        x_vdd, x_vss, x_pd = x_gap - STRAP_PITCH, x_gap, x_gap + STRAP_PITCH
-        low = core_bottom if gap_index == 0 else floor
-        rect(core, "Metal2", x_vdd - STRAP / 2, low, x_vdd + STRAP / 2, vdd_rail[1])
-        rect(core, "Metal4", x_vss - STRAP / 2, floor, x_vss + STRAP / 2, strip[1])
-        rect(core, "Metal3", x_pd - STRAP / 2, low if gap_index == 0 else y_pd - 0.35, x_pd + STRAP / 2, pd_rail[1])
+        x_vss = boundaries[gap_index]
+        pair = slice_boxes[gap_index:gap_index + 2]
+        low = min(y + driver["vss"].bottom for x, y, side, nets in pair)
+        rect(core, "Metal4", x_vss - STRAP / 2, low, x_vss + STRAP / 2, strip[1])
         y = (strip[0] + strip[1]) / 2
         bus(core, "Metal1", "Metal4", x_vss - STRAP / 2, y - 0.5, x_vss + STRAP / 2, y + 0.5)
-        for x, y, side, nets in slice_boxes[gap_index:gap_index + 2]:
-            vss_box, vdd_box = driver["vss"], driver["vdd"]
+        for x, y, side, nets in pair:
+            rail = driver["vss"].moved(pya.DVector(x, y))
             near = x + (driver["width"] if side > 0 else 0)
-            for rail, strap_x in ((vss_box, x_vss), (vdd_box, x_vdd)):
-                y0, y1 = y + rail.bottom, y + rail.top
-                rect(core, "Metal1", near - side * 0.5, y0, strap_x + side * 0.6, y1)
-            y_rail = y + (vss_box.bottom + vss_box.top) / 2
-            bus(core, "Metal1", "Metal4", x_vss - STRAP / 2, y_rail - 0.5, x_vss + STRAP / 2, y_rail + 0.5)
-            via1(core, x_vdd, y + (vdd_box.bottom + vdd_box.top) / 2)
-            pd_x = x + driver["pd"].center().x
-            rect(core, "Metal2", pd_x - 0.35, y_pd - 0.35, pd_x + 0.35, y + driver["pd"].top)
-            rect(core, "Metal3", min(pd_x, x_pd) - 0.35, y_pd - 0.35, max(pd_x, x_pd) + 0.35, y_pd + 0.35)
-            via2(core, pd_x, y_pd)
-        if gap_index == 0:
-            pin(core, "Metal2", pya.DBox(x_vdd - STRAP / 2, core_bottom, x_vdd + STRAP / 2, core_bottom + 1.0), "vdd")
-            pd_pin = rect(core, "Metal2", x_pd - STRAP / 2, core_bottom, x_pd + STRAP / 2, core_bottom + 1.2)
-            via2(core, x_pd, core_bottom + 0.8)
-            pin(core, "Metal2", pd_pin, "pd")
+            rect(core, "Metal1", near - side * 0.5, rail.bottom, x_vss + side * 0.6, rail.top)
+            bus(core, "Metal1", "Metal4", x_vss - STRAP / 2, rail.bottom, x_vss + STRAP / 2, rail.top)
+
+    # pd on Metal3 and vdd on Metal4 along the row under the slices, each slice dropping onto
+    # them on Metal2, with their pins on the south edge beside the first strap
+    y_pd, y_vdd = snap(floor - 0.5), snap(core_bottom + 0.5)
+    pd_pin_x, vdd_pin_x = snap(boundaries[0] + 1.0), snap(boundaries[0] - 1.0)
+    drops = [pd_pin_x, vdd_pin_x]
+    for x, y, side, nets in slice_boxes:
+        pd_x, vdd_x = x + driver["pd"].center().x, x + driver["vdd"].center().x
+        rect(core, "Metal2", pd_x - 0.35, y_pd - 0.35, pd_x + 0.35, y + driver["pd"].top)
+        via_up(core, "Metal2", "Metal3", pd_x, y_pd)
+        rect(core, "Metal2", vdd_x - 0.35, y_vdd - 0.35, vdd_x + 0.35, y + driver["vdd"].top)
+        via_up(core, "Metal2", "Metal4", vdd_x, y_vdd)
+        drops += [pd_x, vdd_x, x + driver["d"].center().x]
+    rect(core, "Metal3", min(drops) - 0.35, y_pd - 0.3, max(drops) + 0.35, y_pd + 0.3)
+    rect(core, "Metal4", min(drops) - 0.35, y_vdd - 0.3, max(drops) + 0.35, y_vdd + 0.3)
+    pin(core, "Metal2", rect(core, "Metal2", pd_pin_x - 0.35, core_bottom, pd_pin_x + 0.35, y_pd + 0.35), "pd")
+    via_up(core, "Metal2", "Metal3", pd_pin_x, y_pd)
+    pin(core, "Metal2", rect(core, "Metal2", vdd_pin_x - 0.35, core_bottom, vdd_pin_x + 0.35, y_vdd + 0.35), "vdd")
+    via_up(core, "Metal2", "Metal4", vdd_pin_x, y_vdd)
 
     # control inputs straight down to the south edge
-    control_pins = []
+    control_pins = [pd_pin_x, vdd_pin_x]
     for x, y, side, nets in slice_boxes:
         d_x = x + driver["d"].center().x
         pin(core, "Metal2", rect(core, "Metal2", d_x - 0.35, core_bottom, d_x + 0.35, y + driver["d"].top),
             DRIVER_INPUT[nets[2]])
         control_pins.append(d_x)
-    control_pins += [boundaries[0] - STRAP_PITCH, boundaries[0] + STRAP_PITCH]
+
+    # The drops and the two rails share the tail row with a flat correction resistor, so they
+    # must keep clear of its stacks.
+    for nets, model, side, cell, ports, dy, dx in bits:
+        if ports["tail"] is not None:
+            end = ports["end"].moved(pya.DVector(dx, dy))
+            if end.left - 0.5 < max(drops) + 0.35 and end.right + 0.5 > min(drops) - 0.35:
+                raise ValueError(model + ": the pd and vdd rails run into the flat correction resistor's ground pad")
+            for x in drops:
+                for x0, x1 in ((end.left, end.right), ports["head"]):
+                    if x0 - 0.8 < x < x1 + 0.8:
+                        raise ValueError("a Metal2 drop at x = %.2f meets the flat correction resistor's stacks" % x)
 
     # Ground islands, one per bit, from the line's slot to the core's edges. The last bit's
     # island stops above a tail that another bit lays along the south edge.
@@ -786,7 +831,8 @@ def draw_core(name):
 
 def draw_flat(core, rs_cell, x_start, y_row, x_up, plate_bottom):
     """A correction resistor laid flat eastward from x_start, its x end strapped up to Cb on
-    Metal5 at x_up and its ground end on a pad. Returns the pad."""
+    Metal5 at x_up and its ground end on a pad. Returns the pad and the x span of the stack at
+    the x end."""
     frame = rs_cell.dbbox()
     trans = place(core, rs_cell, x_start - frame.bottom, y_row + (frame.left + frame.right) / 2, 270)
     head_west, head_east = resistor_ends(rs_cell, trans)
@@ -797,7 +843,7 @@ def draw_flat(core, rs_cell, x_start, y_row, x_up, plate_bottom):
     rect(core, "Metal5", x_up - 0.4, y_head, x_up + 0.4, plate_bottom)
     pad = (head_east.left - 0.1, y_head - TAP_PAD / 2, head_east.left - 0.1 + TAP_PAD, y_head + TAP_PAD / 2)
     ground_pad(core, *pad)
-    return pya.DBox(*pad)
+    return pya.DBox(*pad), (x_head - 0.5, x_head + 0.5)
 
 
 def draw_line_band(model):
