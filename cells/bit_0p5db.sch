@@ -31,10 +31,10 @@ C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=0.85e-6 model=rsil body=vss
 C {lab_pin.sym} 160 -90 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 160 -30 0 0 {name=l15 lab=out}
 T {2.4 ohm, T drawn symmetric} 185 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=48.98e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=46.04e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l16 lab=mid}
 C {lab_pin.sym} 0 130 0 0 {name=l17 lab=sh}
-T {348 ohm, with Mp sets the 0.5 dB step} 25 90 0 0 0.2 0.2 {}
+T {331 ohm, with Mp sets the 0.5 dB step} 25 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mp l=0.13u w=5.76u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=1.958p ad=1.094p ps=12.88u pd=6.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -47,10 +47,10 @@ C {sg13g2_pr/rhigh.sym} -160 280 0 0 {name=Rgp w=0.5e-6 l=3.40e-6 model=rhigh bo
 C {lab_pin.sym} -160 250 0 0 {name=l22 lab=shu}
 C {lab_pin.sym} -160 310 0 0 {name=l23 lab=gp}
 T {10 kOhm, shunt gate floats at RF} -135 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=3.64e-6 l=3.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=4.00e-6 l=4.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l24 lab=mid}
 C {lab_pin.sym} 480 130 0 0 {name=l25 lab=x}
-T {20 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
+T {25 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 280 0 0 {name=Cb model=cap_cmim w=8.45e-6 l=8.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 250 0 0 {name=l26 lab=sh}
 C {lab_pin.sym} 480 310 0 0 {name=l27 lab=x}
@@ -59,4 +59,4 @@ C {sg13g2_pr/rsil.sym} 760 280 0 0 {name=Rs w=0.5e-6 l=74.22e-6 model=rsil body=
 C {lab_pin.sym} 760 250 0 0 {name=l28 lab=x}
 C {lab_pin.sym} 760 310 0 0 {name=l29 lab=gnd}
 T {1038 ohm sets the depth of the correction and keeps it off the reference path} 785 270 0 0 0.2 0.2 {}
-C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 87 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}
+C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 91 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}

@@ -31,10 +31,10 @@ C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=3.30e-6 model=rsil body=vss
 C {lab_pin.sym} 160 -90 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 160 -30 0 0 {name=l15 lab=out}
 T {5.2 ohm, T drawn symmetric} 185 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=52.42e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=54.43e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l16 lab=mid}
 C {lab_pin.sym} 0 130 0 0 {name=l17 lab=sh}
-T {375 ohm, with Mp sets the 1 dB step} 25 90 0 0 0.2 0.2 {}
+T {389 ohm, with Mp sets the 1 dB step} 25 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mp l=0.13u w=24.66u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.918p ad=4.685p ps=35.76u pd=26.94u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -59,4 +59,4 @@ C {sg13g2_pr/rsil.sym} 760 280 0 0 {name=Rs w=0.5e-6 l=37.89e-6 model=rsil body=
 C {lab_pin.sym} 760 250 0 0 {name=l28 lab=x}
 C {lab_pin.sym} 760 310 0 0 {name=l29 lab=gnd}
 T {538 ohm sets the depth of the correction and keeps it off the reference path} 785 270 0 0 0.2 0.2 {}
-C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 178 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}
+C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 182 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}

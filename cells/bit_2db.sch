@@ -31,7 +31,7 @@ C {sg13g2_pr/rsil.sym} 160 -60 0 0 {name=R2 w=6e-6 l=5.80e-6 model=rsil body=vss
 C {lab_pin.sym} 160 -90 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 160 -30 0 0 {name=l15 lab=out}
 T {8.1 ohm, T drawn symmetric} 185 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=19.56e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=Rsh w=1e-6 l=19.53e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l16 lab=mid}
 C {lab_pin.sym} 0 130 0 0 {name=l17 lab=sh}
 T {145 ohm, with Mp sets the 2 dB step} 25 90 0 0 0.2 0.2 {}
@@ -47,7 +47,7 @@ C {sg13g2_pr/rhigh.sym} -160 280 0 0 {name=Rgp w=0.5e-6 l=3.40e-6 model=rhigh bo
 C {lab_pin.sym} -160 250 0 0 {name=l22 lab=shu}
 C {lab_pin.sym} -160 310 0 0 {name=l23 lab=gp}
 T {10 kOhm, shunt gate floats at RF} -135 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=4.22e-6 l=4.22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 100 0 0 {name=Ca model=cap_cmim w=4.19e-6 l=4.19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l24 lab=mid}
 C {lab_pin.sym} 480 130 0 0 {name=l25 lab=x}
 T {27 fF, lag into mid while Mp is on} 505 90 0 0 0.2 0.2 {}
@@ -59,4 +59,4 @@ C {sg13g2_pr/rsil.sym} 760 280 0 0 {name=Rs w=0.5e-6 l=29.53e-6 model=rsil body=
 C {lab_pin.sym} 760 250 0 0 {name=l28 lab=x}
 C {lab_pin.sym} 760 310 0 0 {name=l29 lab=gnd}
 T {423 ohm sets the depth of the correction and keeps it off the reference path} 785 270 0 0 0.2 0.2 {}
-C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 120 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}
+C {code_shown.sym} -560 480 0 0 {name=node_capacitance only_toplevel=false value="* node capacitance 122 fF: section of the extracted core between its coil pins, reference state, 32 GHz, tt, both sides"}

@@ -13,9 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from rovstep import metrics, switching  # noqa: E402
+from rovstep import carry, metrics, switching  # noqa: E402
 from rovstep.benches import GHZ, NS, power_steps, release_time  # noqa: E402
-from rovstep.envelope import demodulate  # noqa: E402
+from rovstep.envelope import demodulate, without_baseband  # noqa: E402
 from rovstep.touchstone import read_state_set  # noqa: E402
 from rovstep.wrdata import read_table  # noqa: E402
 
@@ -176,10 +176,37 @@ def plot_switching(run, out):
     axis.axhspan(-0.2, 0.2, color="0.85")
     axis.set_xlabel("time from the control edge, code 7 to 8 (ns)")
     axis.set_ylabel("32 GHz output against final (dB)")
-    axis.set_ylim(-0.5, 2.5)
+    axis.set_ylim(-4.5, 1.0)
     axis.legend(fontsize=7, ncol=2, loc="upper right")
     axis.grid(alpha=0.3)
     finish(figure, out, "datasheet_switching.png")
+    return summary
+
+
+# the 7 to 8 carry both ways in the carry run, against the higher of the two codes' levels
+def plot_carry(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), sharey=True)
+    slot, window = carry.SLOT_S, carry.WINDOW_S
+    summary = {}
+    for corner in CORNERS:
+        table = read_table(run / "carry" / corner / "carry.txt", ("time", "v(rf_out)"))
+        summary[corner] = carry.largest(carry.code_rises(table.time, table.column(1)))
+        envelope = demodulate(table.time, without_baseband(table.time, table.column(1), CARRIER), CARRIER)
+        level = 20 * np.log10(np.maximum(np.abs(envelope.amp), 1e-12))
+        for axis, index in zip(axes, (1, 2)):
+            start = index * slot
+            higher = max(envelope.level(start - window, start).db, envelope.level(start + slot - window, start + slot).db)
+            near = (envelope.t_end > start - 1 * NS) & (envelope.t_end < start + 4 * NS)
+            axis.plot((envelope.t_end[near] - start) / NS, level[near] - higher, color=COLOURS[corner],
+                      lw=0.9, label=corner)
+    for axis, title in zip(axes, ("code 7 to 8", "code 8 to 7")):
+        limit(axis, 0.3, "0.3 dB")
+        axis.set_xlabel(f"time from the control edge, {title} (ns)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("32 GHz output against the higher code (dB)")
+    axes[0].set_ylim(-5, 1)
+    axes[1].legend(fontsize=7, loc="lower right")
+    finish(figure, out, "datasheet_carry.png")
     return summary
 
 
@@ -262,13 +289,15 @@ def main(argv=None):
     plot_wakeup(run, out)
     plot_compression(run, out)
     switching_times = plot_switching(run, out)
+    rises = plot_carry(run, out)
     phase = plot_correction(run, uncorrected, out)
     plot_yield(ROOT / args.yield_records, out)
 
-    print("corner       switching (ns)  code change  RMS phase with / without (deg)")
+    print("corner       switching (ns)  code change  carry rise (dB)  change    RMS phase with / without (deg)")
     for corner in CORNERS:
-        change = switching_times[corner]
+        change, rise = switching_times[corner], rises[corner]
         print(f"{corner:12s} {change.settling_ns:14.3f}  {change.before:>4d} to {change.after:<4d}"
+              f"  {rise.rise_db:15.3f}  {rise.before:>2d} to {rise.after:<2d}"
               f"  {phase[corner][0]:.2f} / {phase[corner][1]:.2f}")
 
 

@@ -25,7 +25,7 @@ POINTS = ("tt,ss_hot,ff_cold,ss_cold,ss_bcs_cold,"
 COILS = ("Xl0", "Xl1", "Xl2", "Xl3", "Xl4")
 
 # bounds the search holds while it minimises the worst RMS amplitude error
-PHASE_BOUND_DEG = 3.7
+PHASE_BOUND_DEG = 3.5
 RETURN_LOSS_BOUND_DB = 11.5
 INSERTION_LOSS_BOUND_DB = 7.2
 
@@ -233,6 +233,8 @@ def main(argv=None):
                 print(f"{knob} x{1 + factor:.3f}: cost {value:.4f} (best {best:.4f})")
                 if value < best - 1e-4:
                     best, changes, table, coils = value, trial, result, trial_coils
+                    if coils:
+                        changes.update({k: str(v) for k, v in coils.items()})
                     report(table, "kept " + " ".join(f"{k}={v}" for k, v in changes.items()))
                     break
     report(table, "final " + " ".join(f"{k}={v}" for k, v in changes.items()))
