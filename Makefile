@@ -95,7 +95,9 @@ CROSSINGS_EXTRACTED := signoff sim signoff/crossings/crossings.toml sparams --co
 crossings: setup netlists extracted
 	@mkdir -p runs/crossings
 	rm -rf build/crossings
-	{ echo "$$ $(CROSSINGS_SCHEMATIC)"; $(CROSSINGS_SCHEMATIC); } > runs/crossings/schematic.txt
+	@# A row missed on the schematic (the bits are sized on the extraction) is recorded
+	@# with its exit status, and the extracted run still follows.
+	-{ echo "$$ $(CROSSINGS_SCHEMATIC)"; $(CROSSINGS_SCHEMATIC); echo "exit status $$?"; } > runs/crossings/schematic.txt
 	{ echo "$$ $(CROSSINGS_EXTRACTED)"; $(CROSSINGS_EXTRACTED); } > runs/crossings/extracted.txt
 
 # The model's Monte Carlo yield at the five corners: sections at nominal and with

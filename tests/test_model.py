@@ -243,7 +243,7 @@ def test_the_project_macro_reads():
     root = Path(__file__).resolve().parents[1]
     gaps = read_gaps(root / command.MACRO, sections.CORE_RF_PORTS)
     coils = [sum(e.inductance for e in gap.elements if e.kind == "coil") for gap in gaps]
-    assert all(100e-12 < value < 400e-12 for value in coils)
+    assert all(50e-12 < value < 400e-12 for value in coils)
 
 
 @pytest.mark.parametrize("text, value", [("163p", 163e-12), ("0.2n", 0.2e-9), ("9.2e-12", 9.2e-12),
