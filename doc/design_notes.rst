@@ -335,11 +335,13 @@ to the printed values.
 
 Most of each resistance is in the stack's Via1 to Via4 cuts at 9 ohm each.
 The sparams figures below are from the extracted core. Before is the first
-drawn core with its ground ideal (runs/extracted/fingers.txt, ``make
-fingers``). After is the redrawn core with the ground estimate in and, beside
-it, with ``ground=0`` (runs/ground/sweep.txt, ``make ground``). The bits and
-coils kept their sizes, and each coil to place was reduced by the new wiring
-estimate so that its total stays what the cascade was tuned to.
+drawn core with its ground ideal (runs/extracted/fingers.txt of commit
+b1cb149, ``make fingers``). After is the redrawn core with the ground estimate
+in and, beside it, with ``ground=0`` (runs/ground/sweep.txt of commit
+e99ad9a, ``make ground``). The bits and coils kept their sizes here, and each
+coil to place was reduced by the new wiring estimate so that its total stays
+what the cascade was tuned to. The entry "Bits sized again with the ground
+in" below gives the core as it now stands.
 
 .. list-table::
    :header-rows: 1
@@ -471,4 +473,111 @@ wakeup_ac at the five corners, against the sign-off record of commit
 aa75283). The envelope error of the states bench moved by at most 0.002 dB
 (0.296 dB at ff_cold), and the largest static current at tt fell from 0.036
 to 0.024 uA (``signoff sim`` of states at the five corners and of idle at tt).
+
+
+Bits sized again with the ground in
+-----------------------------------
+
+With the ground estimate in and the bits redrawn, the 4 dB bit led by 4.8 deg
+at ss_bcs_cold and the RMS phase error read 4.93 deg there, past the 4 deg
+stretch, and the worst RMS amplitude error over the five corners and the five
+crossings rose to 0.489 dB at ss_bcs_hot (sections of the extracted core
+cascaded with the coils, ``tools/size_bits.py``, which agrees with the sparams
+bench to about 0.002 dB). The release delay then widened each driver slice to
+25.7 um, which pushed the bits apart and grew the core to 14,250 um2.
+
+Fix: the sizing is now a kept script. ``tools/size_bits.py`` writes trial
+sizes into a copy of the project, draws and extracts it, runs the sections
+bench at the ten points and cascades them, with the five coils rescaled for
+the least cost at every trial. The cost is the worst RMS amplitude error, with
+penalties past 3.5 deg of phase error, under 11.5 dB of return loss and over
+7.2 dB of reference loss. A coordinate search over the correction capacitors,
+the correction and shunt resistors and the T arms settled on a larger Ca in
+the 4 dB bit (46 fF) with a smaller Cb (196 fF) and a longer Rs (425 ohm),
+longer shunt arms in the 1 and 4 dB bits and a shorter one in the 0.5 dB bit,
+and new coils (166, 304, 108, 252 and 179 pH in total). Because each trial is
+drawn and extracted, the drawing moves with the sizes, and the prediction of
+the last trial equals the sparams bench on the committed core.
+
+The slice was redrawn in two rows on a middle vdd rail, 7.9 x 23.0 um, and
+only each bit's RF parts are now held under its own island. The gate
+resistors, gate lines and slices may reach under the 5 um gap between
+islands. pd and vdd run under the slices, and only vss comes down the coil
+gaps. The core is 145.6 x 86.8 um, 12,627 um2 as ``make layout`` prints it,
+about 5% over the 12,000 um2 that the compaction aimed at.
+
+sparams on the extracted core at the ten points, before on the first drawn
+core with its ground ideal (runs/crossings/extracted.txt of commit b1cb149)
+and after on the compact core with the ground in (runs/crossings/extracted.txt,
+``make crossings``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - RMS amplitude error, dB: before, after
+     - RMS phase error, deg: before, after
+     - Reference loss, dB: before, after
+     - Return loss, dB: before, after
+   * - tt
+     - 0.034, 0.085
+     - 1.75, 1.33
+     - 5.98, 6.44
+     - 15.5, 13.4
+   * - ss_hot
+     - 0.101, 0.114
+     - 1.47, 1.32
+     - 6.03, 6.52
+     - 18.3, 14.5
+   * - ff_cold
+     - 0.314, 0.320
+     - 2.65, 2.24
+     - 6.39, 6.81
+     - 11.6, 11.5
+   * - ss_cold
+     - 0.150, 0.202
+     - 1.65, 1.16
+     - 6.07, 6.53
+     - 14.8, 13.7
+   * - ss_bcs_cold
+     - 0.225, 0.327
+     - 3.84, 3.45
+     - 6.80, 7.23
+     - 12.3, 12.3
+   * - ff_lowv_hot_bcs
+     - 0.259, 0.291
+     - 2.89, 2.49
+     - 6.41, 6.87
+     - 15.6, 13.5
+   * - ff_lowv_hot_wcs
+     - 0.149, 0.175
+     - 1.25, 1.10
+     - 5.75, 6.24
+     - 16.4, 13.3
+   * - ff_wcs_hot
+     - 0.319, 0.358
+     - 1.15, 1.18
+     - 5.55, 6.04
+     - 16.2, 13.1
+   * - ff_wcs_cold
+     - 0.274, 0.280
+     - 1.03, 1.04
+     - 5.65, 6.09
+     - 14.0, 12.4
+   * - ss_bcs_hot
+     - 0.371, 0.370
+     - 3.31, 3.00
+     - 6.68, 7.15
+     - 16.6, 14.9
+
+The phase stretch holds at every point with 0.55 deg to spare, and twice the
+ground estimate still gives 3.88 deg at ss_bcs_cold (runs/ground/sweep.txt).
+The price is about 0.45 dB of reference loss at tt, 0.29 dB of it from the
+redrawn core with the old sizes (6.27 dB, the entry above, with the ground
+estimate adding 0.01 dB) and the rest from the resizing and the retuned
+coils, and a slightly larger amplitude error at the cold corners. On the schematic,
+where the drawn capacitance is missing, the same sizes give up to 6.8 deg at
+ff_wcs_cold (runs/crossings/schematic.txt, which records that run's exit
+status), so the schematic alone no longer meets the phase stretch. The bits
+are sized for the drawing, as before.
 
