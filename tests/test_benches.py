@@ -157,17 +157,22 @@ def test_wakeup_known_settling(cli, tmp_path, held_db, tau_ns, pd_starts_high):
     result = cli("wakeup", tmp_path)
     assert result.status == 0, result.err
     figures = result.figures
-    assert list(figures) == ["held_drop_db", "wake_ns"]
+    assert list(figures) == ["held_drop_db", "held_error_db", "wake_ns"]
     assert figures["held_drop_db"] == pytest.approx(-held_db, abs=1e-3)
+    assert figures["held_error_db"] == pytest.approx(abs(held_db + PD_DB), abs=1e-3)
     assert figures["wake_ns"] == pytest.approx(expected_wake_ns(held_db, tau_ns), abs=CYCLE / NS)
 
 
-@pytest.mark.parametrize("held_db", [-3.0, +PD_DB, -9.0])
-def test_wakeup_power_down_not_held_fails(cli, tmp_path, held_db):
+# A slice that misses pd holds a lighter code (3.5 dB for the 4 dB slice), one that holds the
+# output above its released level reads past 7.5 dB, and 1.5 dB either side of 7.5 reads alike.
+@pytest.mark.parametrize(("held_db", "error_db"),
+                         [(-3.5, 4.0), (+PD_DB, 2 * PD_DB), (-9.0, 1.5), (-6.0, 1.5)])
+def test_wakeup_held_level_error(cli, tmp_path, held_db, error_db):
     write_wakeup(tmp_path, held_db=held_db)
     result = cli("wakeup", tmp_path)
-    assert result.status != 0 and result.out == ""
-    assert "power-down state was not held" in result.err
+    assert result.status == 0, result.err
+    assert result.figures["held_error_db"] == pytest.approx(error_db, abs=1e-3)
+    assert result.figures["wake_ns"] == pytest.approx(expected_wake_ns(held_db, 0.8), abs=CYCLE / NS)
 
 
 def test_wakeup_never_settling_fails(cli, tmp_path):

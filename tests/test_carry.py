@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rovstep import BenchError
-from rovstep.carry import CARRY_CODES, code_rises, largest
+from rovstep.carry import CARRY_CODES, MAJOR_CODES, code_rises, largest
 from rovstep.envelope import demodulate
 from synthetic import F_CARRIER, carrier, uniform_time, write_table
 
@@ -141,3 +141,30 @@ def test_missing_cut_and_garbled_files_fail(cli, tmp_path):
     result = cli("carry", tmp_path)
     assert result.status != 0 and result.out == ""
     assert "carry.txt: line 3001" in result.err and "not a number" in result.err
+
+
+@pytest.mark.parametrize(("slot", "before", "after"), [(1, 7, 8), (2, 8, 7)])
+def test_major_carry_run_either_way_round(cli, tmp_path, slot, before, after):
+    write_carry(tmp_path, {slot: 0.5}, codes=MAJOR_CODES)
+    result = cli("carry", "--codes", "7,8,7", tmp_path)
+    assert result.status == 0, result.err
+    assert result.figures["carry_rise_db"] == pytest.approx(0.5, abs=0.005)
+    assert (result.figures["carry_rise_from_code"], result.figures["carry_rise_to_code"]) == (before, after)
+
+
+def test_codes_must_match_the_record(cli, tmp_path):
+    # The short run read with the long run's codes is too short, and the long run read with
+    # the short run's codes holds more slots than it names.
+    write_carry(tmp_path, codes=MAJOR_CODES)
+    result = cli("carry", tmp_path)
+    assert result.status != 0 and "shorter than 15 slots" in result.err
+    write_carry(tmp_path)
+    result = cli("carry", "--codes", "7,8,7", tmp_path)
+    assert result.status != 0 and "holds more than 3 slots" in result.err
+
+
+@pytest.mark.parametrize("codes", ["7", "7,16,7", "7,,8", "seven,8"])
+def test_bad_code_lists_are_refused(cli, tmp_path, codes):
+    write_carry(tmp_path, codes=MAJOR_CODES)
+    result = cli("carry", "--codes", codes, tmp_path)
+    assert result.status != 0 and result.out == ""

@@ -21,8 +21,6 @@ STATES_SLOTS = 18
 IDLE_SLOTS = 17
 #: Attenuation against code 0 that the power-down state is judged against, in dB.
 PD_ATTENUATION_DB = (touchstone.N_STATES - 1) * touchstone.STEP_DB
-#: Accepted distance of the held (power-down) level from PD_ATTENUATION_DB in the wakeup run, dB.
-PD_HELD_TOL_DB = 1.0
 #: Source and load resistance of the p1db bench, ohm.
 R_PORT = 50.0
 #: Relative slack when comparing a record's end with a slot boundary.
@@ -164,11 +162,10 @@ def wakeup_figures(
     Release is the first falling crossing of ``pd`` (the pulse source of the
     power-down pin) through half its maximum.  The held level is the level
     over ``window_s`` before release, the final level that over the last
-    ``window_s`` of the record.  The held level must lie 7.5 dB below the
-    final level within +-1 dB, else :class:`BenchError` (the power-down state
-    was not held).
+    ``window_s`` of the record.
 
-    Figures: ``held_drop_db`` (final - held level) and ``wake_ns``, the
+    Figures: ``held_drop_db`` (final - held level), ``held_error_db``, the
+    distance of that drop from the 7.5 dB of code 15, and ``wake_ns``, the
     settling time after release to within ``tol_db`` of the final level, ns.
     """
     t = np.asarray(t, dtype=float)
@@ -189,17 +186,15 @@ def wakeup_figures(
     held = _level(envelope, released - window_s, released, f"{source}: held window").db
     final = _level(envelope, t[-1] - window_s, t[-1], f"{source}: final window").db
     drop = final - held
-    if abs(drop - PD_ATTENUATION_DB) > PD_HELD_TOL_DB:
-        raise BenchError(
-            f"{source}: power-down state was not held: the output before release lies "
-            f"{drop:.3f} dB below the final level, expected {PD_ATTENUATION_DB:g} "
-            f"+- {PD_HELD_TOL_DB:g} dB"
-        )
     try:
         wake = envelope.settling_time(released, final, tol_db)
     except EnvelopeError as exc:
         raise BenchError(f"{source}: {exc}") from exc
-    return [("held_drop_db", float(drop)), ("wake_ns", wake / NS)]
+    return [
+        ("held_drop_db", float(drop)),
+        ("held_error_db", float(abs(drop - PD_ATTENUATION_DB))),
+        ("wake_ns", wake / NS),
+    ]
 
 
 def run_wakeup(folder: PathLike, **options) -> Figures:

@@ -19,6 +19,8 @@ PathLike = Union[str, Path]
 #: Codes of the carry run, one per slot: the major carries in both directions, joined so
 #: that every change between neighbours is measured as well.
 CARRY_CODES = (7, 8, 7, 3, 4, 3, 11, 12, 11, 1, 2, 1, 0, 15, 0)
+#: Codes of the short carry run (bench carry_major): the 7 to 8 carry and back.
+MAJOR_CODES = (7, 8, 7)
 SLOT_S = 6 * NS
 WINDOW_S = 1 * NS
 
@@ -83,8 +85,9 @@ def largest(rises: Sequence[Rise]) -> Rise:
     return max(rises, key=lambda rise: rise.rise_db)
 
 
-def carry_figures(t, v, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
-                  carrier_hz: float = 32 * GHZ, source: str = "carry record") -> Figures:
+def carry_figures(t, v, codes: Sequence[int] = CARRY_CODES, *, slot_s: float = SLOT_S,
+                  window_s: float = WINDOW_S, carrier_hz: float = 32 * GHZ,
+                  source: str = "carry record") -> Figures:
     """Return the largest rise with the codes of its change, the slowest settling and the
     largest baseband at the output.
 
@@ -95,12 +98,12 @@ def carry_figures(t, v, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
     line (video feedthrough), which the rise leaves out.
     """
     options = dict(slot_s=slot_s, window_s=window_s, carrier_hz=carrier_hz, source=source)
-    worst = largest(code_rises(t, v, CARRY_CODES, **options))
+    worst = largest(code_rises(t, v, codes, **options))
     try:
         carrier = without_baseband(t, v, carrier_hz)
     except EnvelopeError as exc:
         raise BenchError(f"{source}: {exc}") from exc
-    settling = max(change.settling_s for change in code_changes(t, carrier, CARRY_CODES, **options))
+    settling = max(change.settling_s for change in code_changes(t, carrier, codes, **options))
     video = float(np.max(np.abs(np.asarray(v, dtype=float) - carrier)))
     return [
         ("carry_rise_db", worst.rise_db),
@@ -111,7 +114,7 @@ def carry_figures(t, v, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
     ]
 
 
-def run_carry(folder: PathLike, **options) -> Figures:
+def run_carry(folder: PathLike, codes: Sequence[int] = CARRY_CODES, **options) -> Figures:
     """Read ``carry.txt`` (time, v(rf_out)) in ``folder`` and return :func:`carry_figures`."""
     table = read_table(Path(folder) / "carry.txt", ("time", "v(rf_out)"))
-    return carry_figures(table.time, table.column(1), source=str(table.path), **options)
+    return carry_figures(table.time, table.column(1), codes, source=str(table.path), **options)

@@ -8,7 +8,7 @@ import os
 import sys
 from typing import Sequence
 
-from . import benches, carry, command
+from . import benches, carry, command, touchstone
 from .errors import RovstepError
 from .spice import Setting
 
@@ -24,6 +24,17 @@ def _positive(text: str) -> float:
     if not (math.isfinite(value) and value > 0):
         raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
     return value
+
+
+def _codes(text: str) -> tuple[int, ...]:
+    try:
+        codes = tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of codes") from None
+    if len(codes) < 2 or not all(0 <= code < touchstone.N_STATES for code in codes):
+        raise argparse.ArgumentTypeError(
+            f"{text!r} must hold at least two codes from 0 to {touchstone.N_STATES - 1}")
+    return codes
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -59,6 +70,9 @@ def _parser() -> argparse.ArgumentParser:
     option(p, "--window-ns", 5.0, "ns", "averaging window at the end of each slot")
     p = bench("carry", "largest rise of the output envelope above both codes' levels during a code "
                        "change, from carry.txt")
+    p.add_argument("--codes", type=_codes, default=carry.CARRY_CODES, metavar="K,K,...",
+                   help="code of each slot, as the deck steps them (default "
+                        + ",".join(map(str, carry.CARRY_CODES)) + ")")
     option(p, "--slot-ns", carry.SLOT_S / benches.NS, "ns", "slot length")
     option(p, "--window-ns", carry.WINDOW_S / benches.NS, "ns", "level window at the end of each slot")
     option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
@@ -104,7 +118,7 @@ def compute(args: argparse.Namespace, folder: str) -> benches.Figures:
     if args.bench == "idle":
         return benches.run_idle(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns)
     if args.bench == "carry":
-        return carry.run_carry(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns,
+        return carry.run_carry(folder, args.codes, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns,
                                carrier_hz=args.carrier_ghz * ghz)
     if args.bench == "p1db":
         return benches.run_p1db(folder, step_s=args.step_ns * ns, carrier_hz=args.carrier_ghz * ghz)

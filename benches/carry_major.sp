@@ -1,0 +1,40 @@
+rovstep carry 7 to 8 and back, 32 GHz carrier
+
+.include ../cells/rovstep.spice
+.include ../cells/coil_q15.spice
+
+* supplies
+vddmacro vdd 0 {vdd}
+vddbuf vdd_buf 0 {vdd}
+
+* RF ports
+vrf rf_source 0 sin(0 0.1 32g)
+rsource rf_source rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out d0 d1 d2 d3 pd vdd 0 rovstep
+
+* control, codes 7 8 7 at 6 ns per slot, as the post's --codes gives them
+vd0 d0_in 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 12n 0 12.05n {vdd})
+vd1 d1_in 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 12n 0 12.05n {vdd})
+vd2 d2_in 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 12n 0 12.05n {vdd})
+vd3 d3_in 0 pwl(0 0 6n 0 6.05n {vdd} 12n {vdd} 12.05n 0)
+vpd pd_in 0 0
+xbuf0 d0 d0_in vdd_buf 0 sg13g2_buf_1
+xbuf1 d1 d1_in vdd_buf 0 sg13g2_buf_1
+xbuf2 d2 d2_in vdd_buf 0 sg13g2_buf_1
+xbuf3 d3 d3_in vdd_buf 0 sg13g2_buf_1
+xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
+
+.save v(rf_out)
+.tran 0.5p 18n 0 1p
+
+.control
+run
+linearize v(rf_out)
+set wr_singlescale
+set wr_vecnames
+wrdata carry.txt v(rf_out)
+.endc
+
+.end
