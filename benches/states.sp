@@ -14,15 +14,15 @@ rload rf_out 0 50
 
 xdut rf_in rf_out d0 d1 d2 d3 pd vdd 0 rovstep
 
-* control, 12 ns per slot
+* control, 8 ns per slot
 * Slots 0 to 15 step through the codes. Slot 16 asserts pd over 0000 and slot 17 over 0101,
 * so d2 needs a PWL while the other bits repeat.
-vd0 d0_in 0 pulse(0 {vdd} 12n 50p 50p 11.95n 24n)
-vd1 d1_in 0 pulse(0 {vdd} 24n 50p 50p 23.95n 48n)
-vd2 d2_in 0 pwl(0 0 48n 0 48.05n {vdd} 96n {vdd} 96.05n 0 144n 0 144.05n {vdd}
-+ 192n {vdd} 192.05n 0 204n 0 204.05n {vdd})
-vd3 d3_in 0 pwl(0 0 96n 0 96.05n {vdd} 192n {vdd} 192.05n 0)
-vpd pd_in 0 pwl(0 0 192n 0 192.05n {vdd})
+vd0 d0_in 0 pulse(0 {vdd} 8n 50p 50p 7.95n 16n)
+vd1 d1_in 0 pulse(0 {vdd} 16n 50p 50p 15.95n 32n)
+vd2 d2_in 0 pwl(0 0 32n 0 32.05n {vdd} 64n {vdd} 64.05n 0 96n 0 96.05n {vdd}
++ 128n {vdd} 128.05n 0 136n 0 136.05n {vdd})
+vd3 d3_in 0 pwl(0 0 64n 0 64.05n {vdd} 128n {vdd} 128.05n 0)
+vpd pd_in 0 pwl(0 0 128n 0 128.05n {vdd})
 xbuf0 d0 d0_in vdd_buf 0 sg13g2_buf_1
 xbuf1 d1 d1_in vdd_buf 0 sg13g2_buf_1
 xbuf2 d2 d2_in vdd_buf 0 sg13g2_buf_1
@@ -30,7 +30,7 @@ xbuf3 d3 d3_in vdd_buf 0 sg13g2_buf_1
 xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
 
 .save v(rf_out)
-.tran 0.5p 216n 0 1p
+.tran 0.5p 144n 0 1p
 
 .control
 run

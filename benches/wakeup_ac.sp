@@ -17,12 +17,12 @@ rload rf_out 0 50
 
 xdut dut_in dut_out d0 d1 d2 d3 pd vdd 0 rovstep
 
-* control: code 0000, pd released at 10 ns
-vd0 d0_in 0 0
-vd1 d1_in 0 0
-vd2 d2_in 0 0
-vd3 d3_in 0 0
-vpd pd_in 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+* control: code 15 until 3 ns, then pd over code 0000, released at 6 ns
+vd0 d0_in 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+vd1 d1_in 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+vd2 d2_in 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+vd3 d3_in 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+vpd pd_in 0 pwl(0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0)
 xbuf0 d0 d0_in vdd_buf 0 sg13g2_buf_1
 xbuf1 d1 d1_in vdd_buf 0 sg13g2_buf_1
 xbuf2 d2 d2_in vdd_buf 0 sg13g2_buf_1
@@ -32,7 +32,7 @@ xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
 * The run goes 40 ns past release because the DC level at the ports decays through the
 * core's DC returns with about 7 ns at ss_cold, against 1 ns for the gates.
 .save v(rf_out) v(pd_in)
-.tran 0.5p 50n 0 1p
+.tran 0.5p 46n 0 1p
 
 .control
 run

@@ -21,7 +21,7 @@ def slot_of_samples(n_samples, per_slot, slots):
     return np.clip((i + per_slot - 1) // per_slot - 1, 0, slots - 1)
 
 
-def write_states(folder, attenuation_db, slot_ns=12.0, settle_ns=4.0, slots=18):
+def write_states(folder, attenuation_db, slot_ns=8.0, settle_ns=4.0, slots=18):
     """states.txt: slot k holds attenuation_db[k] below 0.25 V after a wrong level for settle_ns."""
     folder.mkdir(exist_ok=True)
     per_slot = round(slot_ns * NS * F_CARRIER * 16)
@@ -125,21 +125,26 @@ def test_states_table_without_names_fails(cli, tmp_path):
 # --- wakeup ------------------------------------------------------------------------------------
 
 RELEASE_NS = 20.025  # the pd_src ramp from 1.2 V to 0 V between 20.0 and 20.05 ns crosses 0.6 V
+ASSERT_NS = 3.025  # and the ramp up between 3.0 and 3.05 ns
 
 
-def write_wakeup(folder, held_db=-PD_DB, tau_ns=0.8, stop_ns=None, pd_starts_high=False):
-    """wakeup.txt: pd high from 0.5 ns (or from 0) to 20 ns; then the output settles from
-    held_db to 0.3 V with tau_ns; by default the record lasts 16 tau after release."""
+def write_wakeup(folder, held_db=-PD_DB, code15_db=None, tau_ns=0.8, stop_ns=None,
+                 pd_starts_high=False):
+    """wakeup.txt: code 15 at code15_db (held_db unless given) until pd rises at 3 ns (or pd high
+    from 0), held_db until pd falls at 20 ns, then the output settles from held_db to 0.3 V
+    with tau_ns; by default the record lasts 16 tau after release."""
     folder.mkdir(exist_ok=True)
     if stop_ns is None:  # 16 tau after release, rounded up to whole carrier cycles
         stop_ns = math.ceil((RELEASE_NS + 16 * tau_ns) * F_CARRIER * NS) / (F_CARRIER * NS)
     t = uniform_time(stop_ns * NS)
     low = 1.2 if pd_starts_high else 0.0
-    corners = np.array([0, 0.5, 0.55, 20.0, 20.05, stop_ns]) * NS
+    corners = np.array([0, 3.0, 3.05, 20.0, 20.05, stop_ns]) * NS
     pd = np.interp(t, corners, [low, low, 1.2, 1.2, 0, 0])
     start = 1 - 10 ** (held_db / 20)
     after = np.clip(t - RELEASE_NS * NS, 0, None)
     amp = 0.3 * (1 - start * np.exp(-after / (tau_ns * NS)))
+    if code15_db is not None:
+        amp = np.where(t < ASSERT_NS * NS, 0.3 * 10 ** (code15_db / 20), amp)
     return write_table(folder / "wakeup.txt", ["time", "v(rf_out)", "v(pd_src)"],
                        [t, carrier(t, amp, 1.1), pd])
 
@@ -150,29 +155,36 @@ def expected_wake_ns(held_db, tau_ns):
     return tau_ns * math.log(abs(start) / edge)
 
 
-@pytest.mark.parametrize(("held_db", "tau_ns", "pd_starts_high"),
-                         [(-PD_DB, 0.8, False), (-7.0, 1.6, False), (-8.2, 0.4, True)])
-def test_wakeup_known_settling(cli, tmp_path, held_db, tau_ns, pd_starts_high):
-    write_wakeup(tmp_path, held_db=held_db, tau_ns=tau_ns, pd_starts_high=pd_starts_high)
+@pytest.mark.parametrize(("held_db", "tau_ns"), [(-PD_DB, 0.8), (-7.0, 1.6), (-8.2, 0.4)])
+def test_wakeup_known_settling(cli, tmp_path, held_db, tau_ns):
+    write_wakeup(tmp_path, held_db=held_db, tau_ns=tau_ns)
     result = cli("wakeup", tmp_path)
     assert result.status == 0, result.err
     figures = result.figures
     assert list(figures) == ["held_drop_db", "held_error_db", "wake_ns"]
     assert figures["held_drop_db"] == pytest.approx(-held_db, abs=1e-3)
-    assert figures["held_error_db"] == pytest.approx(abs(held_db + PD_DB), abs=1e-3)
+    assert figures["held_error_db"] == pytest.approx(0.0, abs=1e-3)
     assert figures["wake_ns"] == pytest.approx(expected_wake_ns(held_db, tau_ns), abs=CYCLE / NS)
 
 
-# A slice that misses pd holds a lighter code (3.5 dB for the 4 dB slice), one that holds the
-# output above its released level reads past 7.5 dB, and 1.5 dB either side of 7.5 reads alike.
-@pytest.mark.parametrize(("held_db", "error_db"),
-                         [(-3.5, 4.0), (+PD_DB, 2 * PD_DB), (-9.0, 1.5), (-6.0, 1.5)])
-def test_wakeup_held_level_error(cli, tmp_path, held_db, error_db):
-    write_wakeup(tmp_path, held_db=held_db)
+# A 4 dB slice that misses pd holds code 7 (3.5 dB) against code 15's 7.5 dB; a 0.5 dB slice
+# that misses it holds 7.0 dB, and code 15 at 7.0 dB with pd at 7.5 dB reads the same.
+@pytest.mark.parametrize(("held_db", "code15_db", "error_db"),
+                         [(-3.5, -PD_DB, 4.0), (-7.0, -PD_DB, 0.5), (-PD_DB, -7.0, 0.5)])
+def test_wakeup_held_level_against_code_15(cli, tmp_path, held_db, code15_db, error_db):
+    write_wakeup(tmp_path, held_db=held_db, code15_db=code15_db)
     result = cli("wakeup", tmp_path)
     assert result.status == 0, result.err
     assert result.figures["held_error_db"] == pytest.approx(error_db, abs=1e-3)
+    assert result.figures["held_drop_db"] == pytest.approx(-held_db, abs=1e-3)
     assert result.figures["wake_ns"] == pytest.approx(expected_wake_ns(held_db, 0.8), abs=CYCLE / NS)
+
+
+def test_wakeup_without_code_15_fails(cli, tmp_path):
+    write_wakeup(tmp_path, pd_starts_high=True)
+    result = cli("wakeup", tmp_path)
+    assert result.status != 0 and result.out == ""
+    assert "holds no code 15 before power-down" in result.err
 
 
 def test_wakeup_never_settling_fails(cli, tmp_path):

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from rovstep import BenchError, TableError
+from rovstep.benches import STATES_SLOT_S
 from rovstep.switching import code_changes, main, states_changes, worst
 from synthetic import F_CARRIER, carrier, uniform_time, write_table
 
@@ -63,7 +64,7 @@ def test_worst_change_in_either_order(codes):
 
 def test_states_record_from_a_folder(tmp_path):
     codes = list(range(16))
-    t, v = stepped_record(codes, [0.3 * NS] * 16, slot_s=12 * NS)
+    t, v = stepped_record(codes, [0.3 * NS] * 16, slot_s=STATES_SLOT_S)
     write_table(tmp_path / "states.txt", ["time", "v(rf_out)"], [t, v])
     changes = states_changes(tmp_path)
     assert len(changes) == 15

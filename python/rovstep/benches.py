@@ -17,6 +17,9 @@ Figures = list[tuple[str, Union[float, int]]]
 
 #: Slots of the states run: codes 0 to 15, then power-down over 0000 and over 0101.
 STATES_SLOTS = 18
+#: Slot length of the states run; the slowest corner settles to within 0.004 dB of a
+#: 12 ns slot's level by 6 ns, the start of the last 2 ns.
+STATES_SLOT_S = 8e-9
 #: Slots of the idle run: codes 0 to 15, then power-down over 0000.
 IDLE_SLOTS = 17
 #: Attenuation against code 0 that the power-down state is judged against, in dB.
@@ -86,7 +89,7 @@ def run_sparams(folder: PathLike) -> Figures:
 
 
 def states_figures(
-    t, v, *, slot_s: float = 12 * NS, window_s: float = 2 * NS, carrier_hz: float = 32 * GHZ,
+    t, v, *, slot_s: float = STATES_SLOT_S, window_s: float = 2 * NS, carrier_hz: float = 32 * GHZ,
     source: str = "states record",
 ) -> Figures:
     """Return the figures of the whole-circuit states run.
@@ -131,6 +134,15 @@ def run_states(folder: PathLike, **options) -> Figures:
 # --- wakeup ------------------------------------------------------------------------------------
 
 
+def _crossings(t: np.ndarray, pd: np.ndarray, half: float, rising: bool) -> np.ndarray:
+    """Times where ``pd`` crosses ``half`` upward (or downward), linearly interpolated."""
+    if rising:
+        i = np.flatnonzero((pd[:-1] < half) & (pd[1:] >= half))
+    else:
+        i = np.flatnonzero((pd[:-1] >= half) & (pd[1:] < half))
+    return t[i] + (half - pd[i]) * (t[i + 1] - t[i]) / (pd[i + 1] - pd[i])
+
+
 def release_time(t: np.ndarray, pd: np.ndarray, source: str = "wakeup record",
                  name: str = "v(pd_src)") -> float:
     """Return the first falling crossing of ``pd`` through half its maximum, linearly interpolated.
@@ -142,15 +154,27 @@ def release_time(t: np.ndarray, pd: np.ndarray, source: str = "wakeup record",
     top = float(np.max(pd))
     if not top > 0:
         raise BenchError(f"{source}: {name} never rises above 0 V: no power-down pulse")
-    half = top / 2
-    falling = np.flatnonzero((pd[:-1] >= half) & (pd[1:] < half))
+    falling = _crossings(t, pd, top / 2, rising=False)
     if len(falling) == 0:
         raise BenchError(
-            f"{source}: {name} never falls through half its maximum ({half:.4g} V): "
+            f"{source}: {name} never falls through half its maximum ({top / 2:.4g} V): "
             "power-down is never released"
         )
-    i = int(falling[0])
-    return float(t[i] + (half - pd[i]) * (t[i + 1] - t[i]) / (pd[i + 1] - pd[i]))
+    return float(falling[0])
+
+
+def assertion_time(t: np.ndarray, pd: np.ndarray, released: float, source: str = "wakeup record",
+                   name: str = "v(pd_src)") -> float:
+    """Return the last rising crossing of ``pd`` through half its maximum before ``released``."""
+    t = np.asarray(t, dtype=float)
+    pd = np.asarray(pd, dtype=float)
+    rising = _crossings(t, pd, float(np.max(pd)) / 2, rising=True)
+    rising = rising[rising < released]
+    if len(rising) == 0:
+        raise BenchError(
+            f"{source}: {name} is high from the start: the run holds no code 15 before power-down"
+        )
+    return float(rising[-1])
 
 
 def wakeup_figures(
@@ -159,23 +183,31 @@ def wakeup_figures(
 ) -> Figures:
     """Return the figures of the wake-up run.
 
-    Release is the first falling crossing of ``pd`` (the pulse source of the
-    power-down pin) through half its maximum.  The held level is the level
-    over ``window_s`` before release, the final level that over the last
-    ``window_s`` of the record.
+    The run starts in code 15 with the power-down pin low, raises ``pd``
+    (the pulse source of that pin) as the code pins fall to 0000, and later
+    releases it. Both edges are taken where ``pd`` crosses half its maximum.
+    The code 15 level is the level over ``window_s`` before ``pd`` rises,
+    the held level that over ``window_s`` before release, and the final
+    level that over the last ``window_s`` of the record.
 
     Figures: ``held_drop_db`` (final - held level), ``held_error_db``, the
-    distance of that drop from the 7.5 dB of code 15, and ``wake_ns``, the
+    distance of the held level from the code 15 level, and ``wake_ns``, the
     settling time after release to within ``tol_db`` of the final level, ns.
     """
     t = np.asarray(t, dtype=float)
     if not window_s > 0:
         raise BenchError(f"window must be positive, got {window_s / NS:g} ns")
     released = release_time(t, pd, source, pd_name)
-    if released - window_s < t[0]:
+    asserted = assertion_time(t, pd, released, source, pd_name)
+    if asserted - window_s < t[0]:
         raise BenchError(
-            f"{source}: release at {released / NS:.6g} ns leaves less than {window_s / NS:g} ns "
-            "of power-down before it"
+            f"{source}: power-down at {asserted / NS:.6g} ns leaves less than {window_s / NS:g} ns "
+            "of code 15 before it"
+        )
+    if released - asserted < window_s:
+        raise BenchError(
+            f"{source}: power-down is held {(released - asserted) / NS:.6g} ns, less than the "
+            f"{window_s / NS:g} ns held window"
         )
     if t[-1] - window_s < released:
         raise BenchError(
@@ -183,16 +215,16 @@ def wakeup_figures(
             f"less than the {window_s / NS:g} ns final window"
         )
     envelope = demodulate(t, v, carrier_hz)
+    code15 = _level(envelope, asserted - window_s, asserted, f"{source}: code 15 window").db
     held = _level(envelope, released - window_s, released, f"{source}: held window").db
     final = _level(envelope, t[-1] - window_s, t[-1], f"{source}: final window").db
-    drop = final - held
     try:
         wake = envelope.settling_time(released, final, tol_db)
     except EnvelopeError as exc:
         raise BenchError(f"{source}: {exc}") from exc
     return [
-        ("held_drop_db", float(drop)),
-        ("held_error_db", float(abs(drop - PD_ATTENUATION_DB))),
+        ("held_drop_db", float(final - held)),
+        ("held_error_db", float(abs(held - code15))),
         ("wake_ns", wake / NS),
     ]
 

@@ -59,7 +59,7 @@ def _parser() -> argparse.ArgumentParser:
     bench("sparams", "RMS amplitude and phase error, insertion and return loss, bit steps "
                      "from code_00.s2p ... code_15.s2p")
     p = bench("states", "RMS amplitude error of the 16 codes and power-down from states.txt")
-    option(p, "--slot-ns", 12.0, "ns", "slot length")
+    option(p, "--slot-ns", benches.STATES_SLOT_S / benches.NS, "ns", "slot length")
     option(p, "--window-ns", 2.0, "ns", "level window at the end of each slot")
     option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
     p = bench("wakeup", "held power-down level and wake-up time from wakeup.txt")

@@ -10,7 +10,7 @@ from typing import Sequence, Union
 
 import numpy as np
 
-from .benches import GHZ, NS
+from .benches import GHZ, NS, STATES_SLOT_S
 from .envelope import Envelope, demodulate
 from .errors import BenchError, EnvelopeError, RovstepError
 from .touchstone import N_STATES
@@ -48,7 +48,7 @@ def _within(envelope: Envelope, t0: float, t1: float) -> Envelope:
 
 
 def code_changes(
-    t, v, codes: Sequence[int], *, slot_s: float = 12 * NS, window_s: float = 2 * NS,
+    t, v, codes: Sequence[int], *, slot_s: float = STATES_SLOT_S, window_s: float = 2 * NS,
     carrier_hz: float = 32 * GHZ, band_db: float = BAND_DB, source: str = "record",
 ) -> list[Change]:
     """Return the settling of every change between consecutive slots of ``codes``.
