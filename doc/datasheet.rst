@@ -8,7 +8,7 @@ degrees of each other, so a phased-array channel can set its amplitude taper
 without moving its beam. It runs from one supply of 1.08 to 1.32 V between
 -40 and 85 C and draws no static current once its control pins settle.
 
-The drawn core (rovstep_core, 159.4 x 78.9 um, 12,580 um2) holds four
+The drawn core (rovstep_core, 145.6 x 86.8 um, 12,627 um2) holds four
 switched-T bits and their CMOS drivers, each bit over a TopMetal2 ground of
 its own. The five coils that match the bits to each other
 and to 50 ohm are placed by the chip, beside the core.
@@ -32,14 +32,18 @@ Block diagram
                     ser2 shu2               ser1 shu1                ser0 shu0                ser3 shu3
                         |                       |                        |                        |
                 +-------+-----------------------+------------------------+------------------------+------+
-                |            driver bank: one slice per bit, ser = NOR(d, pd), shu = NOT ser             |
+                |   driver bank: one slice per bit, n = NOR(d, pd), ser = n AND (n delayed), shu = NOT ser |
                 +----------------------------------------------------------------------------------------+
                                                    d0 d1 d2 d3 pd vdd vss
 
 The core holds everything from rfi to rfo and the driver bank. The coils, in
-parentheses, are placed by the chip. Each driver slice drives ``ser`` as the
-NOR of its code bit and ``pd``, and ``shu`` as its inverse. A high code bit, or
-a high ``pd``, turns the bit to its attenuating state.
+parentheses, are placed by the chip. A high code bit, or a high ``pd``, turns
+the bit to its attenuating state. Each driver slice takes the NOR of its code
+bit and ``pd`` and drives ``ser`` high only while that NOR and a copy of it
+delayed by about 0.5 ns (a 20 kOhm rhigh into an MOS gate capacitor) are both
+high, and ``shu`` as the inverse of ``ser``. A bit therefore attenuates at
+once and releases about 0.5 ns later, so every code change passes through
+more attenuation than either code, never less.
 
 Pins
 ----
@@ -74,7 +78,7 @@ below each control pin was driven by the kit's sg13g2_buf_1.
 The core adds the inner RF nodes, where the coils land, and the RF ground of
 each bit. All pins of the core are labelled in its GDS. Locations are the
 label positions in um, in the cell's own coordinates, in which the cell spans
-x from 0 to 159.36 and y from -66.97 to 11.97. The RF line runs along y = 0.
+x from 0 to 145.56 and y from -74.78 to 11.97. The RF line runs along y = 0.
 
 .. list-table::
    :header-rows: 1
@@ -90,57 +94,97 @@ x from 0 to 159.36 and y from -66.97 to 11.97. The RF line runs along y = 0.
      - coil l0 from rf_in
    * - l1a, l1b
      - TopMetal2
-     - 32.0 and 38.0, 11.0 (north edge)
+     - 30.1 and 36.1, 11.0 (north edge)
      - both ends of coil l1
    * - l2a, l2b
      - TopMetal2
-     - 87.8 and 93.8, 11.0
+     - 84.1 and 90.1, 11.0
      - both ends of coil l2
    * - l3a, l3b
      - TopMetal2
-     - 123.0 and 129.0, 11.0
+     - 113.5 and 119.5, 11.0
      - both ends of coil l3
    * - rfo
      - TopMetal2
-     - 158.4, 0.0 (east edge)
+     - 144.6, 0.0 (east edge)
      - coil l4 to rf_out
    * - vss
      - TopMetal2
-     - the north edge between the coil pins (13.7, 62.9, 108.4 and 146.4,
-       11.0), and 1.0 and 158.4, 9.0 (north of rfi and rfo)
+     - the north edge between the coil pins (12.8, 60.1, 101.8 and 134.8,
+       11.0), and 1.0 and 144.6, 9.0 (north of rfi and rfo)
      - ground
    * - gnd2
      - TopMetal2
-     - the west edge below rfi (1.0, -36.5) and the south edge (5.4 and 23.7,
-       -66.0)
+     - the west edge below rfi (1.0, -40.4) and the south edge (6.7 and 24.0,
+       -73.8)
      - RF ground of the 2 dB bit
    * - gnd1
      - TopMetal2
-     - 42.2 and 69.6, -66.0 (south edge)
+     - 43.9 and 70.3, -73.8 (south edge)
      - RF ground of the 1 dB bit
    * - gnd0
      - TopMetal2
-     - 101.9, 127.1 and 150.9, -66.0 (south edge)
+     - 99.9, 125.7 and 142.8, -73.8 (south edge)
      - RF ground of the 0.5 dB bit
    * - gnd3
      - TopMetal2
-     - the east edge below rfo (158.4, -34.0)
+     - the east edge below rfo (144.6, -37.9)
      - RF ground of the 4 dB bit
    * - d2, d1, d0, d3
      - Metal2
-     - 12.8, 48.9, 112.6 and 141.5, -65.0 (south edge)
+     - 15.4, 54.1, 112.2 and 139.2, -72.8 (south edge)
      - control
    * - vdd, pd
      - Metal2
-     - 33.7 and 36.3, -66.4 (south edge)
+     - 32.1, -74.4 and 34.1, -73.4 (south edge)
      - supply and power-down
 
 Each ground pin's label marks one place on a pin that runs along the edge.
 The chip's ground plane should meet every vss and gnd pin along its whole
 length. The macro joins each gndK to vss through the estimated series R and L
-of its drawn path, from the shunt switch's source to the pin's edge (0.5 to
-1.6 ohm and 4.0 to 5.7 pH, rf_ground in cells/rovstep.spice). A chip that
-reaches a bit's island by a longer way must add that way's inductance.
+of its drawn path, from the shunt switch's source to the pin's edge, as the
+layout script prints it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ground
+     - Bit
+     - Path
+     - R
+     - L
+   * - gnd0
+     - 0.5 dB
+     - 4 x 3 um via stack, 16.0 um of island to the south edge
+     - 1.56 ohm
+     - 7.09 pH
+   * - gnd1
+     - 1 dB
+     - 4 x 3 um via stack, 3.8 um of island to the south edge
+     - 1.52 ohm
+     - 3.98 pH
+   * - gnd2
+     - 2 dB
+     - 6.3 x 3 um via stack, 12.2 um of island to the west edge
+     - 0.97 ohm
+     - 5.72 pH
+   * - gnd3
+     - 4 dB
+     - 11.4 x 3 um via stack, 7.6 um of island to the east edge
+     - 0.54 ohm
+     - 4.02 pH
+
+R is from the kit's typical interconnect sheet resistances and L from the
+straight-bar formula (Grover, Inductance Calculations), piece by piece
+(rf_ground in cells/rovstep.spice). Every figure below has this estimate in.
+The design has margin on it: with each bit's estimate at 0, 0.5, 1 and 2
+times its value the worst RMS phase error is 3.02, 3.23, 3.45 and 3.88 deg
+(ss_bcs_cold), and the RMS amplitude error moves by at most 0.021 dB
+(ss_hot) between 0 and 2 times (``make ground``, runs/ground/sweep.txt,
+sparams on the extracted core at the five corners). A chip that reaches a
+bit's island by a longer way must add that way's inductance. Twice the
+estimate, 4 to 7 pH more in each bit's ground, still keeps the phase error
+under the 4 deg stretch goal.
 
 Instantiation
 -------------
@@ -166,29 +210,29 @@ it joins.
      - Total the bits were tuned to
    * - l0
      - rf_in and rfi
-     - 168.6 pH
+     - 162.7 pH
      - 3.4 pH
-     - 172 pH
+     - 166 pH
    * - l1
      - l1a and l1b
-     - 298.1 pH
-     - 16.9 pH
-     - 315 pH
+     - 288.1 pH
+     - 15.9 pH
+     - 304 pH
    * - l2
      - l2a and l2b
-     - 167.9 pH
+     - 92.5 pH
      - 15.1 pH
-     - 183 pH
+     - 108 pH
    * - l3
      - l3a and l3b
-     - 209.8 pH
-     - 14.2 pH
-     - 224 pH
+     - 239.4 pH
+     - 12.3 pH
+     - 252 pH
    * - l4
      - rfo and rf_out
-     - 180.5 pH
-     - 3.5 pH
-     - 184 pH
+     - 176.3 pH
+     - 2.9 pH
+     - 179 pH
 
 In every figure here the coils are ideal inductors with a series resistance
 that gives Q = 15 at 32 GHz, with no coupling between them and nothing to the
@@ -208,18 +252,19 @@ Because of these returns, rf_in and rf_out may be AC-coupled on the chip, and
 they must be if the neighbouring blocks hold their RF nodes at a DC level
 other than 0 V. When pd is released, the gate edges push charge into the line,
 which must leave through the returns. With 0.5 pF cap_cmim capacitors in
-series with both ports, wake-up grows from 2.29 to 2.48 ns at the slowest
-corner (row wakeup_ac_coupled below). Other coupling capacitors were not
+series with both ports, wake-up grows from 3.16 to 3.38 ns at the slowest
+corner, ss_cold (row wakeup_ac_coupled below). Other coupling capacitors were not
 simulated.
 
 Supply and controls
 ~~~~~~~~~~~~~~~~~~~
 
 vdd feeds the driver bank only. No current flows through the RF path, and the
-largest static current over the 16 codes and power-down is 0.036 uA at tt.
-Drive d0 to d3 and pd from standard cells in the same supply domain. Note that
-codes which toggle several bits at once (the 7 to 8 carry above all) pass
-briefly through a less attenuating level, as described under Switching time.
+largest static current over the 16 codes and power-down is 0.024 uA at tt.
+Drive d0 to d3 and pd from standard cells in the same supply domain. Every
+bit attenuates at once and releases about 0.5 ns later, so a code change
+passes through more attenuation than either code, never less (see Switching
+time).
 
 Electrical characteristics
 --------------------------
@@ -227,14 +272,14 @@ Electrical characteristics
 All values come from ``signoff run signoff/rovstep.toml`` on the extracted
 core: Magic's extraction of the drawn rovstep_core (capacitance only), with
 the fingers of each transistor merged back into the kit's multi-finger
-device, between the five coils and the estimated line inductance. The
-committed copy of its figures is runs/signoff/values.csv. The DC return row
-is from ``signoff run signoff/rovstep_core.toml`` (runs/signoff/core_values.csv).
-The switching time and the error without correction come from the same run's
-records, as described in their own sections. Both ports see 50 ohm. These
-figures are from the core as first drawn, before it was redrawn around each
-bit's RF ground. The sparams figures of the redrawn core, with the ground
-estimate in, are in the design notes ("Bits had no RF ground of their own").
+device, between the five coils, the estimated line inductance and each bit's
+RF ground estimate. The run is the one in ``bash .ci/run`` on a fresh clone
+of commit 7937b97, and the committed copy of its figures is
+runs/signoff/values.csv. The DC return row is from ``signoff run
+signoff/rovstep_core.toml`` in the same CI run (runs/signoff/core_values.csv).
+The switching time, the carry plots and the error without correction come
+from the same run's records, as described in their own sections. Both ports
+see 50 ohm.
 
 The corners pair slow transistors with the kit's worst-case passives and fast
 ones with best-case passives, and ss_bcs_cold adds slow transistors with
@@ -277,7 +322,8 @@ best-case passives, where Ron and rsil move apart:
 Typical is tt. Minimum and maximum are taken over the five corners, and the
 corner where each occurs is given in parentheses. RMS errors are taken over
 the 15 attenuated states against the reference state at each frequency, and
-the worst frequency in 31 to 33 GHz is reported.
+the worst frequency in 31 to 33 GHz is reported. Limits marked own are the
+project's, beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -313,78 +359,92 @@ the worst frequency in 31 to 33 GHz is reported.
      -
    * - Insertion loss, reference state
      - code 0, 32 GHz
-     - 5.98 (tt)
-     - 5.98
-     - 6.80 (ss_bcs_cold)
+     - 6.44 (tt)
+     - 6.44
+     - 7.23 (ss_bcs_cold)
      - dB
      - at most 10
    * - RMS amplitude error
      - no trim
-     - 0.034 (tt)
-     - 0.034
-     - 0.314 (ff_cold)
+     - 0.085 (tt)
+     - 0.085
+     - 0.327 (ss_bcs_cold)
      - dB
      - at most 0.6
    * - RMS phase error
      -
-     - 1.47 (ss_hot)
-     - 1.75
-     - 3.84 (ss_bcs_cold)
+     - 1.16 (ss_cold)
+     - 1.33
+     - 3.45 (ss_bcs_cold)
      - deg
      - at most 7
    * - Return loss
      - smallest over both ports, 16 codes, 31-33 GHz
-     - 11.6 (ff_cold)
-     - 15.5
-     - 18.3 (ss_hot)
+     - 11.5 (ff_cold)
+     - 13.4
+     - 14.5 (ss_hot)
      - dB
      - at least 8
    * - RMS amplitude error with mismatch
      - 30 samples at ss_cold
-     - 0.137
+     - 0.193
      -
-     - 0.157
+     - 0.209
      - dB
      - at most 0.7
    * - Envelope RMS error, transient
      - 32 GHz, 15 codes and pd against code 0
-     - 0.024 (tt)
-     - 0.024
-     - 0.295 (ff_cold)
+     - 0.068 (tt)
+     - 0.068
+     - 0.313 (ss_bcs_cold)
      - dB
      - at most 0.6
    * - Switching time between codes
      - worst of the 15 changes in the states run, to 0.2 dB
-     - 0.94 (tt)
-     - 0.94
-     - 1.97 (ss_cold)
+     - 1.13 (ff_cold)
+     - 1.53
+     - 2.53 (ss_cold)
      - ns
      -
+   * - Rise above both codes
+     - largest over the major carries in both directions
+     - 0.005 (ss_hot)
+     - 0.006
+     - 0.019 (ff_cold)
+     - dB
+     - at most 0.3 (own)
    * - Wake-up from power-down
      - code 0, to 0.2 dB of the final level
-     - 1.13 (ff_cold)
-     - 1.38
-     - 2.29 (ss_cold)
+     - 1.54 (ff_cold)
+     - 1.88
+     - 3.16 (ss_cold)
      - ns
      - at most 10
    * - Wake-up, AC-coupled ports
      - as above, 0.5 pF at both ports
-     - 1.13 (ff_cold)
-     - 1.44
-     - 2.48 (ss_cold)
+     - 1.51 (ff_cold)
+     - 1.94
+     - 3.38 (ss_cold)
      - ns
-     - at most 10
+     - at most 10 (own)
+   * - Power-down level
+     - pd over code 0000 against code 15, DC- and AC-coupled
+     -
+     - 0.000003
+     - 0.0003 (ss_hot)
+     - dB
+     - at most 0.1 (own)
    * - Static supply current
      - largest over 16 codes and pd, tt only
      -
-     - 0.036
+     - 0.024
      -
      - uA
      - at most 1
    * - Input 1 dB compression
      - code 0, 32 GHz, tt only
      -
-     - 10.7
+     - 10.4
      -
      - dBm
      - at least 8 (stretch)
@@ -394,7 +454,7 @@ the worst frequency in 31 to 33 GHz is reported.
      - 1.18
      - 1.70 (ss_cold)
      - kOhm
-     - at most 2
+     - at most 2 (own)
 
 The verdict of that run is SIGNOFF PASS.
 
@@ -412,77 +472,77 @@ The figures at each corner, with the step and phase of each bit alone at
      - ss_cold
      - ss_bcs_cold
    * - Insertion loss, code 0, 32 GHz (dB)
-     - 5.98
-     - 6.03
-     - 6.39
-     - 6.07
-     - 6.80
+     - 6.44
+     - 6.52
+     - 6.81
+     - 6.53
+     - 7.23
    * - RMS amplitude error (dB)
-     - 0.034
-     - 0.101
-     - 0.314
-     - 0.150
-     - 0.225
+     - 0.085
+     - 0.114
+     - 0.320
+     - 0.202
+     - 0.327
    * - RMS phase error (deg)
-     - 1.75
-     - 1.47
-     - 2.65
-     - 1.65
-     - 3.84
+     - 1.33
+     - 1.32
+     - 2.24
+     - 1.16
+     - 3.45
    * - Return loss (dB)
-     - 15.5
-     - 18.3
-     - 11.6
-     - 14.8
+     - 13.4
+     - 14.5
+     - 11.5
+     - 13.7
      - 12.3
    * - Envelope RMS error (dB)
-     - 0.024
-     - 0.089
-     - 0.295
-     - 0.134
-     - 0.215
+     - 0.068
+     - 0.121
+     - 0.273
+     - 0.182
+     - 0.313
    * - Wake-up (ns)
-     - 1.38
-     - 1.91
-     - 1.13
-     - 2.29
-     - 1.66
+     - 1.88
+     - 2.54
+     - 1.54
+     - 3.16
+     - 2.23
    * - Wake-up, AC-coupled (ns)
-     - 1.44
-     - 2.07
-     - 1.13
-     - 2.48
-     - 1.76
+     - 1.94
+     - 2.69
+     - 1.51
+     - 3.38
+     - 2.35
    * - Switching time (ns)
-     - 0.94
-     - 1.16
-     - 0.94
-     - 1.97
-     - 1.56
+     - 1.53
+     - 2.13
+     - 1.13
+     - 2.53
+     - 1.69
    * - 0.5 dB bit: step (dB), phase (deg)
-     - 0.494, -0.38
-     - 0.503, -0.35
-     - 0.486, -0.17
-     - 0.420, -0.36
-     - 0.391, -0.02
+     - 0.449, 0.26
+     - 0.459, 0.08
+     - 0.431, 0.71
+     - 0.370, 0.32
+     - 0.332, 0.67
    * - 1 dB bit
-     - 0.990, -0.40
-     - 1.144, -0.85
-     - 0.885, 0.55
-     - 0.912, -0.29
-     - 0.800, 0.60
+     - 0.926, -0.64
+     - 1.137, -1.10
+     - 0.737, 0.31
+     - 0.824, -0.43
+     - 0.666, 0.30
    * - 2 dB bit
-     - 2.000, -0.04
-     - 1.977, -0.14
-     - 2.164, 0.29
-     - 1.968, -0.32
-     - 2.003, 0.85
+     - 2.042, -0.43
+     - 2.034, -0.43
+     - 2.191, -0.01
+     - 2.024, -0.67
+     - 2.034, 0.75
    * - 4 dB bit
-     - 4.035, 2.60
-     - 3.938, 2.39
-     - 4.337, 2.94
-     - 3.995, 2.45
-     - 4.000, 3.97
+     - 4.075, 1.90
+     - 4.020, 2.07
+     - 4.357, 2.03
+     - 4.051, 1.54
+     - 4.064, 3.14
 
 A positive phase is a lead of the attenuating state over the reference state.
 The 4 dB bit keeps the largest lead at every corner.
@@ -490,16 +550,26 @@ The 4 dB bit keeps the largest lead at every corner.
 Switching time
 ~~~~~~~~~~~~~~
 
-The states bench steps the control pins through codes 0 to 15, 12 ns per code,
+The states bench steps the control pins through codes 0 to 15, 8 ns per code,
 with a 32 GHz carrier at the input. For each of the 15 code changes we take the
 time from the control edge at the bench's source (ahead of the sg13g2_buf_1,
 so the buffer's delay is included) until the 32 GHz output envelope stays
 within 0.2 dB of the new code's final level. The final level is the level over
 the last 2 ns of the code's slot, as in the envelope error row. The envelope
-is resolved cycle by cycle, so times are in steps of 31 ps. The table gives
-the slowest change at each corner, from
+is resolved cycle by cycle, so times are in steps of 31 ps. The switching
+time includes the release delay of about 0.5 ns, because the slowest changes
+are those in which a bit releases. It comes from
 ``python3 -m rovstep.switching build/signoff/rovstep/spec/states/CORNER``,
 which ``make datasheet`` also prints.
+
+Every slice attenuates at once and releases later, so a code change that
+turns some bits to attenuation and others back passes through more
+attenuation than either code, never less. The carry bench steps through
+codes 7 8 7 3 4 3 11 12 11 1 2 1 0 15 0, 6 ns per code, and takes the
+largest rise of the 32 GHz envelope, its baseband removed, above the higher
+of the two codes' settled levels. On the first drawn slice, which released
+as fast as it attenuated, the 7 to 8 carry rose 1.27 dB above code 7 at
+ss_bcs_cold (design notes, "Carries passed through less attenuation").
 
 .. list-table::
    :header-rows: 1
@@ -507,34 +577,37 @@ which ``make datasheet`` also prints.
    * - Corner
      - Switching time
      - Slowest change
-     - Overshoot of that change
+     - Largest rise above both codes
+     - Its change
    * - tt
-     - 0.94 ns
-     - 7 to 8
-     - 0.53 dB
+     - 1.53 ns
+     - 3 to 4
+     - 0.006 dB
+     - 3 to 4
    * - ss_hot
-     - 1.16 ns
-     - 3 to 4 (and 11 to 12)
-     - 0.29 dB
+     - 2.13 ns
+     - 3 to 4
+     - 0.005 dB
+     - 7 to 8
    * - ff_cold
-     - 0.94 ns
+     - 1.13 ns
      - 7 to 8
-     - 0.54 dB
+     - 0.019 dB
+     - 3 to 4
    * - ss_cold
-     - 1.97 ns
-     - 7 to 8
-     - 0.92 dB
+     - 2.53 ns
+     - 3 to 4
+     - 0.009 dB
+     - 1 to 2
    * - ss_bcs_cold
-     - 1.56 ns
-     - 7 to 8
-     - 1.33 dB
+     - 1.69 ns
+     - 3 to 4
+     - 0.005 dB
+     - 0 to 15
 
-The overshoot is how far the output goes beyond the levels of the two codes
-during the change. On the 7 to 8 carry the three smaller bits leave their
-attenuating state before the 4 dB bit has entered its own, so for a few
-hundred picoseconds the output rises above the level of code 7, toward the
-reference state (figure below). Changes of the 0.5 dB bit alone settle in
-0.28 to 0.53 ns.
+Each change also pushes the switches' gate charge into the line, which shows
+at rf_out as a baseband kick of up to 24 mV at ff_cold (carry_video_mv of the
+carry bench). It lies far below the carrier and does not count in the rise.
 
 Phase correction
 ~~~~~~~~~~~~~~~~
@@ -544,10 +617,9 @@ show this we removed, in the merged extraction of the core, the two cap_cmim
 capacitors and the series rsil of every bit, together with the wiring
 capacitance of the branch node, and ran the sign-off run's own sparams decks
 in ngspice at the five corners with that netlist in place of the core
-(``make uncorrected``, record runs/uncorrected/sparams.txt). This was not done
-through ``signoff sim``, which refuses a netlist that no longer matches the
-schematic. The same decks with the core unchanged give the sign-off figures
-to the last digit.
+(``make uncorrected`` on the CI run above, record
+runs/uncorrected/sparams.txt). This was not done through ``signoff sim``,
+which refuses a netlist that no longer matches the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -558,48 +630,48 @@ to the last digit.
      - 4 dB bit phase at 32 GHz, without
      - RMS amplitude error, without
    * - tt
-     - 1.75 deg
-     - 14.7 deg
-     - 12.7 deg
-     - 0.227 dB
-   * - ss_hot
-     - 1.47 deg
-     - 14.0 deg
-     - 12.9 deg
-     - 0.720 dB
-   * - ff_cold
-     - 2.65 deg
-     - 14.9 deg
-     - 11.6 deg
-     - 0.996 dB
-   * - ss_cold
-     - 1.65 deg
-     - 15.0 deg
-     - 12.7 deg
-     - 0.289 dB
-   * - ss_bcs_cold
-     - 3.84 deg
-     - 15.4 deg
+     - 1.33 deg
+     - 14.3 deg
      - 12.4 deg
-     - 0.566 dB
+     - 0.434 dB
+   * - ss_hot
+     - 1.32 deg
+     - 13.7 deg
+     - 13.2 deg
+     - 0.862 dB
+   * - ff_cold
+     - 2.24 deg
+     - 14.5 deg
+     - 10.8 deg
+     - 0.717 dB
+   * - ss_cold
+     - 1.16 deg
+     - 14.5 deg
+     - 12.2 deg
+     - 0.506 dB
+   * - ss_bcs_cold
+     - 3.45 deg
+     - 15.0 deg
+     - 11.5 deg
+     - 0.464 dB
 
-The branches take the worst RMS phase error from 15.4 to 3.84 deg. They also
+The branches take the worst RMS phase error from 15.0 to 3.45 deg. They also
 add loss to each attenuating state (the branch is a capacitive shunt while Mp
 is on), and the T arms were sized with them in place. So the circuit without
-them also loses its steps, by up to 1.0 dB RMS at ff_cold, and its reference
-loss moves (5.71 dB at tt). It is the drawn core less its branches and not a
-design tuned to work without them.
+them also loses its steps, by up to 0.86 dB RMS at ss_hot. It is the drawn
+core less its branches and not a design tuned to work without them.
 
 Cascade model and yield
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 A Python model (python/rovstep) cascades the four sections of the core,
-each simulated between 50 ohm ports in both of its states, with the five
-coils and the wiring inductance as ABCD matrices, and applies the RMS
-formulas of the sparams bench to the 16 codes. The model bench runs it beside
-the whole macro at each corner. It agrees with the macro's RMS amplitude error
-to 0.0002 dB or better, against the 0.15 dB that the specification allows,
-because the sections couple to each other by -83 dB at most.
+each simulated with its ground estimate between 50 ohm ports in both of its
+states, with the five coils and the wiring inductance as ABCD matrices, and
+applies the RMS formulas of the sparams bench to the 16 codes.
+The model bench runs it beside the whole macro at each corner. It agrees
+with the macro's RMS amplitude error to 0.0082 dB or better, against the
+0.15 dB that the specification allows. The sections couple to each other by
+-48.8 to -50.4 dB (section_coupling_db), which the cascade leaves out.
 
 .. list-table::
    :header-rows: 1
@@ -611,32 +683,32 @@ because the sections couple to each other by -83 dB at most.
      - ss_cold
      - ss_bcs_cold
    * - Model RMS amplitude error (dB)
-     - 0.034
-     - 0.102
-     - 0.314
-     - 0.150
-     - 0.225
+     - 0.082
+     - 0.122
+     - 0.316
+     - 0.200
+     - 0.327
    * - Model against macro (dB)
-     - 0.00015
-     - 0.00004
-     - 0.00020
-     - 0.00009
-     - 0.00012
+     - 0.0036
+     - 0.0082
+     - 0.0039
+     - 0.0020
+     - 0.0001
    * - Model RMS phase error (deg)
-     - 1.75
-     - 1.47
-     - 2.65
-     - 1.65
-     - 3.84
+     - 1.33
+     - 1.31
+     - 2.22
+     - 1.16
+     - 3.43
 
 The mismatch spread comes from 30 transistor Monte Carlo samples of the
 sections at each corner, and 10,000 model samples are drawn from it
 (``make yield``, runs/yield, model on the extracted core's sections). Every
 model sample at every corner is within 0.6 dB and 7 deg, and at ss_cold
 within the 0.7 dB low-voltage bar. The RMS amplitude error has a sigma of
-0.003 to 0.006 dB, and its largest sample is 0.340 dB (ff_cold). At ss_cold
-the model gives a sigma of 0.0043 dB and the whole macro's 30 mismatch
-samples 0.0051 dB.
+0.0032 to 0.0050 dB, and its largest sample is 0.341 dB (ss_bcs_cold). At
+ss_cold the model gives a sigma of 0.0038 dB and the whole macro's 30
+mismatch samples 0.0044 dB.
 
 Curves
 ------
@@ -676,7 +748,7 @@ folder and the yield records.
 
    Output power (left) and gain change (right) of code 0 at 32 GHz and tt,
    against available input power from a 50 ohm source. The input 1 dB
-   compression point is 10.7 dBm. Extracted core, p1db bench of the sign-off
+   compression point is 10.4 dBm. Extracted core, p1db bench of the sign-off
    run.
 
 .. figure:: img/datasheet_switching.png
@@ -685,6 +757,13 @@ folder and the yield records.
    the final level of code 8. Time runs from the control edge at the bench's
    source. The grey band is 0.2 dB. Extracted core, states bench of the
    sign-off run.
+
+.. figure:: img/datasheet_carry.png
+
+   32 GHz output level, its baseband removed, through the 7 to 8 carry (left)
+   and back (right) at each corner, against the higher of the two codes'
+   settled levels, with the 0.3 dB bound of the carry row. Extracted core,
+   carry bench of the sign-off run.
 
 .. figure:: img/datasheet_correction.png
 
@@ -708,7 +787,8 @@ Layout
    the coil pins north of it. The four bits sit below it in the order 2, 1,
    0.5 and 4 dB, each with its driver slice over its own ground island.
 
-The core is DRC clean in the kit's KLayout deck and its LVS matches in netgen
-(``signoff run signoff/rovstep_core.toml --only drc,lvs``). The
+The core is 145.6 x 86.8 um, 12,627 um2 (rovstep_core.area_um2), DRC clean in
+the kit's KLayout deck, and its LVS matches in netgen, from ``signoff run
+signoff/rovstep_core.toml`` in the CI run above. The
 extraction holds only the core's own metal, so any metal that the chip runs
 over the RF line or the coil stubs is not in these figures.

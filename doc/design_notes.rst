@@ -504,7 +504,10 @@ only each bit's RF parts are now held under its own island. The gate
 resistors, gate lines and slices may reach under the 5 um gap between
 islands. pd and vdd run under the slices, and only vss comes down the coil
 gaps. The core is 145.6 x 86.8 um, 12,627 um2 as ``make layout`` prints it,
-about 5% over the 12,000 um2 that the compaction aimed at.
+about 5% over the 12,000 um2 that the compaction aimed at. The compaction
+moved each bit's ground path, and its estimate is now 1.56 ohm and 7.09 pH
+(gnd0), 1.52 ohm and 3.98 pH (gnd1), 0.97 ohm and 5.72 pH (gnd2) and 0.54 ohm
+and 4.02 pH (gnd3), as the layout script prints it.
 
 sparams on the extracted core at the ten points, before on the first drawn
 core with its ground ideal (runs/crossings/extracted.txt of commit b1cb149)
@@ -581,3 +584,62 @@ ff_wcs_cold (runs/crossings/schematic.txt, which records that run's exit
 status), so the schematic alone no longer meets the phase stretch. The bits
 are sized for the drawing, as before.
 
+
+CI past its aim
+---------------
+
+On a clean clone CI took 36 min 17 s against its aim of 30, and 1300 s of it
+was the faults check: the release-delay fault reran the 90 ns carry bench
+and the pd fault the 216 ns states bench. A fault reruns its row at the
+row's corners two at a time, so a row at five corners costs three rounds.
+Aiming the two faults at carry_major (the 7 to 8 carry and back, 18 ns) and
+at the wakeup run's held level, both at every corner, was not enough. That
+CI took 48 min 23 s (commit e66f774): spec 1856 s and faults 976 s. The
+transients ran at about 6 s per ns of simulated time with eight runs at
+once, so states took 1227 to 1400 s per corner, twice what the review had
+seen. The same run also showed that a power-down window judged against the
+ideal 7.5 dB is no check of pd: code 15 itself lies 0.42 dB light at
+ss_bcs_cold (0.62 dB with the ports AC-coupled), so any bound tight enough
+to see a missing 0.5 dB slice fails the design at some corner.
+
+Fix: the pd and release-delay faults now fail rows at tt alone,
+pd_held_typical and carry_rise_major, as the locked function_typical does,
+while pd_held and carry_rise hold the same checks at every corner. Both
+wake-up benches start in code 15, assert pd as the code pins fall to 0000,
+and compare the held level with code 15's own. On the good core the two
+agree to 0.0003 dB, and the fault reads 3.66 dB at tt. The states slots and
+the wake-up runs were cut to the settling measured in the records of
+e66f774, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - Evidence from the e66f774 records
+   * - states
+     - 12 ns slots, 216 ns
+     - 8 ns slots, 144 ns
+     - the level over 6 to 8 ns into each slot is within 0.0035 dB (ss_cold),
+       0.0023 dB (tt) and 0.0009 dB or less elsewhere of the level over its
+       last 2 ns
+   * - wakeup
+     - 10 ns held, 25 ns after release
+     - 3 ns of code 15, 3 ns held, 15 ns after release
+     - the final level 15 ns after release is within 0.0001 dB of that at
+       25 ns, and the held level is flat from 0.5 ns
+   * - wakeup_ac
+     - 10 ns held, 40 ns after release
+     - 3 ns of code 15, 3 ns held, 40 ns after release
+     - the ports' DC level still moves the final level by 0.0037 dB at 25 ns
+       (ss_cold), so the 40 ns stay
+
+The carry bench kept its 6 ns slots, because its levels 5 ns into a slot
+were still 0.023 dB from those at 6 ns at ss_cold. After the cut the states
+figures moved by at most 0.0002 dB and the wake-up times not at all. CI on a
+clean clone of commit 7937b97 took 27 min 8 s: spec 1418 s and faults 131 s.
+The slowest run of each bench, with eight at once, was states 967 s
+(ss_hot), carry 562 s (ss_hot), wakeup_ac 333 s (ss_bcs_cold), p1db 322 s
+(tt), wakeup 149 s (tt), carry_major 97 s (tt), idle 61 s (tt), model 25 s
+(ss_hot) and sparams 13 s.

@@ -46,21 +46,27 @@ this first table are from the schematic.
        reaches any slice, so a slice that misses pd goes unseen.
      - high
      - The states bench asserts pd over 0000 and over 0101, each judged
-       against 7.5 dB in the RMS figure, and prints pd_error_db. The wakeup
-       bench fails unless the held level is 7.5 dB (within 1 dB) below the
-       final one.
-     - states, rows function_typical and function; wakeup. The planted
-       logic fault (pd of the 4 dB slice tied to vss) comes with the faults,
-       not built yet.
+       against 7.5 dB in the RMS figure, and prints pd_error_db. Both
+       wake-up benches start in code 15, assert pd as the code pins fall to
+       0000 and print how far the held level lies from that of code 15
+       (held_error_db). The project's rows pd_held, pd_held_typical and
+       pd_held_ac_coupled hold it to 0.1 dB, a fifth of the smallest step.
+     - states, rows function_typical and function; wakeup and wakeup_ac,
+       rows pd_held and pd_held_ac_coupled at every corner and
+       pd_held_typical at tt. The planted logic fault (pd of the 4 dB slice
+       tied to vss) reads 3.66 dB on pd_held_typical.
    * - 4
      - A 6 ns slot is four gate time constants at ss_cold, so the window
        measures settling. Idle current read 6 ns after an edge still holds
        the gate charging current.
      - medium
-     - states uses 12 ns slots and their last 2 ns. idle uses 25 ns slots and
-       their last 5 ns. wakeup runs 25 ns past release and takes the final
-       level from its last 2 ns.
-     - states, idle and wakeup as built.
+     - states takes each level over the last 2 ns of its slot, idle averages
+       the last 5 ns of 25 ns slots, and both wake-up runs take the final
+       level from their last 2 ns. The lengths were first 12 ns per states
+       slot and 25 ns past release, and were cut to what the extracted core
+       was measured to need (design notes, "CI past its aim"): 8 ns slots,
+       15 ns past release, and 40 ns with AC-coupled ports.
+     - states, idle, wakeup and wakeup_ac as built.
    * - 5
      - Any capacitive path between a bit's input and output sits beside
        Ms's off capacitance and adds lead. Ca, Cb and Rs in series across a
@@ -152,8 +158,8 @@ drawn core (Magic's extraction, capacitance only, fingers merged).
      - none
      - None. The planted phase fault is to slip the 4 dB bit's branch,
        where the lead is largest.
-     - sparams, row rms_phase_err. The circuit phase fault is not built yet
-       (signoff/pending, faults).
+     - sparams, row rms_phase_err. The circuit phase fault cb_to_vss (Cb of
+       the 4 dB bit joined to vss) fails it at every corner.
    * - R3
      - The first circuit's wiring estimates (5 fF per RF node) were small
        beside a drawn RF path, and the coils were sized on them.
@@ -186,10 +192,139 @@ drawn core (Magic's extraction, capacitance only, fingers merged).
        the schematic alone fails LVS and never reaches its row.
      - medium
      - A circuit or logic fault patches the schematic and the layout script
-       together, and its build remakes both (stated in signoff/pending
-       under faults). The layout fault built now patches the layout script
-       alone, since its slip is in the drawing: the 4 dB series switch's
-       gate drawn without contacts.
-     - The faults check of ``signoff run signoff/rovstep_core.toml``: the
-       layout fault makes lvs fail. The circuit and logic faults are not
-       built yet.
+       together, and its build remakes both. The layout fault patches the
+       layout script alone, since its slip is in the drawing: the 4 dB
+       series switch's gate drawn without contacts.
+     - The faults check of both configurations. The circuit and logic
+       faults of signoff/rovstep.toml fail their rows with LVS still
+       matched, and the layout fault of signoff/rovstep_core.toml fails
+       lvs.
+
+Review of the drawn core
+------------------------
+
+The drawn core, the model, the faults and the datasheet were read as layout
+script, extracted netlist, benches and documents, and CI was rerun on a
+clean clone with an empty HOME. Figures after each fix are from the extracted
+core and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - G1
+     - Each bit's shunt switch source and correction resistor reached the
+       TopMetal2 ground only through 1 um Metal1 and Metal2 straps 80 to
+       125 um long, and the macro met the chip's ground at one 1 um Metal2
+       pin. Capacitance-only extraction made vss one ideal node. With the
+       straps estimated (4 to 6 ohm and 90 to 135 pH per bit) the RMS phase
+       error read 7.9 to 11.8 deg, and 15% of that estimate still added
+       0.7 to 1.2 deg.
+     - high
+     - Each bit is drawn over a TopMetal2 island of its own, its shunt
+       switch on a pad stacked straight up to it and its correction
+       resistor ending on a stack of its own. The islands are core pins
+       gnd0 to gnd3 on the core's edges, vss has TopMetal2 pins beside rfi
+       and rfo and along the north edge, and the macro joins each gndK to
+       vss through the path's estimated R and L (0.54 to 1.56 ohm and 4.0
+       to 7.1 pH, printed by layout/rovstep_core.py). The bits and coils
+       were sized again with it in over the five corners and five
+       crossings. The RMS phase error is 3.45 deg at ss_bcs_cold and 3.88
+       deg with twice the estimate, so the 4 deg stretch holds.
+     - Every RF row of ``signoff run signoff/rovstep.toml`` with the
+       estimate in; ``make ground`` (runs/ground, the estimate at 0, 0.5, 1
+       and 2 times); ``make crossings`` (runs/crossings); tests/test_wiring.py
+       holds the macro netlist to the printed estimate.
+   * - G2
+     - The faults check builds its copies at once, and the kit's PCell
+       library writes and deletes one fixed file in Python's temporary
+       folder as KLayout loads it. On a clean clone one fault build died
+       with FileNotFoundError for that file, so any landing could fail by
+       chance.
+     - high
+     - Every KLayout run of the build has its own temporary folder under
+       build/ (TMPDIR in the Makefile).
+     - tests/test_layout_builds.py starts four layout builds at once in
+       four copies of the project and requires all four to succeed; the
+       faults check in CI.
+   * - G3
+     - On the 7 to 8 carry the output rose up to 1.33 dB above code 7's
+       level at ss_bcs_cold, because three bits released before the 4 dB
+       bit attenuated.
+     - medium
+     - Each driver slice releases later than it attenuates: ``ser`` is the
+       NAND of the NOR output and a copy of it delayed through a 20 kOhm
+       rhigh and an MOS gate capacitor, so an attenuating edge passes at
+       once and a releasing one waits. The largest rise over the major
+       carries is 0.019 dB (ff_cold), and the slowest wake-up 3.16 ns
+       (ss_cold).
+     - carry (the major carries in both directions), the project's row
+       carry_rise at every corner, at most 0.3 dB; carry_major (7 to 8 and
+       back), row carry_rise_major, which the fault delay_on_attenuation
+       fails at 3.14 dB at tt.
+   * - G4
+     - The core was mostly empty, 23,967 um2, with the correction
+       capacitors tens of microns from their T and up to 50 um of Metal3 in
+       each correction branch.
+     - low
+     - Each bit is packed around its T with its correction capacitors
+       beside it, and the driver slice is drawn in two rows. The core is
+       145.6 x 86.8 um, 12,627 um2, about 5% over the 12,000 um2 aimed at.
+     - rovstep_core.area_um2 of ``signoff run signoff/rovstep_core.toml``.
+   * - G5
+     - Merging the extracted fingers follows the kit's model, static
+       current stays far inside its limit at hot corners, and the model's
+       agreement is tight because the sections barely couple. Checked and
+       sound.
+     - none
+     - None.
+     - ``make fingers``; idle.
+
+Review of the grounded core
+---------------------------
+
+The redrawn core with each bit's ground estimate in was read as layout
+script, wiring report, macro netlist, driver slice and benches, and CI was
+rerun on a clean clone with an empty HOME. Both configurations ended with
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - H1
+     - CI took 36 min 17 s on 8 cores against its aim of 30. The faults
+       check took 1300 s of it, most in the release-delay fault rerunning
+       the 90 ns carry bench at five corners and the pd fault rerunning the
+       216 ns states bench at tt.
+     - medium
+     - The release-delay fault now fails carry_rise_major, 18 ns of the 7
+       to 8 carry and back at tt. The pd fault fails pd_held_typical, the
+       level held in power-down in the wakeup run at tt against that of
+       code 15 just before it. The states slots and the wake-up runs were
+       cut to the settling measured on the extracted core.
+     - CI time on a clean clone (design notes, "CI past its aim").
+   * - H2
+     - README and datasheet still gave the first drawing's figures, area
+       and pins, and the datasheet's switching plot the old carry spike.
+     - low
+     - Both are regenerated from the sign-off run of the redrawn core.
+     - README and datasheet figures, each naming its run.
+   * - H3
+     - Each bit's ground path is 4 to 7 pH and 0.5 to 1.6 ohm. In the
+       review's own runs the phase row held with eight times that estimate
+       (6.47 deg at ss_bcs_cold) and the stretch with twice, and held-out
+       crossings stayed inside the rows. Checked and sound.
+     - none
+     - None.
+     - ``make ground``; the carry rows.

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from rovstep import carry, metrics, switching  # noqa: E402
-from rovstep.benches import GHZ, NS, power_steps, release_time  # noqa: E402
+from rovstep.benches import GHZ, NS, STATES_SLOT_S, power_steps, release_time  # noqa: E402
 from rovstep.envelope import demodulate, without_baseband  # noqa: E402
 from rovstep.touchstone import read_state_set  # noqa: E402
 from rovstep.wrdata import read_table  # noqa: E402
@@ -157,10 +157,10 @@ def plot_compression(run, out):
     finish(figure, out, "datasheet_compression.png")
 
 
-# the slowest code change, 7 to 8, at every corner
+# the 7 to 8 code change of the states run at every corner
 def plot_switching(run, out):
     figure, axis = plt.subplots(figsize=(6.0, 3.0))
-    slot = 12 * NS
+    slot = STATES_SLOT_S
     summary = {}
     for corner in CORNERS:
         folder = run / "states" / corner

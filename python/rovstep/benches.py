@@ -17,8 +17,8 @@ Figures = list[tuple[str, Union[float, int]]]
 
 #: Slots of the states run: codes 0 to 15, then power-down over 0000 and over 0101.
 STATES_SLOTS = 18
-#: Slot length of the states run; the slowest corner settles to within 0.004 dB of a
-#: 12 ns slot's level by 6 ns, the start of the last 2 ns.
+#: Slot length of the states run. On the extracted core the level over 6 to 8 ns into
+#: a 12 ns slot lay within 0.004 dB of that over its last 2 ns at every corner.
 STATES_SLOT_S = 8e-9
 #: Slots of the idle run: codes 0 to 15, then power-down over 0000.
 IDLE_SLOTS = 17

@@ -118,8 +118,8 @@ def compute(args: argparse.Namespace, folder: str) -> benches.Figures:
     if args.bench == "idle":
         return benches.run_idle(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns)
     if args.bench == "carry":
-        return carry.run_carry(folder, args.codes, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns,
-                               carrier_hz=args.carrier_ghz * ghz)
+        return carry.run_carry(folder, args.codes, slot_s=args.slot_ns * ns,
+                               window_s=args.window_ns * ns, carrier_hz=args.carrier_ghz * ghz)
     if args.bench == "p1db":
         return benches.run_p1db(folder, step_s=args.step_ns * ns, carrier_hz=args.carrier_ghz * ghz)
     raise RovstepError(f"unknown bench {args.bench!r}")

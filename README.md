@@ -13,7 +13,9 @@ the lead of the series switch's off capacitance (after "A Ka-band 4-bit BiCMOS
 digital step attenuator with second-order phase correction", section Circuit
 Design). The bits cascade in the order 2, 1, 0.5 and 4 dB between five coils of
 Q 15 that sit outside the core. A static CMOS driver slice per bit takes the
-control pin and the power-down pin.
+control pin and the power-down pin. It turns its bit to attenuation at once
+and back about 0.5 ns later, so a code change never passes through less
+attenuation than both codes.
 
 ```
         l0              l1              l2                l3              l4
@@ -27,45 +29,50 @@ rf_in -LLL-[bit_2db]--LLL--[bit_1db]--LLL--[bit_0p5db]--LLL--[bit_4db]-LLL- rf_o
 
 Every figure below comes from the extracted core: Magic's extraction of the
 drawn rovstep_core (capacitance only), with the fingers of each transistor
-merged back into the kit's multi-finger device, between the five coils and
-the estimated inductance of the drawn RF line. The table is from the core as
-first drawn, before it was redrawn around its own RF ground; the sparams
-figures of the redrawn core, with each bit's ground estimate in, are in the
-design notes ("Bits had no RF ground of their own"). They were made by
-`signoff run signoff/rovstep.toml`, last in CI on a fresh clone of commit
-aa75283; the full table per corner is runs/signoff/values.csv. Worst is the worst of the
-five corners tt, ss_hot, ff_cold, ss_cold and ss_bcs_cold. The DC return row
-is the drawn core's own, from `signoff run signoff/rovstep_core.toml` at tt,
-ss_cold and ff_cold.
+merged back into the kit's multi-finger device, between the five coils, the
+estimated inductance of the drawn RF line and each bit's RF ground estimate.
+They were made by `signoff run signoff/rovstep.toml` in `bash .ci/run` on a
+fresh clone of commit 7937b97, and the full table per corner is
+runs/signoff/values.csv. Worst is the worst of the five corners tt, ss_hot,
+ff_cold, ss_cold and ss_bcs_cold. The DC return row is the drawn core's own,
+from `signoff run signoff/rovstep_core.toml` at tt, ss_cold and ff_cold in the
+same CI run. Rows marked own are the project's, beyond the specification.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| RMS amplitude error, 15 states, 31-33 GHz | at most 0.6 dB | 0.034 dB | 0.314 dB (ff_cold) |
-| RMS phase error, 15 states, 31-33 GHz | at most 7 deg (stretch 4) | 1.75 deg | 3.84 deg (ss_bcs_cold) |
-| Reference insertion loss, 32 GHz | at most 10 dB | 5.98 dB | 6.80 dB (ss_bcs_cold) |
-| Return loss, 16 states, both ports | at least 8 dB | 15.5 dB | 11.6 dB (ff_cold) |
-| RMS amplitude error, 30 mismatch samples | at most 0.7 dB | | 0.157 dB (ss_cold, sample 3) |
-| Envelope RMS error, 15 codes and pd, transient | at most 0.6 dB | 0.024 dB | 0.295 dB (ff_cold) |
-| Wake-up from power-down | at most 10 ns | 1.38 ns | 2.29 ns (ss_cold) |
-| Wake-up, ports AC-coupled through 0.5 pF | at most 10 ns | 1.44 ns | 2.48 ns (ss_cold) |
-| Static supply current | at most 1 uA (tt) | 0.036 uA | |
-| Input 1 dB compression, reference state | at least 8 dBm (stretch, tt) | 10.7 dBm | |
-| Model against transistors | within 0.15 dB | 0.00015 dB | 0.00020 dB (ff_cold) |
-| RMS amplitude error of the model (own row) | at most 0.6 dB | 0.034 dB | 0.314 dB (ff_cold) |
-| DC return of the RF line (core, own row) | at most 2 kOhm | 1.18 kOhm | 1.70 kOhm (ss_cold) |
+| RMS amplitude error, 15 states, 31-33 GHz | at most 0.6 dB | 0.085 dB | 0.327 dB (ss_bcs_cold) |
+| RMS phase error, 15 states, 31-33 GHz | at most 7 deg (stretch 4) | 1.33 deg | 3.45 deg (ss_bcs_cold) |
+| Reference insertion loss, 32 GHz | at most 10 dB | 6.44 dB | 7.23 dB (ss_bcs_cold) |
+| Return loss, 16 states, both ports | at least 8 dB | 13.4 dB | 11.5 dB (ff_cold) |
+| RMS amplitude error, 30 mismatch samples | at most 0.7 dB | | 0.209 dB (ss_cold, sample 15) |
+| Envelope RMS error, 15 codes and pd, transient | at most 0.6 dB | 0.068 dB | 0.313 dB (ss_bcs_cold) |
+| Wake-up from power-down | at most 10 ns | 1.88 ns | 3.16 ns (ss_cold) |
+| Wake-up, ports AC-coupled through 0.5 pF (own) | at most 10 ns | 1.94 ns | 3.38 ns (ss_cold) |
+| Static supply current | at most 1 uA (tt) | 0.024 uA | |
+| Input 1 dB compression, reference state | at least 8 dBm (stretch, tt) | 10.4 dBm | |
+| Model against transistors | within 0.15 dB | 0.0036 dB | 0.0082 dB (ss_hot) |
+| RMS amplitude error of the model (own) | at most 0.6 dB | 0.082 dB | 0.327 dB (ss_bcs_cold) |
+| Rise above both codes over the major carries (own) | at most 0.3 dB | 0.006 dB | 0.019 dB (ff_cold) |
+| Rise over the 7 to 8 carry and back (own, tt) | at most 0.3 dB | 0.002 dB | |
+| Power-down level against code 15 (own) | at most 0.1 dB | 0.000003 dB | 0.0003 dB (ss_hot) |
+| Power-down level against code 15, AC-coupled (own) | at most 0.1 dB | 0.000003 dB | 0.0002 dB (ss_hot) |
+| DC return of the RF line (core, own) | at most 2 kOhm | 1.18 kOhm | 1.70 kOhm (ss_cold) |
 
-The redrawn core is 12,580 um2 (rovstep_core.area_um2 of
-`signoff run signoff/rovstep_core.toml --only drc,lvs`, against 23,967 um2 as
+Both configurations end with SIGNOFF PASS. The core is 145.6 x 86.8 um,
+12,627 um2 (rovstep_core.area_um2 of the same run, against 23,967 um2 as
 first drawn), with DRC clean in the kit's KLayout deck and LVS matched by
-netgen. At the five crossings of transistors against
-passives that the corners leave out, the worst RMS amplitude error on the
-extracted core is 0.371 dB (slow transistors, low passives, 85 C;
-runs/crossings/extracted.txt, `make crossings`).
+netgen. At the five crossings of transistors against passives that the
+corners leave out, the worst RMS amplitude error on the extracted core is
+0.370 dB (slow transistors, low passives, 85 C) and the worst RMS phase error
+3.00 deg (runs/crossings/extracted.txt, `make crossings`). With each bit's
+ground estimate doubled, the RMS phase error is at most 3.88 deg
+(ss_bcs_cold, runs/ground/sweep.txt, `make ground`).
 
-![States at ff_cold](doc/img/states_ff_cold.png)
+![States at ss_bcs_cold](doc/img/states_ss_bcs_cold.png)
 
-The plot shows the 16 states at ff_cold, the corner with the largest
-amplitude error, from the same run (tools/plot_states.py).
+The plot shows the 16 states at ss_bcs_cold, the corner with the largest
+amplitude and phase error, from the sparams run of the same CI run
+(tools/plot_states.py).
 
 ![Layout of rovstep_core](doc/img/rovstep_core_layout.png)
 
@@ -91,11 +98,9 @@ The cascade goes through the same RMS formulas as the sparams bench. The same
 command then simulates the whole macro with the sparams deck and prints
 agreement_db, the difference of the two RMS amplitude errors. The coupling
 between sections that the cascade leaves out is printed as
-section_coupling_db. On the redrawn core it is -50.6 dB at tt and -51.4 dB at
-ss_bcs_cold (-83 dB as first drawn), and the model agrees with the whole
-macro to 0.0021 and 0.0024 dB
-(`signoff sim signoff/rovstep.toml model --corner tt,ss_bcs_cold --samples 0`,
-extracted). A project row holds the model's own RMS
+section_coupling_db. On the compact core it is -48.8 to -50.4 dB over the
+five corners (-83 dB as first drawn), and the model agrees with the whole
+macro to 0.0001 to 0.0082 dB (bench model of the CI run above, extracted). A project row holds the model's own RMS
 amplitude error to 0.6 dB, so a slip in a section shows in the model as well.
 
 Mismatch spread comes from transistor Monte Carlo of the sections. `make
@@ -112,16 +117,16 @@ extracted core):
 
 | Corner | Nominal | Mean | Sigma | Largest | Largest phase | Within 0.6 dB and 7 deg |
 |---|---|---|---|---|---|---|
-| tt | 0.034 dB | 0.035 dB | 0.0051 dB | 0.055 dB | 1.87 deg | 10,000 of 10,000 |
-| ss_hot | 0.102 dB | 0.102 dB | 0.0028 dB | 0.112 dB | 1.57 deg | 10,000 of 10,000 |
-| ff_cold | 0.314 dB | 0.314 dB | 0.0063 dB | 0.340 dB | 2.77 deg | 10,000 of 10,000 |
-| ss_cold | 0.150 dB | 0.150 dB | 0.0043 dB | 0.168 dB | 1.74 deg | 10,000 of 10,000 |
-| ss_bcs_cold | 0.225 dB | 0.225 dB | 0.0044 dB | 0.242 dB | 3.93 deg | 10,000 of 10,000 |
+| tt | 0.082 dB | 0.082 dB | 0.0032 dB | 0.095 dB | 1.45 deg | 10,000 of 10,000 |
+| ss_hot | 0.122 dB | 0.123 dB | 0.0050 dB | 0.143 dB | 1.42 deg | 10,000 of 10,000 |
+| ff_cold | 0.316 dB | 0.316 dB | 0.0046 dB | 0.337 dB | 2.36 deg | 10,000 of 10,000 |
+| ss_cold | 0.201 dB | 0.201 dB | 0.0038 dB | 0.215 dB | 1.25 deg | 10,000 of 10,000 |
+| ss_bcs_cold | 0.327 dB | 0.327 dB | 0.0039 dB | 0.341 dB | 3.55 deg | 10,000 of 10,000 |
 
 At ss_cold every model sample is also within the 0.7 dB low-voltage bar. The
 whole macro's 30 mismatch samples there (the lowv_yield samples, rerun by
-`make yield`) give a mean of 0.148 dB, a sigma of 0.0051 dB and at most
-0.157 dB, beside the model's 0.150, 0.0043 and 0.168 dB.
+`make yield`) give a mean of 0.201 dB, a sigma of 0.0044 dB and at most
+0.209 dB, beside the model's 0.201, 0.0038 and 0.215 dB.
 
 ## Coils to place
 
@@ -134,11 +139,11 @@ The values below are the coils to place, each with a Q of at least 15 at
 
 | Coil | Between | Inductance to place | Wiring in series | Total |
 |---|---|---|---|---|
-| l0 | rf_in pad and rfi | 168.6 pH | 3.4 pH | 172 pH |
-| l1 | l1a and l1b | 298.1 pH | 16.9 pH | 315 pH |
-| l2 | l2a and l2b | 167.9 pH | 15.1 pH | 183 pH |
-| l3 | l3a and l3b | 209.8 pH | 14.2 pH | 224 pH |
-| l4 | rfo and rf_out pad | 180.5 pH | 3.5 pH | 184 pH |
+| l0 | rf_in pad and rfi | 162.7 pH | 3.4 pH | 166 pH |
+| l1 | l1a and l1b | 288.1 pH | 15.9 pH | 304 pH |
+| l2 | l2a and l2b | 92.5 pH | 15.1 pH | 108 pH |
+| l3 | l3a and l3b | 239.4 pH | 12.3 pH | 252 pH |
+| l4 | rfo and rf_out pad | 176.3 pH | 2.9 pH | 179 pH |
 
 ## Ports
 
@@ -148,13 +153,18 @@ The values below are the coils to place, each with a Q of at least 15 at
 | d0, d1, d2, d3 | input | 0.5, 1, 2 and 4 dB bits, high attenuates, CMOS levels |
 | pd | input | power-down, high forces code 15 with the drivers powered |
 | vdd, vss | supply | 1.08 to 1.32 V and ground |
+| vss (core) | ground | TopMetal2 along the core's north edge between the coil pins, and beside rfi and rfo (ground, signal, ground) |
+| gnd0, gnd1, gnd2, gnd3 (core) | ground | RF ground of the 0.5, 1, 2 and 4 dB bits, TopMetal2 along the south and side edges, where the chip's ground plane meets the core |
 
 Code k = 8 d3 + 4 d2 + 2 d1 + d0 sets 0.5 k dB above the reference state. The
 core (rovstep_core) also brings out rfi, rfo, both ends of the inner coils
 (l1a l1b, l2a l2b, l3a l3b) and the RF ground of each bit (gndK for the bit
 that dK drives), which the macro joins to vss through the estimate of its
 drawn path (rf_ground in cells/rovstep.spice, with the macro's parameter
-ground scaling it). Its eight RF nodes each return to vss through
+ground scaling it): 1.56 ohm and 7.09 pH for gnd0, 1.52 ohm and 3.98 pH for
+gnd1, 0.97 ohm and 5.72 pH for gnd2, and 0.54 ohm and 4.02 pH for gnd3, as
+layout/rovstep_core.py prints them. The chip's ground plane should meet
+every vss and gnd pin along its whole length. Its eight RF nodes each return to vss through
 an rhigh of about 9.4 kOhm, 1.2 kOhm in all at tt and at most 1.7 kOhm
 (ss_cold, extracted, row dc_return of `signoff run signoff/rovstep_core.toml`,
 at most 2 kOhm), so the
@@ -194,12 +204,17 @@ The project needs `signoff`, the sign-off command installed on this machine.
 It runs the benches at every corner of the locked limits and judges each
 figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 Both configurations, signoff/rovstep.toml and signoff/rovstep_core.toml, end
-with SIGNOFF PASS, and signoff/pending holds no row. Each configuration also
-plants its faults in a copy of the project (tests/faults): the 4 dB bit's
-shunt resistor at half length (rows rms_amp_err and model_rms_amp_err), its
-correction capacitor Cb joined to vss (rms_phase_err), pd of the 4 dB driver
-slice tied to vss (function_typical) and the 4 dB series switch's gate left
-without contacts (lvs).
+with SIGNOFF PASS. signoff/pending, which CI prints, lists the parts not built
+yet: the serial control interface and the phase shifter, whose locked limits
+(signoff/rovphase.limits.toml) are copied but not yet included by any
+configuration. Each configuration also plants its faults in a copy of the
+project (tests/faults): the 4 dB bit's shunt resistor at half length (rows
+rms_amp_err and model_rms_amp_err), its correction capacitor Cb joined to vss
+(rms_phase_err), pd of the 4 dB driver slice tied to vss (pd_held_typical),
+every slice's release delay turned onto the attenuating edge
+(carry_rise_major) and the 4 dB series switch's gate left without contacts
+(lvs). Each fault reruns its row at the row's corners two at a time, so the
+pd and carry faults are aimed at short runs at the typical corner.
 
 The datasheet for integrating the macro is doc/datasheet.rst.
 
