@@ -17,7 +17,7 @@ CROSSINGS := ff_lowv_hot_bcs,ff_lowv_hot_wcs,ff_wcs_hot,ff_wcs_cold,ss_bcs_hot
 
 .PHONY: all setup netlists layout extracted test check sim bits clean
 
-all: netlists layout extracted
+all: netlists ctrl layout extracted
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,36 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlists $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The serial interface mapped by Yosys on the kit's typical Liberty, then written
+# as a subcircuit of the kit's cells for the benches (python/rovstep/gates.py).
+STDCELL       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_TYP   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+.PHONY: ctrl
+ctrl: build/ctrl/rovstep_ctrl.spice
+
+YOSYS_CTRL := read_slang rtl/rovstep_ctrl.sv; synth -top rovstep_ctrl -flatten; \
+    dfflibmap -liberty $(STDCELL_TYP); abc -liberty $(STDCELL_TYP); opt_clean; \
+    stat -liberty $(STDCELL_TYP); write_verilog -noattr build/ctrl/rovstep_ctrl.v
+build/ctrl/rovstep_ctrl.json: rtl/rovstep_ctrl.sv
+	@mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -p '$(YOSYS_CTRL); write_json $@'
+
+build/ctrl/rovstep_ctrl.spice: build/ctrl/rovstep_ctrl.json python/rovstep/gates.py
+	python3 -m rovstep.gates $< $(STDCELL_SPICE) $@ --top rovstep_ctrl
+
+# The interface's Icarus bench and its run through the stock OpenROAD flow,
+# each in its own folder under build/, their figures kept under runs/.
+.PHONY: tb flow
+tb:
+	@mkdir -p runs/ctrl
+	{ echo "$$ python3 tools/ctrl_tb.py --out build/tb"; python3 tools/ctrl_tb.py --out build/tb; } > runs/ctrl/tb.txt
+
+flow:
+	@mkdir -p runs/ctrl
+	rm -rf build/flow
+	{ echo "$$ python3 tools/ctrl_flow.py --out build/flow"; python3 tools/ctrl_flow.py --out build/flow; } > runs/ctrl/flow.txt
 
 # The layout script reads every device size from the leaf netlists. The kit's PCell
 # library writes and deletes one fixed file in Python's temporary folder as it loads,
@@ -68,13 +98,13 @@ build/setup.stamp: pyproject.toml
 test: setup layout
 	python3 -m pytest tests -q
 
-check: netlists layout extracted test
+check: netlists ctrl layout extracted test
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
 	done
 
-sim: setup netlists extracted
+sim: setup netlists ctrl extracted
 	signoff sim signoff/rovstep.toml $(BENCH) --corner $(CORNER)
 
 # Each bit alone at the five corners, kept under runs/ with its command.
@@ -120,6 +150,17 @@ yield: setup netlists extracted
 	    echo "$$command > runs/yield/$$corner.txt"; \
 	    { echo "$$ $$command"; $$command; } > runs/yield/$$corner.txt || exit 1; \
 	done
+
+# The whole macro driven through the serial interface at the five corners, kept
+# under runs/ with the command. CI runs it at one corner only, because each run
+# takes a quarter of an hour.
+.PHONY: serial
+SERIAL_COMMAND := signoff sim signoff/rovstep.toml serial --corner $(CORNERS) -j 5 --out build/serial
+serial: setup netlists ctrl extracted
+	@mkdir -p runs/serial
+	rm -rf build/serial
+	{ echo "$$ $(SERIAL_COMMAND)"; $(SERIAL_COMMAND); } > runs/serial/serial.txt
+	cp build/serial/spec/table.md build/serial/spec/values.csv runs/serial/
 
 # Datasheet plots from a sign-off run folder and the yield records, and sparams
 # on the extracted core without its phase-correction branches. The second runs

@@ -266,6 +266,230 @@ bit attenuates at once and releases about 0.5 ns later, so a code change
 passes through more attenuation than either code, never less (see Switching
 time).
 
+Serial control interface
+------------------------
+
+rovstep_ctrl (rtl/rovstep_ctrl.sv) sits in front of the driver bank and lets
+the channels of a beamformer chip share one daisy chain. A frame of eight bits
+is shifted in on ``sdi`` at rising ``sclk``, most significant bit first, and
+leaves on ``sdo`` eight clocks later. A rising ``le`` copies the frame into the
+output latch, so every macro on the chain changes code on the same edge. With
+``mode`` low the parallel pins drive the bank directly, as in a macro without
+the interface. The ``pd`` pin forces power-down in both modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - sclk
+     - input
+     - serial clock, data taken on the rising edge, 100 MHz at most
+   * - sdi
+     - input
+     - serial data in, most significant bit first
+   * - le
+     - input
+     - latch enable, the rising edge loads the frame into the output latch
+   * - sdo
+     - output
+     - serial data out to the next macro, the frame eight clocks later,
+       changing on falling sclk
+   * - rst_n
+     - input
+     - asynchronous reset, low clears the frame and latches power-down
+   * - mode
+     - input
+     - high: the latch drives the bank; low: d0 to d3 and pd drive it
+   * - d0 to d3, pd
+     - input
+     - parallel pins; pd forces power-down in both modes
+   * - bank_d0 to bank_d3, bank_pd
+     - output
+     - to the driver bank's d0 to d3 and pd
+
+.. list-table:: Frame, first bit shifted first
+   :header-rows: 1
+
+   * - Bit
+     - 7
+     - 6
+     - 5
+     - 4
+     - 3
+     - 2 to 0
+   * - Content
+     - d3
+     - d2
+     - d1
+     - d0
+     - pd
+     - reserved, write 0
+
+The reserved bits are shifted through to ``sdo`` and ignored by the latch.
+After reset the latch holds power-down (code 0 with pd set), the safe state,
+and it stays there until the first ``le``. Reset needs no clock. In parallel
+mode reset does not reach the bank, which follows the pins.
+
+One frame, with ``le`` in the gap after the eighth bit::
+
+    sclk   ____/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\_________/~~\__
+    sdi    ==X d3  X d2  X d1  X d0  X pd  X 0   X 0   X 0   X=========X next
+    le     _______________________________________________/~~~~\__________
+    sdo    ======X (previous frame's bits, each changing on falling sclk) X==
+
+Timing
+~~~~~~
+
+The figures come from the routed interface, timed by OpenSTA at each
+Liberty corner with its own extracted parasitics and a 5% derate
+(``make flow``, runs/ctrl/flow.txt). The limits at the pins are the larger of
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) figures. sdo is given
+with 20 fF of load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 26
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - sclk frequency
+     -
+     - 100 MHz
+     - setup slack 1.09 ns (slow) and 1.62 ns (fast) at 10 ns
+   * - sdi setup before rising sclk
+     - 0.23 ns
+     -
+     - 0.22 ns slow, 0.20 ns fast
+   * - sdi hold after rising sclk
+     - 0.22 ns
+     -
+     - 0.21 ns slow, 0.12 ns fast
+   * - le rising after the last rising sclk
+     - 0.79 ns
+     -
+     - 0.78 ns slow, 0.44 ns fast
+   * - next rising sclk after rising le
+     - 0 ns
+     -
+     - the latch needs none (-0.26 ns slow)
+   * - le high width
+     - 0.18 ns
+     -
+     - slow; the bench uses half a period
+   * - sdo delay from falling sclk
+     - 0.30 ns
+     - 0.80 ns
+     - fast and slow
+   * - rst_n release before the next clock edge (recovery)
+     - 1.50 ns
+     -
+     - worst of sclk, its falling edge and le, slow
+   * - le to the bank outputs
+     - 0.31 ns
+     - 0.91 ns
+     - fast and slow
+   * - d0 to d3, pd, mode to the bank outputs
+     - 0.14 ns
+     - 0.65 ns
+     - fast and slow
+   * - rising le to rf_out within 0.2 dB of its new level
+     -
+     - 3.51 ns
+     - ss_cold, extracted core, serial bench (make serial)
+
+The removal time of rst_n is negative at every edge, so rst_n may rise
+together with a clock edge as long as the recovery time above is met. A
+macro that drives the next one's ``sdi`` from its ``sdo`` leaves half a
+period minus the sdo delay for setup (4.2 ns at 100 MHz) and half a period
+plus the sdo delay for hold.
+
+The RF side was checked with the interface's gates in front of the
+extracted core and its coils (the serial bench, benches/serial.sp). The
+Yosys netlist of the interface (22 cells of the kit, 510 transistors, each
+cell extracted from the kit's layout) runs at transistor level, and every
+pin is driven through the kit's sg13g2_buf_1. The bench resets the macro,
+shifts four frames at 100 MHz (code 0, code 10, code 5 with pd set, code 5),
+raises and drops the pd pin between the second and third latch, and pulls
+rst_n low half way through a fifth frame. The 32 GHz carrier is on only
+around each change. The level after each change is taken over 5.5 to 6 ns
+after its edge, and for the first latch, out of power-down into code 0,
+the time from le at the pin to the output within 0.2 dB of its new level.
+
+.. list-table:: Serial bench on the extracted core (``make serial``, runs/serial)
+   :header-rows: 1
+
+   * - Corner
+     - RMS level error
+     - Worst level error
+     - le to within 0.2 dB
+   * - tt
+     - 0.019 dB
+     - -0.027 dB
+     - 2.14 ns
+   * - ss_hot
+     - 0.141 dB
+     - 0.162 dB
+     - 2.94 ns
+   * - ff_cold
+     - 0.156 dB
+     - 0.194 dB
+     - 1.70 ns
+   * - ss_cold
+     - 0.221 dB
+     - -0.296 dB
+     - 3.51 ns
+   * - ss_bcs_cold
+     - 0.353 dB
+     - -0.438 dB
+     - 2.63 ns
+
+The rows serial_error (at most 0.6 dB) and serial_latch_settle (at most
+10 ns) hold these figures at tt in CI. A run takes 16 minutes at tt and 38
+at the cold slow corners with five at once, so the five corners are a make
+target rather than part of CI. The level errors follow those of the states
+bench at the same corners, because the interface only sets the code.
+
+The bench's netlist is Yosys's mapping without the flow's hold and port
+buffers, which add about 0.1 to 0.3 ns to the paths above and are in the
+timing table.
+
+Area and flow
+~~~~~~~~~~~~~
+
+The stock OpenROAD flow of the kit (``make flow``) places and routes the
+interface at 20% utilisation in a 97.7 x 97.7 um die (a 62.4 x 60.5 um
+core), the smallest that the stock power grid fits. It holds 53 cells and
+1,092 um2 of cell area, of which 14 are the flip-flops, 8 are hold buffers
+and 14 are port buffers. The detailed router leaves no violation, and the
+kit's KLayout deck (sg13g2_minimal) finds no error once its density rules
+are left out. Those 15 density errors belong to the chip after fill, not to
+a 98 um block.
+
+Daisy chain
+~~~~~~~~~~~
+
+Channels are chained ``sdo`` to ``sdi`` with ``sclk``, ``le`` and ``rst_n``
+shared. To load N macros, shift 8 N bits, the frame of the last macro on the
+chain first, then pulse ``le`` once. For three channels A, B and C, with A
+nearest the host, setting A to code 3, B to power-down and C to code 12::
+
+    sdi bits, first to last   1100 0 000   0000 1 000   0011 0 000
+                              frame of C   frame of B   frame of A
+    then one le pulse: A shows code 3, B power-down and C code 12, together
+
+The Icarus bench (``make tb``, runs/ctrl/tb.txt) checks this with three
+macros in a chain against a reference model: 300 random frames, 25 chain
+loads, le at both edges of its window, reset part way through a frame,
+mode changes with the pins moving, and the pd pin in both modes, 342,593
+checks with no failure. Its reset test starts with every register unknown
+and finds no unknown output after rst_n, in either mode.
+
+
 Electrical characteristics
 --------------------------
 

@@ -328,3 +328,54 @@ SIGNOFF PASS.
      - none
      - None.
      - ``make ground``; the carry rows.
+
+The serial control interface was reviewed as RTL, bench, flow script and
+serial bench before it was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - The transistor-level serial bench at every corner would add about
+       80 minutes of CPU to CI, twice what the aim leaves.
+     - medium
+     - CI holds serial_error and serial_latch_settle at tt. The five corners
+       run in ``make serial``, kept under runs/serial.
+     - runs/serial; design notes, "The serial bench cost a minute per
+       nanosecond of carrier".
+   * - S2
+     - In parallel mode rst_n does not reach the bank, so a chip that resets
+       with mode low keeps whatever the pins say.
+     - low
+     - As specified: the pins stay in control in parallel mode. The datasheet
+       says so.
+     - Icarus bench, mode and reset sections.
+   * - S3
+     - The path from rst_n through the latch to bank_pd is asynchronous and
+       has no bound in the constraints.
+     - low
+     - Not bounded yet. The serial bench measures it on the extracted core:
+       the level after reset in mid-frame is within its code's at every
+       corner.
+     - serial bench, the rst_n change.
+   * - S4
+     - The platform's KLayout deck reports 15 density errors on the bare
+       interface block.
+     - none
+     - Density belongs to the chip after fill; ctrl_drc counts the deck with
+       its density rules left out, and the flow prints the density count.
+     - ``make flow``, runs/ctrl/flow.txt.
+   * - S5
+     - The serial bench simulates Yosys's netlist, not the routed one, so the
+       flow's 8 hold buffers and 14 port buffers are missing from it.
+     - low
+     - Their delay is in the timing table from OpenSTA; the settling margin
+       (3.51 ns worst against 10 ns) covers the few hundred picoseconds.
+     - ``make flow``; ``make serial``.
+

@@ -8,7 +8,7 @@ import os
 import sys
 from typing import Sequence
 
-from . import benches, carry, command, touchstone
+from . import benches, carry, command, serial, touchstone
 from .errors import RovstepError
 from .spice import Setting
 
@@ -79,6 +79,8 @@ def _parser() -> argparse.ArgumentParser:
     p = bench("p1db", "input 1 dB compression point and small-signal gain from p1db.txt")
     option(p, "--step-ns", 1.0, "ns", "length of each input power step")
     option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
+    bench("serial", "level error and settling after each change made through the serial "
+                    "interface, from serial.txt")
 
     # command benches: they simulate, so they take signoff's header and netlist
     for name, summary in (
@@ -122,6 +124,8 @@ def compute(args: argparse.Namespace, folder: str) -> benches.Figures:
                                window_s=args.window_ns * ns, carrier_hz=args.carrier_ghz * ghz)
     if args.bench == "p1db":
         return benches.run_p1db(folder, step_s=args.step_ns * ns, carrier_hz=args.carrier_ghz * ghz)
+    if args.bench == "serial":
+        return serial.run_serial(folder)
     raise RovstepError(f"unknown bench {args.bench!r}")
 
 

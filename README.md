@@ -171,10 +171,47 @@ at most 2 kOhm), so the
 RF pins may be AC-coupled on the chip: the row wakeup_ac_coupled holds the
 wake-up with 0.5 pF at both ports.
 
+## Serial control interface
+
+rovstep_ctrl (rtl/rovstep_ctrl.sv) loads the code over a daisy chain. An
+8-bit frame (d3 d2 d1 d0 pd and three reserved zeros) is shifted in on sdi at
+rising sclk, most significant bit first, and leaves on sdo eight clocks later,
+changing on falling sclk. A rising le copies the frame into the output latch,
+so every channel on the chain changes code on the same edge. rst_n low clears
+the frame and latches power-down without a clock. mode low hands the bank to
+the parallel pins, and the pd pin forces power-down in both modes.
+
+| Port | Direction | Description |
+|---|---|---|
+| sclk, sdi, le | input | serial clock (100 MHz at most), data, latch enable |
+| sdo | output | serial data to the next channel, one frame later |
+| rst_n | input | asynchronous reset to power-down |
+| mode | input | high: the latch drives the bank; low: d0 to d3 and pd |
+| bank_d0 to bank_d3, bank_pd | output | to the driver bank |
+
+| Figure | Value | Run |
+|---|---|---|
+| setup / hold slack, slow Liberty, 100 MHz, 5% derate | 1.09 / 0.68 ns | `make flow`, runs/ctrl/flow.txt |
+| setup / hold slack, fast Liberty | 1.62 / 0.26 ns | same |
+| route and DRC violations | 0 and 0 (15 density errors, the chip's after fill) | same |
+| cell area, die | 1,092 um2 in 53 cells, 97.7 x 97.7 um | same |
+| sdi setup / hold at the pin | 0.23 / 0.22 ns | same |
+| sdo delay from falling sclk | 0.30 to 0.80 ns | same |
+| le to rf_out within 0.2 dB | 1.70 to 3.51 ns (ss_cold) | `make serial`, extracted core, runs/serial |
+| RMS level error through the interface | 0.019 dB (tt) to 0.353 dB (ss_bcs_cold) | same |
+| Icarus bench, 342,593 checks | 0 failures, 0 unknown outputs after reset | `make tb`, runs/ctrl/tb.txt |
+
+To load N channels, shift 8 N bits, the frame of the farthest channel first,
+then pulse le once. doc/datasheet.rst (Serial control interface) has the pin
+timing, a timing diagram and a three-channel example. CI holds the serial
+bench's rows at tt only, because a run takes 16 minutes there and 38 at the
+cold slow corners. `make serial` runs the five corners.
+
 ## Getting started
 
 The set-up needs the IHP PDK under `$PDK_ROOT`, ngspice, xschem, KLayout,
-Magic, netgen and `signoff` on the machine:
+Magic, netgen, Yosys, Icarus Verilog, OpenROAD with its flow scripts under
+`$FLOW_HOME`, and `signoff` on the machine:
 
 ```
 make check     # Python package, netlists, layout, extraction, tests, then signoff run on every configuration
@@ -185,8 +222,12 @@ make test      # the tests alone (the README's test command)
 netlists with layout/rovstep_core.py in KLayout, and `make extracted` extracts
 it through `signoff extract` and merges the fingers of each transistor
 (build/extracted/rovstep_core_merged.spice), the netlist every row simulates.
-`make sim BENCH=states CORNER=ss_cold` runs one bench at one corner while
-designing. Longer runs are kept under runs/ with the commands that made
+`make ctrl` maps the interface with Yosys on the kit's typical Liberty and
+writes it as a subcircuit of the kit's cells (build/ctrl/rovstep_ctrl.spice)
+for the serial bench, whose deck benches/serial.sp is written by
+`python3 -m rovstep.serial deck`. `make tb` and `make flow` run the Icarus
+bench and the stock OpenROAD flow. `make sim BENCH=states CORNER=ss_cold`
+runs one bench at one corner while designing. Longer runs are kept under runs/ with the commands that made
 them and are not part of CI: `make bits` (each bit alone at the five
 corners), `make crossings` (the five crossings and the five corners, on the
 schematic and on the extracted core), `make fingers` (sparams at the five
@@ -204,10 +245,13 @@ The project needs `signoff`, the sign-off command installed on this machine.
 It runs the benches at every corner of the locked limits and judges each
 figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 Both configurations, signoff/rovstep.toml and signoff/rovstep_core.toml, end
-with SIGNOFF PASS. signoff/pending, which CI prints, lists the parts not built
-yet: the serial control interface and the phase shifter, whose locked limits
-(signoff/rovphase.limits.toml) are copied but not yet included by any
-configuration. Each configuration also plants its faults in a copy of the
+with SIGNOFF PASS. signoff/pending, which CI prints, lists the part not built
+yet: the phase shifter, whose locked limits (signoff/rovphase.limits.toml) are
+copied but not yet included by any configuration. The interface's Icarus bench
+and its flow are command benches of signoff/rovstep.toml with rows at one
+corner (ctrl_failures, ctrl_unknown_after_reset, the slack, electrical, route,
+antenna and DRC rows), and a sixth fault shifts the frame least significant
+bit first (ctrl_failures). Each configuration also plants its faults in a copy of the
 project (tests/faults): the 4 dB bit's shunt resistor at half length (rows
 rms_amp_err and model_rms_amp_err), its correction capacitor Cb joined to vss
 (rms_phase_err), pd of the 4 dB driver slice tied to vss (pd_held_typical),
@@ -223,8 +267,9 @@ The datasheet for integrating the macro is doc/datasheet.rst.
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics and symbols (bits, driver slice), core, coil and macro netlists |
+| rtl/, tb/, flow/ | the serial interface, its Icarus bench, and its OpenROAD flow configuration |
 | layout/ | KLayout scripts that draw the core and the driver slice from the kit's PCells |
-| tools/ | plot scripts for doc/img, and the run without correction branches |
+| tools/ | plot scripts for doc/img, the run without correction branches, and the runners of the Icarus bench and the flow |
 | benches/ | ngspice testbenches |
 | python/rovstep/ | Touchstone reading, RMS metrics, envelope demodulation, bench post-processing, the cascade model and its Monte Carlo |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults) |
