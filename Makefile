@@ -1,11 +1,12 @@
-# rovstep build and checks
+# rovstep and rovphase build and checks
 
 export PDK := ihp-sg13g2
 # The package of this tree, whichever copy pip last installed. The planted
 # faults build in copies of the project, so no build step reinstalls it.
 export PYTHONPATH := $(CURDIR)/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   := bit_2db bit_1db bit_0p5db bit_4db driver_slice
+LEAVES   := bit_2db bit_1db bit_0p5db bit_4db driver_slice \
+            bit_22p5deg bit_180deg bit_11p25deg bit_90deg bit_45deg
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 BENCH    ?= sparams
@@ -181,6 +182,26 @@ ground: setup netlists extracted
 	@mkdir -p runs/ground
 	rm -rf build/ground
 	{ echo "$$ $(GROUND_COMMAND)"; $(GROUND_COMMAND); } > runs/ground/sweep.txt
+
+# rovphase's bits alone at the capacitor corners (typical transistors, cap_cmim at
+# 0.9 and 1.1 of typical) and at the five corners, and sparams with every coil
+# at 0.95 and 1.05 of its value, kept under runs/phase with their commands.
+.PHONY: phase-bits phase-coils
+PHASE_BITS_COMMAND := signoff sim signoff/crossings/phase_caps.toml bits --corner $(CORNERS),tt_cap_bcs,tt_cap_wcs --samples 0 -j 7 --out build/phase/bits
+phase-bits: setup netlists
+	@mkdir -p runs/phase
+	rm -rf build/phase/bits
+	{ echo "$$ $(PHASE_BITS_COMMAND)"; $(PHASE_BITS_COMMAND); } > runs/phase/bits.txt
+	@# the summary line above is cut short, so every figure follows, corner by corner
+	for corner in $(subst $(comma), ,$(CORNERS)) tt_cap_bcs tt_cap_wcs; do \
+	    echo "== $$corner"; grep -E '^[a-z0-9_]+ = ' build/phase/bits/spec/bits/$$corner/run.log; \
+	done >> runs/phase/bits.txt
+
+PHASE_COILS_COMMAND := signoff sim signoff/rovphase.toml sparams --corner tt,ss_bcs_cold --at coils=0.95,1,1.05 --samples 0 -j 6 --out build/phase/coils
+phase-coils: setup netlists
+	@mkdir -p runs/phase
+	rm -rf build/phase/coils
+	{ echo "$$ $(PHASE_COILS_COMMAND)"; $(PHASE_COILS_COMMAND); } > runs/phase/coils.txt
 
 datasheet: setup
 	python3 tools/datasheet.py --run $(SIGNOFF_RUN) --uncorrected build/datasheet/uncorrected \

@@ -671,3 +671,151 @@ between 4.25 and 5.75 ns after le at ss_cold. The bench's drift check, first
 set at 0.05 dB, failed that corner although the creep lies inside the 0.2 dB
 band. The bound is now half the band, and the post-processing of the kept
 runs was repeated (runs/serial/post.txt).
+
+The phase shifter
+-----------------
+
+The entries below belong to rovphase. Its core is not drawn yet, so every
+figure is from the schematic with the wiring, the DC returns and each bit's
+RF ground as estimates in the core and macro netlists.
+
+The split 22.5 deg bit missed its phase budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan started the 22.5 deg bit as a switched shunt capacitance split over
+the two nodes on either side of one 150 pH coil. Alone between 50 ohm ports
+its step error spanned -3.1 to +3.0 deg over the capacitor corners and the
+band, 5.7 deg in all, so about 2.85 deg even when centred against a budget of
+2.0 deg. The off switches' capacitance does not follow the MIM capacitor, so
+the step grows faster than C, and it also grows with frequency.
+
+Fix: the bit became a series MIM capacitor Cs (with a 16 ohm rsil in series)
+that a switch Mb bypasses, while a shunt MIM arm Cp lags through its own
+switch Mp. In the reference state Cs leads by about 11 deg, and once switched
+the shunt arm lags by about 11 deg. Both states hold MIM capacitors that move
+the phase the same way, so the step holds within 0.66 deg over the capacitor
+corners and the band. The rsil makes the reference path lose what Mb and the
+shunt arm lose, and it warms with Ron. The cost is loss, 1.8 dB at ss_hot
+with its two port coils against the 0.8 dB budgeted.
+
+Gate resistors of the small bits first too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The small bits first had 11 and 6.8 kOhm gate resistors, a gate RC of 0.7 to
+1 ns, because the switches' gate capacitance (65, 193 and 97 fF at 40, 120 and
+60 um) was larger than estimated. They were cut to 2.3 to 5.5 kOhm, about
+0.4 ns, at a cost of about 0.04 dB in the 22.5 deg bit.
+
+The 180 deg pair could not be split 90 and 90
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 98.8 um switches the plan's first sizing (a 90 deg high-pass T and a
+90 deg low-pass pi) gave 4.4 to 9 dB return loss and 3.4 to 4.6 dB loss at
+tt. Each port carries about 70 fF of switch capacitance: the on switch's
+junction, and the idle path's series switch with its end grounded. With that
+much at its ends a matched pi cannot lag less than about 90 deg, and the T
+cannot lead more than about 74 deg.
+
+Fix: 79 um switches and a split of about 45 deg lead and 135 deg lag, sized on
+the difference of the two states over the capacitor corners and the band.
+The pair still tracks when both its coils move together (1.4 deg at most for
+5%), but one coil alone 5% off moves the step by +6 deg (high-pass coil) or
+-4 deg (low-pass coil). ``make phase-coils`` therefore scales every coil
+together only, and the coil tolerance of the datasheet holds for coils that
+track each other, as coils drawn side by side on one metal do.
+
+The pairs cannot be matched alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 45 and 90 deg pairs carry about 0.1 pF of switch capacitance at each port
+in both states (52 fF of the on switch and 44.6 fF of the idle one). A pi
+matched to 50 ohm then lags at least 2 atan(omega C Z0), about 88 deg, so the
+45 deg pair could not be matched without shrinking its switches to about
+50 um, which cost 2.85 dB at tt. Sizing then pushed the high-pass capacitors
+to near shorts (1.1 and 1.5 pF) and the pi's shunt capacitors to almost
+nothing: the reference state is a through whose centre coil tunes out the
+port capacitance, and the step comes from the pi coil against the switches.
+It tracks the MIM corners because almost nothing in it depends on the MIM.
+
+Fix: the port capacitance is a ladder node. The bits bench puts a series coil
+at each port of these pairs, and in the macro the line coils l3, l4 and l5
+take that role.
+
+The 11.25 deg bit lost a quarter of its step in the cascade
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 11.25 deg bit was sized on a bare node between two 50 ohm ports. The
+first whole circuit put it on l2b with a 20 pH coil towards the 180 deg pair,
+a guess from the pairs' own benches, and there it shifted only 8.3 deg
+(error +2.9 deg at tt). Its amplitude difference was -0.94 dB, so the RMS
+amplitude error stood at 0.595 dB and the return loss at 7.3 dB.
+
+Fix: ``tools/phase_coils.py`` cascades the sections of the core (the
+sections bench, each bit between its coil pins in both states, with the
+pairs' own coils and the ground estimates) with the six line coils, and sizes
+those coils over the five corners by Nelder-Mead. It reproduced the whole
+macro at tt to 0.001 deg and 0.001 dB. It made l2 and l3 about 120 and
+175 pH, so the bit sits on a proper ladder node, and its capacitor went from
+61 to 77 fF to centre the step there.
+
+Mean insertion loss over 12 dB at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole circuit lost 13.28 dB on average at ss_hot. Every bit is over
+its loss budget (the pairs by 0.6 to 0.9 dB at ss_hot, most of it in the
+Q 15 coils and two series switches), the line coils add about 1.4 dB, and
+each of the five DC returns of 1.41 kOhm takes 0.15 dB.
+
+Fix: the coils were sized with the loss in the cost (11.93 dB), the larger
+11.25 deg capacitor brought it back to 12.06 dB, and the DC returns went to
+1.77 kOhm of rppd (1.92 kOhm at res wcs and -40 C, inside the 2 kOhm that
+the specification allows), which gives 11.89 dB at ss_hot. The margin is
+thin and belongs to the layout: the extraction will add to it.
+
+Slot length of the phase shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One function run at tt with 6 ns slots took 524 s with six other runs on the
+machine (runs by hand of the states bench, build/phase, not kept). The
+envelope settled to 0.5 deg and 0.05 dB within 1.2 to 3.6 ns of each change,
+the slowest being code 21 to 10, and to 0.1 deg and 0.01 dB within 1.7 to
+more than 6 ns. The tail is the large high-pass capacitors of the 45 and
+90 deg pairs (1.5 and 1.1 pF) draining the charge of the switching gates
+through the 1.77 kOhm DC returns, a time constant near 2.5 ns.
+
+Fix: slots of 5 ns with the level and phase taken over the last 1 ns, so each
+window starts 4 ns after its change. The 65 ns function run then takes 404 s
+at tt with five runs at once, and 445 to 466 s at each of the five corners in
+a whole ``signoff run`` of signoff/rovphase.toml on eight cores, about 7 s of
+CPU per nanosecond. That run's spec check took 700 s and its three faults
+193 s. The pd bench holds two 5 ns slots, and the
+wake-up run holds power-down for 6 ns so that its held window (the last 2 ns
+before release) has settled.
+
+Idle slots too short for the same tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The idle bench first stepped the 32 codes in 10 ns slots and read 0.80 uA at
+tt, in code 8. Averaged over successive nanoseconds the current was still
+falling from 9.2 to 0.54 uA in that slot: the gate drivers follow the same
+draining of the high-pass capacitors. With 25 ns slots and a 5 ns window, as
+rovstep's idle bench has, it reads 0.043 uA at tt.
+
+Ten ports stalled the bits bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bits bench first measured the 11.25 deg bit with two ports joined through
+1 mOhm at its node, ten ports in all. Its first sp run had not finished after
+12 minutes, and ten ports with the bit between two coils did no better, while
+the nine-port sections bench takes about a minute per state. The bit is now
+seen by one port, and the control block computes its through S21 between two
+50 ohm ports as 2 / (2 + y Z0) of the node's admittance y. The deck takes
+under 2 minutes at tt.
+
+A bench's own supply parameter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 180 deg pair's first bench set ``.param vdd=1.2`` itself, which overrode
+the corner header's supply, so its slow corners ran at 1.2 V and gave 3.37 dB
+of loss at ss_hot. At 1.08 V the same bit loses 3.71 dB (runs/phase/bits.txt).
+Decks now take vdd from the header alone, as rovstep's do.

@@ -379,3 +379,82 @@ serial bench before it was committed.
        (3.51 ns worst against 10 ns) covers the few hundred picoseconds.
      - ``make flow``; ``make serial``.
 
+
+Review of the phase shifter plan
+--------------------------------
+
+The plan for rovphase was reviewed before any of its circuits was designed,
+by hand calculation on ideal lumped parts and one short simulation of a
+98.8 um switch (6.6 ohm on at tt, 9.2 ohm at ss, 85 C and 1.08 V; 18.2 fF
+drain to source and 44.6 fF drain to ground off). The plan was changed as
+below and no limit was touched. Figures in this table's last column are from
+the schematic of the first whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - The 45 and 90 deg bits as switched low-pass pi sections follow
+       cap_cmim directly, since their reference state is a through with no
+       MIM capacitor. With ideal parts sized at tt, 0.9 and 1.1 times C move
+       the 90 deg bit by 5.7 deg and the 45 deg bit by 2.4 deg, and the
+       31-code RMS reaches 6.9 to 9.4 deg at the capacitor corners. The plan
+       also gave the MIM spread as 10% where the kit's corners span 20%.
+     - high
+     - The 45, 90 and 180 deg bits are switched high-pass and low-pass pairs,
+       whose two states both hold capacitors and coils. The spread is taken
+       as 0.9 to 1.1 of typical.
+     - sparams, rms_phase_err at every corner; each bit's step at tt_cap_bcs
+       and tt_cap_wcs from ``make phase-bits`` (runs/phase/bits.txt); the
+       coil tolerance run, ``make phase-coils`` (runs/phase/coils.txt).
+   * - P2
+     - The phase budget did not close. A switched shunt capacitance's step
+       goes as C to a power between 1 and 1.5, so the 11.25 and 22.5 deg
+       bits alone move by 1.5 and 2.9 deg at 33 GHz over the capacitor
+       corners, and with extraction and the largest of 30 mismatch samples
+       the total passed 5.625 deg.
+     - high
+     - The budget takes every bit's real spread and adds ladder, extraction
+       and mismatch linearly. The 22.5 deg bit measured 2.6 to 3.1 deg as a
+       split shunt capacitance, so it became a series capacitor that is
+       bypassed by a switch while a shunt capacitor arm lags, both states
+       holding MIM capacitors (0.66 deg at most over the capacitor corners
+       and the band, alone).
+     - sparams, rms_phase_err and lowv_yield; runs/phase/bits.txt.
+   * - P3
+     - The transient budget was about ten times too small: rovstep's states
+       run takes 10 to 12 minutes per corner, and rovphase has three times
+       the switches and at least 13 slots.
+     - medium
+     - The slot length comes from the settling measured on the first whole
+       circuit, and the function run was timed at tt (design notes, "Slot
+       length of the phase shifter"). Faults are aimed at sparams and the
+       short pd bench.
+     - the function run's time in the design notes; CI time.
+   * - P4
+     - Halving the 180 deg bit's high-pass capacitor moves the model's and the
+       macro's RMS phase error alike, so model_agreement can never fail on
+       that fault's second entry.
+     - medium
+     - A project row, model_rms_phase_err, holds the model's own RMS phase
+       error to 5.625 deg at every corner, and the second entry names it.
+       The model bench is not built yet, so the row and the entry stand in
+       signoff/pending.
+     - faults check (hp_cap_half on rms_phase_err); the model entry is
+       pending.
+   * - P5
+     - With pd lost on the 11.25 deg slice, power-down reads code 30, an
+       11.25 deg error that adds only about 3.2 deg to an RMS over 13
+       windows, so the function row passes.
+     - medium
+     - A short pd bench prints the power-down window's phase and level
+       against code 31, and the row pd_error holds it to 5.625 deg. The
+       wake-up run prints its held phase against code 31 too (row
+       wakeup_held). The logic fault is that slip.
+     - pd_error; the pd_slice0_low fault.

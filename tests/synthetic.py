@@ -40,6 +40,16 @@ def row_text(tokens: Sequence[str]) -> str:
     return "".join((tok if tok.startswith("-") else " " + tok.lstrip()) + "  " for tok in tokens)
 
 
+def reciprocal_state(s21: np.ndarray, code: int, s11_db: float, s22_db: float) -> np.ndarray:
+    """S of one state, shape (n, 2, 2): ``s21`` both ways, port reflections turning with the code."""
+    s = np.empty((len(s21), 2, 2), dtype=complex)
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = s21
+    s[:, 0, 0] = db_to_mag(s11_db) * np.exp(1j * np.deg2rad(30 + 10 * code))
+    s[:, 1, 1] = db_to_mag(s22_db) * np.exp(-1j * np.deg2rad(60 + 5 * code))
+    return s
+
+
 def ideal_states(freqs: np.ndarray = GRID_HZ) -> dict[int, np.ndarray]:
     """S-parameters of an ideal attenuator: code k is exactly 0.5 k dB below code 0, same phase.
 
@@ -48,16 +58,21 @@ def ideal_states(freqs: np.ndarray = GRID_HZ) -> dict[int, np.ndarray]:
     """
     x = (freqs - 32e9) / 1e9
     s21_ref = (0.8 - 0.03 * x) * np.exp(-1j * np.deg2rad(40 + 25 * x))
-    states = {}
-    for code in range(16):
-        s = np.empty((len(freqs), 2, 2), dtype=complex)
-        s21 = s21_ref * db_to_mag(-STEP_DB * code)
-        s[:, 1, 0] = s21
-        s[:, 0, 1] = s21
-        s[:, 0, 0] = db_to_mag(-20) * np.exp(1j * np.deg2rad(30 + 10 * code))
-        s[:, 1, 1] = db_to_mag(-22) * np.exp(-1j * np.deg2rad(60 + 5 * code))
-        states[code] = s
-    return states
+    return {code: reciprocal_state(s21_ref * db_to_mag(-STEP_DB * code), code, -20, -22)
+            for code in range(16)}
+
+
+def ideal_phase_states(freqs: np.ndarray = GRID_HZ, ref_deg: float = 40.0) -> dict[int, np.ndarray]:
+    """S-parameters of an ideal phase shifter: code k lags code 0 by exactly 11.25 k deg.
+
+    Every code has the same frequency-dependent loss; the reference phase is
+    ``ref_deg`` at 32 GHz and falls 25 deg per GHz, and the ports are matched
+    to 15 dB (S11) and 17 dB (S22) return loss.
+    """
+    x = (freqs - 32e9) / 1e9
+    s21_ref = (0.3 - 0.01 * x) * np.exp(1j * np.deg2rad(ref_deg - 25 * x))
+    return {code: reciprocal_state(s21_ref * np.exp(-1j * np.deg2rad(11.25 * code)), code, -15, -17)
+            for code in range(32)}
 
 
 def shift_s21(states: Mapping[int, np.ndarray], code: int, extra_db: float = 0.0,
@@ -72,7 +87,7 @@ def write_state_set(folder: Path, states: Mapping[int, np.ndarray], freqs: np.nd
                     order: Iterable[int] | None = None) -> Path:
     """Write code_NN.s2p files into ``folder`` in ``order`` (default: code order)."""
     folder.mkdir(parents=True, exist_ok=True)
-    for code in (range(16) if order is None else order):
+    for code in (range(len(states)) if order is None else order):
         (folder / f"code_{code:02d}.s2p").write_text(s2p_text(freqs, states[code]))
     return folder
 

@@ -7,7 +7,7 @@ from typing import Union
 
 import numpy as np
 
-from . import metrics, touchstone
+from . import metrics, phase, touchstone
 from .envelope import Envelope, Level, demodulate
 from .errors import BenchError, EnvelopeError
 from .wrdata import read_table
@@ -22,6 +22,8 @@ STATES_SLOTS = 18
 STATES_SLOT_S = 8e-9
 #: Slots of the idle run: codes 0 to 15, then power-down over 0000.
 IDLE_SLOTS = 17
+#: Slots of rovphase's idle run: codes 0 to 31, then power-down over code 0.
+PHASE_IDLE_SLOTS = 33
 #: Attenuation against code 0 that the power-down state is judged against, in dB.
 PD_ATTENUATION_DB = (touchstone.N_STATES - 1) * touchstone.STEP_DB
 #: Source and load resistance of the p1db bench, ohm.
@@ -76,6 +78,20 @@ def _window_mean(t: np.ndarray, y: np.ndarray, t0: float, t1: float, what: str) 
     return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (t1 - t0))
 
 
+def slot_levels(envelope: Envelope, n_slots: int, slot_s: float, window_s: float,
+                source: str) -> list[Level]:
+    """Level of each slot over the last ``window_s`` of its ``slot_s``, slot 0 from t = 0."""
+    return [
+        _level(envelope, (k + 1) * slot_s - window_s, (k + 1) * slot_s, f"{source}: slot {k}")
+        for k in range(n_slots)
+    ]
+
+
+def _turn_deg(phase_deg, reference_deg):
+    """Angle from ``reference_deg`` to ``phase_deg``, wrapped to (-180, 180]."""
+    return np.angle(np.exp(1j * np.deg2rad(np.asarray(phase_deg) - reference_deg)), deg=True)
+
+
 # --- sparams -----------------------------------------------------------------------------------
 
 
@@ -83,6 +99,12 @@ def run_sparams(folder: PathLike) -> Figures:
     """Read ``code_00.s2p`` ... ``code_15.s2p`` in ``folder``; return the small-signal figures."""
     states = touchstone.read_state_set(folder)
     return metrics.sparam_figures(states).figures()
+
+
+def run_phase_sparams(folder: PathLike) -> Figures:
+    """Read the 32 rovphase state files in ``folder``; return its small-signal figures."""
+    states = touchstone.read_state_set(folder, n_states=phase.N_CODES)
+    return phase.phase_figures(states).figures()
 
 
 # --- states ------------------------------------------------------------------------------------
@@ -109,10 +131,8 @@ def states_figures(
     t = np.asarray(t, dtype=float)
     _check_slots(source, t, STATES_SLOTS, slot_s, window_s)
     envelope = demodulate(t, v, carrier_hz)
-    levels = np.array([
-        _level(envelope, (k + 1) * slot_s - window_s, (k + 1) * slot_s, f"{source}: slot {k}").db
-        for k in range(STATES_SLOTS)
-    ])
+    levels = np.array([level.db for level in
+                       slot_levels(envelope, STATES_SLOTS, slot_s, window_s, source)])
     nominal = np.concatenate(
         (touchstone.STEP_DB * np.arange(1, touchstone.N_STATES), [PD_ATTENUATION_DB] * 2)
     )
@@ -129,6 +149,92 @@ def run_states(folder: PathLike, **options) -> Figures:
     """Read ``states.txt`` (time, v(rf_out)) in ``folder`` and return :func:`states_figures`."""
     table = read_table(Path(folder) / "states.txt", ("time", "v(rf_out)"))
     return states_figures(table.time, table.column(1), source=str(table.path), **options)
+
+
+#: Codes of the rovphase function run, one per slot; power-down over code 0 follows.
+PHASE_STATES_CODES = (0, 1, 2, 4, 8, 16, 31, 15, 16, 21, 10, 0)
+#: Slot length of the rovphase function run (design notes, "Slot length of the phase shifter").
+PHASE_SLOT_S = 5e-9
+#: Level window at the end of each rovphase slot.
+PHASE_WINDOW_S = 1e-9
+#: Code that power-down must read as.
+PHASE_PD_CODE = phase.N_CODES - 1
+
+
+def phase_states_figures(
+    t, v, *, codes=PHASE_STATES_CODES, slot_s: float = PHASE_SLOT_S,
+    window_s: float = PHASE_WINDOW_S, carrier_hz: float = 32 * GHZ, source: str = "states record",
+) -> Figures:
+    """Return the figures of the rovphase function run.
+
+    The run holds one slot of ``slot_s`` per entry of ``codes``, then one slot
+    of power-down over code 0, which must read as code 31.  Each slot's phase
+    and level are taken by I/Q demodulation over the whole carrier cycles of
+    its last ``window_s``.  The error of each slot after the first is its
+    phase against the first slot's (code ``codes[0]``) less the ideal
+    -11.25 deg per code of difference, wrapped to (-180, 180].
+
+    Figures: ``rms_phase_err_deg`` (RMS over those errors), ``pd_error_deg``
+    (the power-down slot's error, unsigned), ``worst_slot_err_deg`` (the error
+    of largest magnitude, signed), ``rms_amp_err_db`` (RMS of every slot's
+    level less the mean level of the slots) and ``pd_error_db`` (distance of
+    the power-down level from that of the code 31 slot, when the run holds one).
+    """
+    t = np.asarray(t, dtype=float)
+    codes = tuple(int(code) for code in codes)
+    if len(codes) < 1 or not all(0 <= code < phase.N_CODES for code in codes):
+        raise BenchError(f"codes must lie in 0..{phase.N_CODES - 1}, got {codes}")
+    ideal = np.array(codes + (PHASE_PD_CODE,))
+    _check_slots(source, t, len(ideal), slot_s, window_s)
+    envelope = demodulate(t, v, carrier_hz)
+    levels = slot_levels(envelope, len(ideal), slot_s, window_s, source)
+    phases = np.array([level.phase_deg for level in levels])
+    db = np.array([level.db for level in levels])
+    lag = phase.STEP_DEG * (ideal[1:] - ideal[0])
+    errors = _turn_deg(phases[1:] - lag, phases[0])
+    worst = int(np.argmax(np.abs(errors)))
+    figures: Figures = [
+        ("rms_phase_err_deg", float(np.sqrt(np.mean(np.square(errors))))),
+        ("pd_error_deg", float(abs(errors[-1]))),
+        ("worst_slot_err_deg", float(errors[worst])),
+        ("rms_amp_err_db", float(np.sqrt(np.mean(np.square(db - np.mean(db)))))),
+    ]
+    if PHASE_PD_CODE in codes:
+        figures.append(("pd_error_db", float(abs(db[-1] - db[codes.index(PHASE_PD_CODE)]))))
+    return figures
+
+
+def run_phase_states(folder: PathLike, **options) -> Figures:
+    """Read ``states.txt`` (time, v(rf_out)) in ``folder``; return :func:`phase_states_figures`."""
+    table = read_table(Path(folder) / "states.txt", ("time", "v(rf_out)"))
+    return phase_states_figures(table.time, table.column(1), source=str(table.path), **options)
+
+
+#: Slot length of the rovphase pd run: code 31, then power-down over code 0.
+PD_SLOT_S = 5e-9
+
+
+def pd_figures(t, v, *, slot_s: float = PD_SLOT_S, window_s: float = PHASE_WINDOW_S,
+               carrier_hz: float = 32 * GHZ, source: str = "pd record") -> Figures:
+    """Return the figures of the rovphase power-down run.
+
+    The run is two slots of ``slot_s``: code 31 from its pins, then code 0
+    with power-down asserted.  Figures: ``pd_error_deg`` and ``pd_error_db``,
+    the distance of the power-down slot's phase and level from code 31's.
+    """
+    t = np.asarray(t, dtype=float)
+    _check_slots(source, t, 2, slot_s, window_s)
+    code31, held = slot_levels(demodulate(t, v, carrier_hz), 2, slot_s, window_s, source)
+    return [
+        ("pd_error_deg", float(abs(_turn_deg(held.phase_deg, code31.phase_deg)))),
+        ("pd_error_db", float(abs(held.db - code31.db))),
+    ]
+
+
+def run_pd(folder: PathLike, **options) -> Figures:
+    """Read ``pd.txt`` (time, v(rf_out)) in ``folder`` and return :func:`pd_figures`."""
+    table = read_table(Path(folder) / "pd.txt", ("time", "v(rf_out)"))
+    return pd_figures(table.time, table.column(1), source=str(table.path), **options)
 
 
 # --- wakeup ------------------------------------------------------------------------------------
@@ -179,7 +285,7 @@ def assertion_time(t: np.ndarray, pd: np.ndarray, released: float, source: str =
 
 def wakeup_figures(
     t, v, pd, *, window_s: float = 2 * NS, carrier_hz: float = 32 * GHZ, tol_db: float = 0.2,
-    source: str = "wakeup record", pd_name: str = "v(pd_src)",
+    tol_deg: float | None = None, source: str = "wakeup record", pd_name: str = "v(pd_src)",
 ) -> Figures:
     """Return the figures of the wake-up run.
 
@@ -193,6 +299,11 @@ def wakeup_figures(
     Figures: ``held_drop_db`` (final - held level), ``held_error_db``, the
     distance of the held level from the code 15 level, and ``wake_ns``, the
     settling time after release to within ``tol_db`` of the final level, ns.
+
+    With ``tol_deg`` (rovphase, whose run holds code 31 before power-down)
+    the settling also waits for the phase to stay within ``tol_deg`` of the
+    final window's, and ``held_error_deg`` gives the held phase against that
+    of the code before power-down.
     """
     t = np.asarray(t, dtype=float)
     if not window_s > 0:
@@ -215,18 +326,21 @@ def wakeup_figures(
             f"less than the {window_s / NS:g} ns final window"
         )
     envelope = demodulate(t, v, carrier_hz)
-    code15 = _level(envelope, asserted - window_s, asserted, f"{source}: code 15 window").db
-    held = _level(envelope, released - window_s, released, f"{source}: held window").db
-    final = _level(envelope, t[-1] - window_s, t[-1], f"{source}: final window").db
+    before = _level(envelope, asserted - window_s, asserted, f"{source}: code 15 window")
+    held = _level(envelope, released - window_s, released, f"{source}: held window")
+    final = _level(envelope, t[-1] - window_s, t[-1], f"{source}: final window")
+    phase_band = {} if tol_deg is None else {"final_phase_deg": final.phase_deg, "tol_deg": tol_deg}
     try:
-        wake = envelope.settling_time(released, final, tol_db)
+        wake = envelope.settling_time(released, final.db, tol_db, **phase_band)
     except EnvelopeError as exc:
         raise BenchError(f"{source}: {exc}") from exc
-    return [
-        ("held_drop_db", float(final - held)),
-        ("held_error_db", float(abs(held - code15))),
-        ("wake_ns", wake / NS),
+    figures: Figures = [
+        ("held_drop_db", float(final.db - held.db)),
+        ("held_error_db", float(abs(held.db - before.db))),
     ]
+    if tol_deg is not None:
+        figures.append(("held_error_deg", float(abs(_turn_deg(held.phase_deg, before.phase_deg)))))
+    return figures + [("wake_ns", wake / NS)]
 
 
 def run_wakeup(folder: PathLike, **options) -> Figures:
@@ -242,23 +356,25 @@ def run_wakeup(folder: PathLike, **options) -> Figures:
 
 
 def idle_figures(
-    t, idd, *, slot_s: float = 25 * NS, window_s: float = 5 * NS, source: str = "idle record",
+    t, idd, *, slot_s: float = 25 * NS, window_s: float = 5 * NS, slots: int = IDLE_SLOTS,
+    source: str = "idle record",
 ) -> Figures:
     """Return the figures of the static-current run.
 
-    The run is 17 slots of ``slot_s`` (codes 0 to 15, then power-down); the
-    supply current ``idd`` (A, positive when drawn) is averaged over the last
-    ``window_s`` of each slot.
+    The run is ``slots`` slots of ``slot_s`` (rovstep: codes 0 to 15, then
+    power-down; rovphase: codes 0 to 31, then power-down); the supply current
+    ``idd`` (A, positive when drawn) is averaged over the last ``window_s`` of
+    each slot.
 
-    Figures: ``idd_max_ua`` (largest of the 17 averages, uA) and
-    ``idd_max_slot`` (its slot index, 0..16).
+    Figures: ``idd_max_ua`` (largest of the averages, uA) and
+    ``idd_max_slot`` (its slot index, from 0).
     """
     t = np.asarray(t, dtype=float)
     idd = np.asarray(idd, dtype=float)
-    _check_slots(source, t, IDLE_SLOTS, slot_s, window_s)
+    _check_slots(source, t, slots, slot_s, window_s)
     means = np.array([
         _window_mean(t, idd, (k + 1) * slot_s - window_s, (k + 1) * slot_s, f"{source}: slot {k}")
-        for k in range(IDLE_SLOTS)
+        for k in range(slots)
     ])
     worst = int(np.argmax(means))
     return [("idd_max_ua", float(means[worst] * 1e6)), ("idd_max_slot", worst)]

@@ -13,6 +13,9 @@ from .errors import RovstepError
 from .spice import Setting
 
 PROG = "python3 -m rovstep"
+MACROS = ("rovstep", "rovphase")
+#: Phase band of rovphase's wake-up, degrees.
+WAKE_PHASE_DEG = 2.0
 FOLDER_VARIABLE = "SIGNOFF_DIR"
 
 
@@ -53,19 +56,33 @@ def _parser() -> argparse.ArgumentParser:
         return p
 
     def option(p, flag, default, unit, what):
+        shown = f" (default {default:g})" if default is not None else " (default: the macro's own)"
         p.add_argument(flag, type=_positive, default=default, metavar=unit.upper(),
-                       help=f"{what} in {unit} (default {default:g})")
+                       help=f"{what} in {unit}{shown}")
 
-    bench("sparams", "RMS amplitude and phase error, insertion and return loss, bit steps "
-                     "from code_00.s2p ... code_15.s2p")
-    p = bench("states", "RMS amplitude error of the 16 codes and power-down from states.txt")
-    option(p, "--slot-ns", benches.STATES_SLOT_S / benches.NS, "ns", "slot length")
-    option(p, "--window-ns", 2.0, "ns", "level window at the end of each slot")
+    def macro(p):
+        p.add_argument("--macro", choices=MACROS, default=MACROS[0],
+                       help=f"the macro whose run it is (default {MACROS[0]})")
+
+    p = bench("sparams", "RMS amplitude and phase error, insertion and return loss, bit steps "
+                         "from the state files code_00.s2p and on (16 for rovstep, 32 for rovphase)")
+    macro(p)
+    p = bench("states", "RMS error of the stepped codes and power-down from states.txt "
+                        "(rovstep: amplitude over the 16 codes; rovphase: phase over its function run)")
+    macro(p)
+    option(p, "--slot-ns", None, "ns", "slot length")
+    option(p, "--window-ns", None, "ns", "level window at the end of each slot")
+    option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
+    p = bench("pd", "rovphase: power-down's phase and level against code 31 from pd.txt")
+    option(p, "--slot-ns", benches.PD_SLOT_S / benches.NS, "ns", "slot length")
+    option(p, "--window-ns", benches.PHASE_WINDOW_S / benches.NS, "ns", "level window")
     option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
     p = bench("wakeup", "held power-down level and wake-up time from wakeup.txt")
+    macro(p)
     option(p, "--window-ns", 2.0, "ns", "held and final level windows")
     option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
     p = bench("idle", "largest static supply current from idle.txt")
+    macro(p)
     option(p, "--slot-ns", 25.0, "ns", "slot length")
     option(p, "--window-ns", 5.0, "ns", "averaging window at the end of each slot")
     p = bench("carry", "largest rise of the output envelope above both codes' levels during a code "
@@ -109,16 +126,28 @@ def _parser() -> argparse.ArgumentParser:
 def compute(args: argparse.Namespace, folder: str) -> benches.Figures:
     """Run the bench named by ``args.bench`` on ``folder`` and return its figures."""
     ns, ghz = benches.NS, benches.GHZ
+    phase = getattr(args, "macro", None) == "rovphase"
     if args.bench == "sparams":
-        return benches.run_sparams(folder)
+        return benches.run_phase_sparams(folder) if phase else benches.run_sparams(folder)
     if args.bench == "states":
-        return benches.run_states(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns,
-                                  carrier_hz=args.carrier_ghz * ghz)
+        run, slot, window = ((benches.run_phase_states, benches.PHASE_SLOT_S, benches.PHASE_WINDOW_S)
+                             if phase else (benches.run_states, benches.STATES_SLOT_S, 2 * ns))
+        if args.slot_ns is not None:
+            slot = args.slot_ns * ns
+        if args.window_ns is not None:
+            window = args.window_ns * ns
+        return run(folder, slot_s=slot, window_s=window, carrier_hz=args.carrier_ghz * ghz)
+    if args.bench == "pd":
+        return benches.run_pd(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns,
+                              carrier_hz=args.carrier_ghz * ghz)
     if args.bench == "wakeup":
+        band = {"tol_deg": WAKE_PHASE_DEG} if phase else {}
         return benches.run_wakeup(folder, window_s=args.window_ns * ns,
-                                  carrier_hz=args.carrier_ghz * ghz)
+                                  carrier_hz=args.carrier_ghz * ghz, **band)
     if args.bench == "idle":
-        return benches.run_idle(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns)
+        slots = benches.PHASE_IDLE_SLOTS if phase else benches.IDLE_SLOTS
+        return benches.run_idle(folder, slot_s=args.slot_ns * ns, window_s=args.window_ns * ns,
+                                slots=slots)
     if args.bench == "carry":
         return carry.run_carry(folder, args.codes, slot_s=args.slot_ns * ns,
                                window_s=args.window_ns * ns, carrier_hz=args.carrier_ghz * ghz)

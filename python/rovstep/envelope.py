@@ -14,11 +14,15 @@ _BOUNDARY_TOL = 1e-6
 
 @dataclass(frozen=True)
 class Level:
-    """Mean peak amplitude over whole cycles of a window, in volts and in dB (re 1 V)."""
+    """Mean peak amplitude over whole cycles of a window, in volts and in dB (re 1 V).
+
+    ``phase_deg`` is the angle of the mean complex amplitude, referred to t = 0.
+    """
 
     amplitude: float
     db: float
     cycles: int
+    phase_deg: float
 
 
 @dataclass(frozen=True)
@@ -63,15 +67,18 @@ class Envelope:
                 f"window {t0 * 1e9:.6g} to {t1 * 1e9:.6g} ns holds no carrier, "
                 "its level is undefined"
             )
-        return Level(amplitude, 20 * np.log10(amplitude), count)
+        phase = float(np.angle(np.mean(self.amp[inside]), deg=True))
+        return Level(amplitude, 20 * np.log10(amplitude), count, phase)
 
-    def settling_time(self, t_start: float, final_db: float, tol_db: float = 0.2) -> float:
+    def settling_time(self, t_start: float, final_db: float, tol_db: float = 0.2,
+                      final_phase_deg: float | None = None, tol_deg: float = 2.0) -> float:
         """Return the settling time in seconds after ``t_start``.
 
         It is the end of the last cycle ending after ``t_start`` whose level
-        lies more than ``tol_db`` from ``final_db`` (dB re 1 V peak), minus
-        ``t_start``; 0 if no such cycle exists.  A cycle that straddles
-        ``t_start`` counts as after it.
+        lies more than ``tol_db`` from ``final_db`` (dB re 1 V peak), or, when
+        ``final_phase_deg`` is given, whose phase lies more than ``tol_deg``
+        from it, minus ``t_start``; 0 if no such cycle exists.  A cycle that
+        straddles ``t_start`` counts as after it.
 
         Raises :class:`EnvelopeError` if no cycle ends after ``t_start`` or
         if the last cycle of the record is still outside the band (the
@@ -83,16 +90,26 @@ class Envelope:
         if not after.any():
             raise EnvelopeError(f"no whole carrier cycle ends after {t_start * 1e9:.6g} ns")
         t_end = self.t_end[after]
+        if final_phase_deg is not None and not tol_deg > 0:
+            raise EnvelopeError(f"phase band must be positive, got {tol_deg} deg")
+        amp = self.amp[after]
         with np.errstate(divide="ignore"):
-            deviation = np.abs(20 * np.log10(np.abs(self.amp[after])) - final_db)
-        outside = np.flatnonzero(~(deviation <= tol_db))
+            deviation = np.abs(20 * np.log10(np.abs(amp)) - final_db)
+        settled = deviation <= tol_db
+        if final_phase_deg is not None:
+            turn = np.abs(np.angle(amp * np.exp(-1j * np.deg2rad(final_phase_deg)), deg=True))
+            settled &= turn <= tol_deg
+        outside = np.flatnonzero(~settled)
         if len(outside) == 0:
             return 0.0
         if outside[-1] == len(t_end) - 1:
+            band = f"{tol_db:g} dB of {final_db:.4g} dB"
+            if final_phase_deg is not None:
+                band += f" and {tol_deg:g} deg of {final_phase_deg:.4g} deg"
             raise EnvelopeError(
-                f"envelope never settles within {tol_db:g} dB of {final_db:.4g} dB: "
-                f"the last cycle, ending at {t_end[-1] * 1e9:.6g} ns, "
-                f"is {deviation[-1]:.4g} dB away"
+                f"envelope never settles within {band}: the last cycle, ending at "
+                f"{t_end[-1] * 1e9:.6g} ns, is {deviation[-1]:.4g} dB away"
+                + (f" and {turn[-1]:.4g} deg off" if final_phase_deg is not None else "")
             )
         return float(t_end[outside[-1]] - t_start)
 

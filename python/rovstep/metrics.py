@@ -73,20 +73,22 @@ class SParamFigures:
         return out
 
 
-def stack_states(states: Mapping[int, skrf.Network]) -> tuple[np.ndarray, np.ndarray]:
-    """Return the common frequency grid (Hz) and S of shape (16, n_freq, 2, 2) in code order.
+def stack_states(states: Mapping[int, skrf.Network],
+                 n_states: int = N_STATES) -> tuple[np.ndarray, np.ndarray]:
+    """Return the common frequency grid (Hz) and S of shape (n_states, n_freq, 2, 2) in code order.
 
     Raises :class:`RovstepError` unless ``states`` holds exactly the codes 0
-    to 15, each a 2-port on the same frequency grid.
+    to ``n_states - 1``, each a 2-port on the same frequency grid.
     """
     codes = set(states)
-    if codes != set(range(N_STATES)):
-        missing = sorted(set(range(N_STATES)) - codes)
-        extra = sorted(codes - set(range(N_STATES)), key=repr)
-        raise RovstepError(f"state set must hold codes 0 to 15; missing {missing}, extra {extra}")
+    if codes != set(range(n_states)):
+        missing = sorted(set(range(n_states)) - codes)
+        extra = sorted(codes - set(range(n_states)), key=repr)
+        raise RovstepError(
+            f"state set must hold codes 0 to {n_states - 1}; missing {missing}, extra {extra}")
     freqs = np.asarray(states[0].f, dtype=float)
     s = []
-    for code in range(N_STATES):
+    for code in range(n_states):
         network = states[code]
         if network.nports != 2:
             raise RovstepError(f"state {code}: {network.nports} ports, expected 2")
@@ -110,7 +112,7 @@ def _db20(x: np.ndarray, what: str) -> np.ndarray:
 
 
 def insertion_loss_db(s: np.ndarray) -> np.ndarray:
-    """Return -20 log10|S21| of shape (16, n_freq)."""
+    """Return -20 log10|S21| of shape (states, n_freq)."""
     return -_db20(s[:, :, 1, 0], "S21")
 
 
@@ -121,10 +123,16 @@ def amplitude_error_db(s: np.ndarray) -> np.ndarray:
     return (il[1:] - il[0]) - STEP_DB * codes
 
 
-def phase_error_deg(s: np.ndarray) -> np.ndarray:
-    """Return angle(S21_k / S21_0) of codes 1..15, shape (15, n_freq), in degrees."""
+def phase_error_deg(s: np.ndarray, step_deg: float = 0.0) -> np.ndarray:
+    """Return each code's insertion phase against code 0 less its ideal, in degrees.
+
+    Code k ideally shifts by ``step_deg * k`` (0 for the attenuator, -11.25 for
+    the phase shifter's lag); the error is wrapped to (-180, 180].  Shape
+    (states - 1, n_freq), codes 1 and up.
+    """
     s21 = s[:, :, 1, 0]
-    return np.angle(s21[1:] / s21[0], deg=True)
+    codes = np.arange(1, len(s21))[:, None]
+    return np.angle(s21[1:] / s21[0] * np.exp(-1j * np.deg2rad(step_deg) * codes), deg=True)
 
 
 def rms_over_states(errors: np.ndarray) -> np.ndarray:
@@ -141,7 +149,7 @@ def worst_rms(errors: np.ndarray, freqs_hz: np.ndarray) -> Worst:
 
 def worst_return_loss(s: np.ndarray, freqs_hz: np.ndarray) -> ReturnLoss:
     """Return the smallest of -20 log10|S11| and -20 log10|S22| over states, ports, frequencies."""
-    gamma = np.stack([s[:, :, 0, 0], s[:, :, 1, 1]], axis=1)  # (16, port, n_freq)
+    gamma = np.stack([s[:, :, 0, 0], s[:, :, 1, 1]], axis=1)  # (states, port, n_freq)
     mag = np.abs(gamma)
     with np.errstate(divide="ignore"):
         rl = -20 * np.log10(mag)  # a perfect match gives +inf, never the smallest unless all are

@@ -189,24 +189,25 @@ def write_touchstone(path: PathLike, freqs_hz: np.ndarray, s: np.ndarray, title:
     return path
 
 
-def read_state_set(folder: PathLike, freqs_hz: np.ndarray | None = None) -> dict[int, skrf.Network]:
-    """Read the 16 state files ``code_00.s2p`` ... ``code_15.s2p`` of ``folder``.
+def read_state_set(folder: PathLike, freqs_hz: np.ndarray | None = None,
+                   n_states: int = N_STATES) -> dict[int, skrf.Network]:
+    """Read the state files ``code_00.s2p`` ... of ``folder``, one per code below ``n_states``.
 
     Each file is keyed by the code parsed from its name, never by the order in
     which the folder lists it.  Other files in the folder are not state files
     and are left alone, but any name starting with ``code_`` must be one of
-    the 16 state names.
+    the state names.  rovstep has 16 states, rovphase 32.
 
     Returns
     -------
     dict
-        ``{code: skrf.Network}`` for codes 0 to 15, in code order.
+        ``{code: skrf.Network}`` for codes 0 to ``n_states - 1``, in code order.
 
     Raises
     ------
     TouchstoneError
         If the folder is missing, a state file is missing, a ``code_*`` file
-        is not one of the 16 state names, or any file fails
+        is not one of the state names, or any file fails
         :func:`read_touchstone`.  The message names the file.
     """
     folder = Path(folder)
@@ -217,12 +218,13 @@ def read_state_set(folder: PathLike, freqs_hz: np.ndarray | None = None) -> dict
         if not entry.name.lower().startswith("code_"):
             continue
         match = _STATE_NAME.fullmatch(entry.name)
-        if match is None or int(match.group(1)) >= N_STATES:
+        if match is None or int(match.group(1)) >= n_states:
             raise TouchstoneError(
-                f"{entry}: unexpected state file; the states are code_00.s2p to code_15.s2p"
+                f"{entry}: unexpected state file; the states are {state_file_name(0)} to "
+                f"{state_file_name(n_states - 1)}"
             )
         found[int(match.group(1))] = entry
-    missing = [state_file_name(code) for code in range(N_STATES) if code not in found]
+    missing = [state_file_name(code) for code in range(n_states) if code not in found]
     if missing:
         raise TouchstoneError(f"{folder}: missing state file(s) {', '.join(missing)}")
-    return {code: read_touchstone(found[code], freqs_hz) for code in range(N_STATES)}
+    return {code: read_touchstone(found[code], freqs_hz) for code in range(n_states)}

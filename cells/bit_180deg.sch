@@ -1,0 +1,129 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bit_180deg: switched high-pass T and low-pass pi, 180 deg} -560 -720 0 0 0.4 0.4 {}
+C {iopin.sym} -520 -620 0 1 {name=p1 lab=in}
+C {iopin.sym} -520 -580 0 1 {name=p2 lab=out}
+C {iopin.sym} -520 -540 0 1 {name=p3 lab=hp}
+C {iopin.sym} -520 -500 0 1 {name=p4 lab=lpa}
+C {iopin.sym} -520 -460 0 1 {name=p5 lab=lpb}
+C {ipin.sym} -520 -420 0 0 {name=p6 lab=ser}
+C {ipin.sym} -520 -380 0 0 {name=p7 lab=shu}
+C {iopin.sym} -520 -340 0 1 {name=p8 lab=gnd}
+C {iopin.sym} -520 -300 0 1 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=Ms1 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+as=15.76p ad=15.02p ps=96.74u pd=91.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -530 0 0 {name=l10 lab=in}
+C {lab_pin.sym} -20 -500 0 1 {name=l11 lab=gs1}
+C {lab_pin.sym} 20 -470 0 0 {name=l12 lab=ha}
+C {lab_pin.sym} 20 -500 0 0 {name=l13 lab=vss}
+T {Ron 8.2 ohm. Wider cuts its loss, but its junction and off capacitance at in and out pull the T's lead down and spoil the match} 60 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 -500 0 0 {name=Rgs1 w=0.5e-6 l=1.00e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 -530 0 0 {name=l20 lab=ser}
+C {lab_pin.sym} -160 -470 0 0 {name=l21 lab=gs1}
+T {3.3 kOhm keeps the gate floating at RF and RC near 0.5 ns for wake-up} -135 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms2 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+as=15.76p ad=15.02p ps=96.74u pd=91.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -330 0 0 {name=l30 lab=out}
+C {lab_pin.sym} -20 -300 0 1 {name=l31 lab=gs2}
+C {lab_pin.sym} 20 -270 0 0 {name=l32 lab=hb}
+C {lab_pin.sym} 20 -300 0 0 {name=l33 lab=vss}
+T {as Ms1, the T drawn symmetric} 60 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rgs2 w=0.5e-6 l=1.00e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 -330 0 0 {name=l40 lab=ser}
+C {lab_pin.sym} -160 -270 0 0 {name=l41 lab=gs2}
+T {as Rgs1} -135 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 -500 0 0 {name=C1 model=cap_cmim w=8.76e-6 l=8.76e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -530 0 0 {name=l50 lab=ha}
+C {lab_pin.sym} 480 -470 0 0 {name=l51 lab=hp}
+T {117 fF series arm: with the switch capacitance at in and out the T leads about 45 deg and tracks the pi over the cap_cmim corners} 505 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=C2 model=cap_cmim w=8.76e-6 l=8.76e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -330 0 0 {name=l60 lab=hp}
+C {lab_pin.sym} 480 -270 0 0 {name=l61 lab=hb}
+T {as C1} 505 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=Mp1 l=0.13u w=9.88u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.618p ad=1.877p ps=16.94u pd=11.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -130 0 0 {name=l70 lab=ha}
+C {lab_pin.sym} -20 -100 0 1 {name=l71 lab=gp1}
+C {lab_pin.sym} 20 -70 0 0 {name=l72 lab=gnd}
+C {lab_pin.sym} 20 -100 0 0 {name=l73 lab=vss}
+T {66 ohm on: grounds an idle end and returns it to DC, and adds little off capacitance to the live path} 60 -125 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 -100 0 0 {name=Rgp1 w=0.5e-6 l=3.40e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 -130 0 0 {name=l80 lab=shu}
+C {lab_pin.sym} -160 -70 0 0 {name=l81 lab=gp1}
+T {10 kOhm, shunt gate floats at RF} -135 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mp2 l=0.13u w=9.88u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.618p ad=1.877p ps=16.94u pd=11.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 70 0 0 {name=l90 lab=hb}
+C {lab_pin.sym} -20 100 0 1 {name=l91 lab=gp2}
+C {lab_pin.sym} 20 130 0 0 {name=l92 lab=gnd}
+C {lab_pin.sym} 20 100 0 0 {name=l93 lab=vss}
+T {as Mp1} 60 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 100 0 0 {name=Rgp2 w=0.5e-6 l=3.40e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 70 0 0 {name=l100 lab=shu}
+C {lab_pin.sym} -160 130 0 0 {name=l101 lab=gp2}
+T {as Rgp1} -135 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Ms3 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+as=15.76p ad=15.02p ps=96.74u pd=91.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 270 0 0 {name=l110 lab=in}
+C {lab_pin.sym} -20 300 0 1 {name=l111 lab=gs3}
+C {lab_pin.sym} 20 330 0 0 {name=l112 lab=lpa}
+C {lab_pin.sym} 20 300 0 0 {name=l113 lab=vss}
+T {as Ms1, so both states carry the same Ron and the same capacitance at in and out} 60 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 300 0 0 {name=Rgs3 w=0.5e-6 l=1.00e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 270 0 0 {name=l120 lab=shu}
+C {lab_pin.sym} -160 330 0 0 {name=l121 lab=gs3}
+T {as Rgs1} -135 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Ms4 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+as=15.76p ad=15.02p ps=96.74u pd=91.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 470 0 0 {name=l130 lab=out}
+C {lab_pin.sym} -20 500 0 1 {name=l131 lab=gs4}
+C {lab_pin.sym} 20 530 0 0 {name=l132 lab=lpb}
+C {lab_pin.sym} 20 500 0 0 {name=l133 lab=vss}
+T {as Ms3} 60 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rgs4 w=0.5e-6 l=1.00e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 470 0 0 {name=l140 lab=shu}
+C {lab_pin.sym} -160 530 0 0 {name=l141 lab=gs4}
+T {as Rgs1} -135 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C3 model=cap_cmim w=9.22e-6 l=9.22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 270 0 0 {name=l150 lab=lpa}
+C {lab_pin.sym} 480 330 0 0 {name=l151 lab=gnd}
+T {129 fF shunt arm: with the switch capacitance the pi lags about 135 deg, the rest of the step} 505 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=C4 model=cap_cmim w=9.22e-6 l=9.22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 470 0 0 {name=l160 lab=lpb}
+C {lab_pin.sym} 480 530 0 0 {name=l161 lab=gnd}
+T {as C3, the pi drawn symmetric} 505 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=Mp3 l=0.13u w=9.88u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.618p ad=1.877p ps=16.94u pd=11.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 670 0 0 {name=l170 lab=lpa}
+C {lab_pin.sym} -20 700 0 1 {name=l171 lab=gp3}
+C {lab_pin.sym} 20 730 0 0 {name=l172 lab=gnd}
+C {lab_pin.sym} 20 700 0 0 {name=l173 lab=vss}
+T {as Mp1, for the idle pi} 60 675 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 700 0 0 {name=Rgp3 w=0.5e-6 l=3.40e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 670 0 0 {name=l180 lab=ser}
+C {lab_pin.sym} -160 730 0 0 {name=l181 lab=gp3}
+T {as Rgp1} -135 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=Mp4 l=0.13u w=9.88u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.618p ad=1.877p ps=16.94u pd=11.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 870 0 0 {name=l190 lab=lpb}
+C {lab_pin.sym} -20 900 0 1 {name=l191 lab=gp4}
+C {lab_pin.sym} 20 930 0 0 {name=l192 lab=gnd}
+C {lab_pin.sym} 20 900 0 0 {name=l193 lab=vss}
+T {as Mp3} 60 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 900 0 0 {name=Rgp4 w=0.5e-6 l=3.40e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 870 0 0 {name=l200 lab=ser}
+C {lab_pin.sym} -160 930 0 0 {name=l201 lab=gp4}
+T {as Rgp1} -135 890 0 0 0.2 0.2 {}
+C {code_shown.sym} -560 1060 0 0 {name=coils only_toplevel=false value="* coils outside: 207.4 pH from hp to the bit's RF ground, 192.4 pH from lpa to lpb, both Q 15"}

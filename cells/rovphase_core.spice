@@ -1,0 +1,55 @@
+* rovphase core: five phase bits in the order 22.5, 180, 11.25, 90 and 45 deg and their driver bank
+
+* Every coil sits outside the core, so both its ends are core pins. The line
+* runs rfi, l1a | l1 | l1b, l2a | l2 | l2b | l3 | l3b, l4a | l4 | l4b, rfo; the
+* 11.25 deg bit sits on l2b, where l2 and l3 meet. Each pair brings out its
+* high-pass shunt coil end (hpK, coil to gndK) and both ends of its low-pass
+* series coil (lpaK, lpbK), K being the control bit that drives it.
+*
+* gndK is the RF ground of the bit that pK drives: its shunt switch sources,
+* its shunt capacitors and its high-pass coil's return. The switch bodies and
+* every substrate tap stay on vss, so the macro joins each gndK to vss through
+* the estimate of its path (rf_ground_phase in rovphase.spice).
+.subckt rovphase_core rfi rfo l1a l1b l2a l2b l3b l4a l4b hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4
++ gnd0 gnd1 gnd2 gnd3 gnd4 p0 p1 p2 p3 p4 pd vdd vss
+
+* bits
+Xbit1 rfi l1a shu1 gnd1 vss bit_22p5deg
+Xbit4 l1b l2a hp4 lpa4 lpb4 ser4 shu4 gnd4 vss bit_180deg
+Xbit0 l2b shu0 gnd0 vss bit_11p25deg
+Xbit3 l3b l4a hp3 lpa3 lpb3 ser3 shu3 gnd3 vss bit_90deg
+Xbit2 l4b rfo hp2 lpa2 lpb2 ser2 shu2 gnd2 vss bit_45deg
+
+* driver bank
+Xslice1 p1 pd ser1 shu1 vdd vss driver_slice
+Xslice4 p4 pd ser4 shu4 vdd vss driver_slice
+Xslice0 p0 pd ser0 shu0 vdd vss driver_slice
+Xslice3 p3 pd ser3 shu3 vdd vss driver_slice
+Xslice2 p2 pd ser2 shu2 vdd vss driver_slice
+
+* DC returns
+* The 22.5 deg bit and the high-pass paths block DC, so in code 0 the line
+* falls into five groups joined only by coils: rfi; l1a and l1b; l2a, l2b and
+* l3b; l4a and l4b; rfo. One rppd of 1.77 kOhm (1.92 kOhm at res wcs and
+* -40 C) returns each group.
+Xbias_rfi rfi vss vss rppd w=0.5u l=3.2u m=1 b=0
+Xbias_l1b l1b vss vss rppd w=0.5u l=3.2u m=1 b=0
+Xbias_l2b l2b vss vss rppd w=0.5u l=3.2u m=1 b=0
+Xbias_l4b l4b vss vss rppd w=0.5u l=3.2u m=1 b=0
+Xbias_rfo rfo vss vss rppd w=0.5u l=3.2u m=1 b=0
+
+* wiring, estimated: not drawn yet
+* Each node takes the TopMetal2 line's 0.160 fF/um over half of each bit beside
+* it, from the planned bit lengths (22.5: 40 um, 180: 60 um, 11.25: 16 um,
+* 90: 70 um, 45: 80 um), and 2 fF for each coil stub.
+Cwire_rfi rfi vss 5.2f
+Cwire_l1a l1a vss 5.2f
+Cwire_l1b l1b vss 6.8f
+Cwire_l2a l2a vss 6.8f
+Cwire_l2b l2b vss 5.3f
+Cwire_l3b l3b vss 7.6f
+Cwire_l4a l4a vss 7.6f
+Cwire_l4b l4b vss 8.4f
+Cwire_rfo rfo vss 8.4f
+
+.ends rovphase_core

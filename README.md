@@ -1,10 +1,19 @@
-# rovstep
+# rovstep and rovphase
 
-rovstep is a hard-macro 4-bit digital step attenuator for 31 to 33 GHz on IHP
-SG13G2. It steps from its reference state to 7.5 dB in 0.5 dB steps and keeps
-the insertion phase flat across all 16 states, so a phased-array channel can set
-its amplitude taper without steering its beam. It runs from one 1.08 to 1.32 V
-supply between -40 and 85 C and draws no current once its control pins settle.
+Two hard macros for each channel of a Ka-band phased-array beamformer on IHP
+SG13G2, both for 31 to 33 GHz, 50 ohm ports, one 1.08 to 1.32 V supply and
+-40 to 85 C. rovstep sets the channel's amplitude and rovphase its phase. They
+share their corners, their coil convention (lumped coils of Q 15 outside the
+core), their driver slice, their control style and their sign-off, and their
+cores sit end to end with one coil between them. Neither draws current once
+its control pins settle.
+
+## rovstep
+
+rovstep is a 4-bit digital step attenuator. It steps from its reference state
+to 7.5 dB in 0.5 dB steps and keeps the insertion phase flat across all 16
+states, so a phased-array channel can set its amplitude taper without
+steering its beam.
 
 Each bit is a switched T of sg13_lv_nmos switches and rsil resistors, with
 large rhigh gate resistors and a second-order correction branch of two cap_cmim
@@ -25,7 +34,7 @@ rf_in -LLL-[bit_2db]--LLL--[bit_1db]--LLL--[bit_0p5db]--LLL--[bit_4db]-LLL- rf_o
               +---------- driver bank <- d3 d2 d1 d0 pd ---------+
 ```
 
-## Results
+### Results
 
 Every figure below comes from the extracted core: Magic's extraction of the
 drawn rovstep_core (capacitance only), with the fingers of each transistor
@@ -83,7 +92,99 @@ the coil pins through it and the four bits to the south in the order 2, 1,
 over its own ground island, which reaches the core's edge as pin gnd0 to
 gnd3.
 
-## Cascade model and yield
+## rovphase
+
+rovphase is a 5-bit passive phase shifter. Code k lags code 0 by 11.25 k deg
+over 360 deg, and its amplitude stays flat across all 32 states. Code
+k = 16 p4 + 8 p3 + 4 p2 + 2 p1 + p0, and pd forces code 31.
+
+The five bits cascade in the order 22.5, 180, 11.25, 90 and 45 deg between
+six line coils of Q 15 outside the core, which keeps the two largest bits
+apart. The 45, 90 and 180 deg bits are switched high-pass and low-pass pairs:
+a high-pass T (two series cap_cmim capacitors and a shunt coil) and a
+low-pass pi (a series coil and two shunt capacitors), each chosen by a series
+sg13_lv_nmos switch at both ends, while shunt switches ground the idle path's
+ends. Both states hold capacitors and coils, so the step tracks the MIM
+corners. The 11.25 deg bit is a switched MIM capacitor on the node where l2
+and l3 meet. The 22.5 deg bit is a series MIM capacitor that a switch
+bypasses while a shunt MIM arm lags through its own switch, a form of our own
+that tracks the capacitor corners where a switched shunt capacitance could
+not (design notes, "The split 22.5 deg bit missed its phase budget"). Every
+switch gate is fed through a large rhigh resistor, and each bit takes the
+same driver slice as rovstep's (cells/driver_slice.sch, one file for both
+cores).
+
+```
+        l0          l1           l2       l3           l4         l5
+rf_in -LLL-[22.5]--LLL--[180 pair]--LLL--o--LLL--[90 pair]--LLL--[45 pair]-LLL- rf_out
+             |              |            |            |              |
+            p1             p4         [11.25]        p3             p2
+             +--------- driver bank <- p4 p3 p2 p1 p0 pd -----------+
+```
+
+### Results
+
+rovphase is not drawn yet. Every figure below is from the schematic: the
+hand-written core netlist over the xschem leaves, with the wiring, the DC
+returns and each bit's RF ground as estimates in cells/rovphase_core.spice
+and cells/rovphase.spice. They come from `signoff run
+signoff/rovphase.toml` (build/signoff/rovphase/spec/values.csv of that run).
+Worst is the worst of the five corners. Rows marked own are the project's.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| RMS phase error, 31 codes, 31-33 GHz | at most 5.625 deg (stretch 3) | 1.19 deg | 2.77 deg (ss_cold) |
+| RMS amplitude error, 32 codes against their mean | at most 0.6 dB | 0.384 dB | 0.472 dB (ss_hot) |
+| Mean insertion loss, 32 codes, 32 GHz | at most 12 dB | 10.06 dB | 11.89 dB (ss_hot) |
+| Return loss, 32 codes, both ports | at least 8 dB | 14.9 dB | 13.6 dB (ss_hot) |
+| RMS phase error, 30 mismatch samples | at most 5.625 deg | | 3.29 deg (ss_cold, sample 3) |
+| Function run, RMS phase error over 12 codes and pd | at most 5.625 deg | 0.79 deg | 1.71 deg (ss_cold) |
+| Power-down against code 31 (own pd bench) | at most 5.625 deg | 0.0009 deg | 0.0022 deg (ff_cold) |
+| Wake-up from power-down, 2 deg and 0.2 dB | at most 10 ns | 2.57 ns | 4.19 ns (ss_cold) |
+| Held phase in the wake-up run against code 31 (own) | at most 5.625 deg | 0.0014 deg | 0.0061 deg (ff_cold) |
+| Static supply current | at most 1 uA (tt) | 0.043 uA | |
+| Input 1 dB compression, code 0 | at least 8 dBm (stretch, tt) | 10.6 dBm | |
+| Model against transistors, model's own RMS phase error | within 0.5 deg, at most 5.625 deg | not built | |
+
+The cascade model is not built yet, so its two rows stand open in
+signoff/pending, and the configuration ends with SIGNOFF OPEN. The mean
+insertion loss leaves 0.11 dB at ss_hot, which the drawing will have to
+respect.
+
+### Coils to place
+
+The twelve coils sit outside the core at its coil pins, each with a Q of at
+least 15 at 32 GHz. The line coils were sized by cascading the core's own
+sections at the five corners (tools/phase_coils.py), each pair's coils in
+that pair's bits bench. cells/rovphase.spice holds them with the estimated
+wiring in series (7.4 to 12.5 pH at each line coil pin and 6 pH at each pair
+coil pin, until the core is drawn). With every coil at 0.95 or 1.05 of its
+value the RMS phase error stays between 1.07 and 1.81 deg, the RMS amplitude
+error at most 0.436 dB and the mean loss at most 10.85 dB at tt and
+ss_bcs_cold (`make phase-coils`, runs/phase/coils.txt, schematic). A pair
+tracks a common coil error but not one coil alone (design notes, "The 180 deg
+pair could not be split 90 and 90"), so the coils of one pair must be drawn
+alike.
+
+| Coil | Between | Inductance |
+|---|---|---|
+| l0 | rf_in pad and rfi | 118.6 pH |
+| l1 | l1a and l1b | 247.9 pH |
+| l2 | l2a and l2b | 117.8 pH |
+| l3 | l2b and l3b | 175.1 pH |
+| l4 | l4a and l4b | 350.8 pH |
+| l5 | rfo and rf_out pad | 199.8 pH |
+| hp4, lp4 | hp4 to gnd4; lpa4 and lpb4 (180 deg) | 207.4 pH; 192.4 pH |
+| hp3, lp3 | hp3 to gnd3; lpa3 and lpb3 (90 deg) | 207 pH; 340.6 pH |
+| hp2, lp2 | hp2 to gnd2; lpa2 and lpb2 (45 deg) | 590 pH; 309.3 pH |
+
+The core brings out rfi and rfo, both ends of every coil, and each bit's RF
+ground gndK (K being the bit's control pin), which the macro joins to vss
+through an estimate of 1.6 ohm and 7 pH each. Each of the five groups of RF
+nodes that only coils join in code 0 returns to vss through an rppd of
+1.77 kOhm (1.92 kOhm at res wcs and -40 C), so the RF pins may be AC-coupled.
+
+## rovstep's cascade model and yield
 
 The model (python/rovstep/model.py) sees the core as four sections, one bit
 each, between its coil ports. The model bench (`python3 -m rovstep model`,
@@ -128,7 +229,7 @@ whole macro's 30 mismatch samples there (the lowv_yield samples, rerun by
 `make yield`) give a mean of 0.201 dB, a sigma of 0.0044 dB and at most
 0.209 dB, beside the model's 0.201, 0.0038 and 0.215 dB.
 
-## Coils to place
+## rovstep's coils
 
 The five coils are not part of the core; the chip places them at the core's
 coil pins. Magic extracts no inductance, so the drawn TopMetal2 line and its
@@ -146,6 +247,8 @@ The values below are the coils to place, each with a Q of at least 15 at
 | l4 | rfo and rf_out pad | 176.3 pH | 2.9 pH | 179 pH |
 
 ## Ports
+
+rovstep:
 
 | Port | Direction | Description |
 |---|---|---|
@@ -170,6 +273,18 @@ an rhigh of about 9.4 kOhm, 1.2 kOhm in all at tt and at most 1.7 kOhm
 at most 2 kOhm), so the
 RF pins may be AC-coupled on the chip: the row wakeup_ac_coupled holds the
 wake-up with 0.5 pF at both ports.
+
+rovphase:
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in, rf_out | analog | RF input and output, 50 ohm, DC level 0 V |
+| p0, p1, p2, p3, p4 | input | 11.25, 22.5, 45, 90 and 180 deg bits, high lags, CMOS levels |
+| pd | input | power-down, high forces code 31 with the drivers powered |
+| vdd, vss | supply | 1.08 to 1.32 V and ground |
+| rfi, rfo, l1a, l1b, l2a, l2b, l3b, l4a, l4b (core) | analog | line coil pins (l3 runs from l2b to l3b) |
+| hp2, lpa2, lpb2, hp3, lpa3, lpb3, hp4, lpa4, lpb4 (core) | analog | pair coil pins of the 45, 90 and 180 deg bits |
+| gnd0 to gnd4 (core) | ground | RF ground of the bit that pK drives |
 
 ## Serial control interface
 
@@ -235,7 +350,12 @@ corners on the merged and on Magic's single-finger netlist), `make yield`
 (the model's Monte Carlo, above), `make uncorrected` (sparams on the
 extracted core with its phase-correction branches removed) and `make ground`
 (sparams on the extracted core with the ground estimate at 0, 0.5, 1 and 2
-times its value). `make datasheet`
+times its value). For rovphase, `make phase-bits` runs each bit alone at the
+five corners and at the capacitor corners (typical transistors, cap_cmim at
+0.9 and 1.1 of typical), and `make phase-coils` runs sparams at tt and
+ss_bcs_cold with every coil at 0.95, 1 and 1.05 of its value (runs/phase).
+`python3 tools/phase_coils.py --run FOLDER` cascades the sections bench's
+output and sizes the line coils. `make datasheet`
 redraws the plots of doc/datasheet.rst from a sign-off run folder
 (build/signoff/rovstep/spec by default) and the yield records. The plot
 scripts in tools/ need matplotlib and KLayout's Python module
@@ -244,10 +364,11 @@ scripts in tools/ need matplotlib and KLayout's Python module
 The project needs `signoff`, the sign-off command installed on this machine.
 It runs the benches at every corner of the locked limits and judges each
 figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-Both configurations, signoff/rovstep.toml and signoff/rovstep_core.toml, end
-with SIGNOFF PASS. signoff/pending, which CI prints, lists the part not built
-yet: the phase shifter, whose locked limits (signoff/rovphase.limits.toml) are
-copied but not yet included by any configuration. The interface's Icarus bench
+rovstep's configurations, signoff/rovstep.toml and signoff/rovstep_core.toml,
+end with SIGNOFF PASS. signoff/rovphase.toml ends with SIGNOFF OPEN: all that
+fails is listed in signoff/pending, which CI prints (the model rows of
+rovphase, whose cascade model is not built yet), beside the parts not built
+yet (rovphase's model, its drawn core and its crossings). The interface's Icarus bench
 and its flow are command benches of signoff/rovstep.toml with rows at one
 corner (ctrl_failures, ctrl_unknown_after_reset, the slack, electrical, route,
 antenna and DRC rows), and a sixth fault shifts the frame least significant
@@ -258,21 +379,25 @@ rms_amp_err and model_rms_amp_err), its correction capacitor Cb joined to vss
 every slice's release delay turned onto the attenuating edge
 (carry_rise_major) and the 4 dB series switch's gate left without contacts
 (lvs). Each fault reruns its row at the row's corners two at a time, so the
-pd and carry faults are aimed at short runs at the typical corner.
+pd and carry faults are aimed at short runs at the typical corner. rovphase's
+faults are the 180 deg bit's high-pass capacitors at half area and the
+22.5 deg bit's shunt capacitor joined to its ground past its switch (both
+rms_phase_err, on sparams), and pd of the 11.25 deg slice tied to vss
+(pd_error, on the 10 ns pd bench).
 
-The datasheet for integrating the macro is doc/datasheet.rst.
+The datasheet for integrating rovstep is doc/datasheet.rst. rovphase gets its own once its core is drawn.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf schematics and symbols (bits, driver slice), core, coil and macro netlists |
+| cells/ | leaf schematics and symbols (both macros' bits, the shared driver slice), core, coil and macro netlists |
 | rtl/, tb/, flow/ | the serial interface, its Icarus bench, and its OpenROAD flow configuration |
 | layout/ | KLayout scripts that draw the core and the driver slice from the kit's PCells |
-| tools/ | plot scripts for doc/img, the run without correction branches, and the runners of the Icarus bench and the flow |
+| tools/ | plot scripts for doc/img, the run without correction branches, the runners of the Icarus bench and the flow, and rovphase's line-coil sizing |
 | benches/ | ngspice testbenches |
-| python/rovstep/ | Touchstone reading, RMS metrics, envelope demodulation, bench post-processing, the cascade model and its Monte Carlo |
+| python/rovstep/ | Touchstone reading, RMS metrics of both macros, envelope and phase demodulation, bench post-processing, rovstep's cascade model and its Monte Carlo |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults) |
-| signoff/ | sign-off configurations (the macro, the drawn core, the crossings), the locked limits and the pending list |
+| signoff/ | sign-off configurations (both macros, rovstep's drawn core, the crossings and rovphase's capacitor corners), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
 | runs/ | recorded runs with the commands that made them |
