@@ -26,13 +26,13 @@ def test_abcd_round_trip():
     s = 0.3 * (rng.standard_normal((21, 2, 2)) + 1j * rng.standard_normal((21, 2, 2)))
     s[:, 1, 0] += 0.6
     s[:, 0, 1] = s[:, 1, 0]
-    assert np.allclose(phase_coils.s_of_abcd(phase_coils.abcd_of_s(s)), s, atol=1e-12)
+    assert np.allclose(phase_coils.s_from_abcd(phase_coils.abcd_from_s(s)), s, atol=1e-12)
 
 
 def test_shunt_node_between_two_ports():
     y = 1j * 2 * math.pi * GRID_HZ * 40e-15
     gamma = (1 - y * 50) / (1 + y * 50)
-    s = phase_coils.s_of_abcd(phase_coils.shunt(y))
+    s = phase_coils.s_from_abcd(phase_coils.shunt(y))
     assert np.allclose(s[:, 1, 0], 2 / (2 + y * 50))
     assert np.allclose(-(1 - gamma) / (1 + gamma) / (2 + (1 - gamma) / (1 + gamma)), s[:, 0, 0])
 

@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -12,10 +11,12 @@ import numpy as np
 from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from rovstep.model import (Z0, abcd_from_s, coil_impedance, s_from_abcd,  # noqa: E402
+                           series_abcd, wire_impedance)
 from rovstep.phase import N_CODES, state_figures  # noqa: E402
+from rovstep.touchstone import default_grid  # noqa: E402
+from rovstep.wrdata import read_sweep_table  # noqa: E402
 
-Z0 = 50.0
-OMEGA_Q = 2 * math.pi * 32e9 / 15
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ss_bcs_cold")
 COILS = ("l0", "l1", "l2", "l3", "l4", "l5")
 #: Wiring in series with each line coil, as in cells/rovphase.spice.
@@ -24,63 +25,33 @@ WIRES = {"l0": 7.4e-12, "l1": 17.3e-12, "l2": 12.2e-12, "l3": 13.5e-12, "l4": 23
 #: Sections in line order: (columns of sections_N.txt, control bit).
 SECTIONS = (("S_1_1 S_2_1 S_1_2 S_2_2", 1), ("S_3_3 S_4_3 S_3_4 S_4_4", 4),
             ("S_5_5", 0), ("S_6_6 S_7_6 S_6_7 S_7_7", 3), ("S_8_8 S_9_8 S_8_9 S_9_9", 2))
+#: Every vector that phase_sections.sp writes, in its order.
+VECTORS = tuple(name for names, _ in SECTIONS for name in names.split())
 
 
 def read_sections(folder: Path):
     """{state: [section S, each (n_freq, 2, 2) or (n_freq,) for the shunt]} and the grid."""
     out = {}
     for state in (0, 1):
-        path = folder / f"sections_{state}.txt"
-        columns = path.read_text().splitlines()[0].split()[1:]
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-        if data.shape[1] != len(columns) + 1 or data.shape[0] != 21:
-            raise SystemExit(f"{path}: {data.shape} does not match its {len(columns)} columns")
-        freqs = data[:, 0]
-        values = [data[:, i] for i in range(1, len(columns) + 1)]
-        complex_of = {}
-        for k in range(0, len(columns), 2):
-            complex_of[columns[k]] = values[k] + 1j * values[k + 1]
+        table = read_sweep_table(folder / f"sections_{state}.txt", VECTORS)
+        if len(table.freqs) != len(default_grid()) or not np.allclose(table.freqs, default_grid(),
+                                                                      rtol=1e-9):
+            raise SystemExit(f"{table.path}: frequencies differ from the 31-33 GHz grid of 21 points")
         sections = []
         for names, _ in SECTIONS:
             names = names.split()
             if len(names) == 1:
-                sections.append(complex_of[names[0]])
+                sections.append(table.vectors[names[0]])
             else:
-                s = np.empty((len(freqs), 2, 2), dtype=complex)
-                s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = (complex_of[n] for n in names)
+                s = np.empty((len(table.freqs), 2, 2), dtype=complex)
+                s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = (table.vectors[n] for n in names)
                 sections.append(s)
         out[state] = sections
-    return freqs, out
-
-
-def abcd_of_s(s):
-    s11, s21, s12, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]
-    a = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21)
-    b = Z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)
-    c = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * Z0)
-    d = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)
-    return np.stack([np.stack([a, b], -1), np.stack([c, d], -1)], -2)
-
-
-def s_of_abcd(m):
-    a, b, c, d = m[:, 0, 0], m[:, 0, 1], m[:, 1, 0], m[:, 1, 1]
-    den = a + b / Z0 + c * Z0 + d
-    s = np.empty_like(m)
-    s[:, 0, 0] = (a + b / Z0 - c * Z0 - d) / den
-    s[:, 0, 1] = 2 * (a * d - b * c) / den
-    s[:, 1, 0] = 2 / den
-    s[:, 1, 1] = (-a + b / Z0 - c * Z0 + d) / den
-    return s
-
-
-def series(z):
-    m = np.zeros((len(z), 2, 2), dtype=complex)
-    m[:, 0, 0] = m[:, 1, 1] = 1
-    m[:, 0, 1] = z
-    return m
+    return table.freqs, out
 
 
 def shunt(y):
+    """ABCD of a shunt admittance ``y`` (one per frequency)."""
     m = np.zeros((len(y), 2, 2), dtype=complex)
     m[:, 0, 0] = m[:, 1, 1] = 1
     m[:, 1, 0] = y
@@ -88,7 +59,8 @@ def shunt(y):
 
 
 def coil(freqs, value, wire):
-    return series(2j * math.pi * freqs * (value + wire) + OMEGA_Q * value)
+    """ABCD of one line coil of Q 15 with its wiring in series."""
+    return series_abcd(coil_impedance(value, freqs) + wire_impedance(wire, freqs))
 
 
 def cascade(freqs, sections, values):
@@ -102,13 +74,13 @@ def cascade(freqs, sections, values):
                 # one port at the node, joined to the line as a shunt
                 blocks[state].append(shunt((1 - s) / (1 + s) / Z0))
             else:
-                blocks[state].append(abcd_of_s(s))
+                blocks[state].append(abcd_from_s(s))
     out = []
     for code in range(N_CODES):
         m = coils[0]
         for k, (_, bit) in enumerate(SECTIONS):
             m = m @ blocks[(code >> bit) & 1][k] @ coils[k + 1]
-        out.append(s_of_abcd(m))
+        out.append(s_from_abcd(m))
     return np.stack(out)
 
 
