@@ -203,6 +203,17 @@ phase-coils: setup netlists
 	rm -rf build/phase/coils
 	{ echo "$$ $(PHASE_COILS_COMMAND)"; $(PHASE_COILS_COMMAND); } > runs/phase/coils.txt
 
+# rovphase's shortest benches (sparams, pd) at the five corners and at the
+# crossings that they leave out, kept under runs/phase with their commands.
+# Not run in CI. A missed row is recorded with its exit status.
+.PHONY: phase-crossings
+PHASE_CROSSINGS := ss_bcs_hot,ff_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lowv_hot_bcs,ff_lowv_hot_wcs,sf_bcs_cold,sf_wcs_hot,fs_bcs_cold,fs_wcs_hot
+PHASE_CROSSINGS_SCHEMATIC := signoff sim signoff/crossings/phase_crossings.toml sparams pd --corner $(CORNERS),$(PHASE_CROSSINGS) --schematic --samples 0 -j 8 --out build/phase/crossings/schematic
+phase-crossings: setup netlists
+	@mkdir -p runs/phase
+	rm -rf build/phase/crossings
+	-{ echo "$$ $(PHASE_CROSSINGS_SCHEMATIC)"; $(PHASE_CROSSINGS_SCHEMATIC); echo "exit status $$?"; } > runs/phase/crossings_schematic.txt
+
 datasheet: setup
 	python3 tools/datasheet.py --run $(SIGNOFF_RUN) --uncorrected build/datasheet/uncorrected \
 	    --yield-records runs/yield --out doc/img
