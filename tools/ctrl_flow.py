@@ -7,17 +7,22 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from rovstep.stall import StallError, run_step  # noqa: E402
+
 CONFIG = ROOT / "flow" / "rovstep_ctrl" / "config.mk"
 SDC = ROOT / "flow" / "rovstep_ctrl" / "constraint.sdc"
 FOLDER_VARIABLE = "SIGNOFF_DIR"
 CORES = 2
 CORNERS = ("slow", "fast")
-FLOW_FOLDERS = ("logs", "objects", "reports", "results", "sta", "drc", "tmp")
+FLOW_FOLDERS = ("logs", "objects", "reports", "results", "sta", "drc")
+STEPS = ("synth", "floorplan", "place", "cts", "route", "finish", "drc")
 SETTINGS = ("DESIGN_NAME", "RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "TECH_LEF", "SC_LEF",
             "PLACE_SITE", "KLAYOUT_DRC_FILE", "CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES")
 
@@ -384,27 +389,54 @@ def timing(values, corner, engine, folder, env):
     return figures
 
 
-def build(folder):
+def tool_env():
+    """Our environment less a calling make's job server, which would run the flow's steps at once."""
+    return {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
+def run_flow(folder, steps=STEPS):
+    """Run the stock flow's steps in folder; return its settings and the reruns that stalls took."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name an OpenROAD flow")
     tools = {name: tool(name) for name in ("make", "openroad", "yosys", "klayout")}
-    engine = shutil.which("sta") or tools["openroad"]
-
     folder.mkdir(parents=True, exist_ok=True)
     for name in FLOW_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
-    (folder / "tmp").mkdir()
+
     # We run make in the run folder with -f, not with -C $FLOW_HOME, so that whatever a
     # step leaves in its current folder (the final report clears a .totCap file there)
-    # stays ours. A calling make's job server would otherwise run steps at once.
-    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    env["TMPDIR"] = str(folder / "tmp")
-    command = make_command(flow_home, folder, tools)
-    values = settings(command, folder, env)
+    # stays ours.
+    env = tool_env()
+    # Yosys's ABC stalls for good where TERM is unset and TMPDIR is long (36
+    # characters did, 30 did not), so the flow gets a short folder of its own.
+    env["TMPDIR"] = tempfile.mkdtemp(prefix="flow", dir="/tmp")
+    try:
+        command = make_command(flow_home, folder, tools)
+        values = settings(command, folder, env)
+        reruns = 0
+        for step in steps:
+            log = folder / f"flow_{step}.log"
+            try:
+                code, taken = run_step(command + [step], log, folder, env, f"the flow's {step} step",
+                                       watch=[Path(values["LOG_DIR"])])
+            except StallError as exc:
+                raise FlowError(str(exc)) from None
+            reruns += taken
+            if code:
+                tail = "\n".join(log.read_text(errors="replace").splitlines()[-30:])
+                raise FlowError(f"the flow's {step} step failed with status {code} (log {log}):\n{tail}")
+    finally:
+        shutil.rmtree(env["TMPDIR"], ignore_errors=True)
+    return values, reruns
 
+
+def build(folder):
+    tools = {name: tool(name) for name in ("openroad", "klayout")}
+    engine = shutil.which("sta") or tools["openroad"]
     start = time.monotonic()
-    run(command + ["finish", "drc"], folder / "flow.log", folder, env, "the flow")
+    values, reruns = run_flow(folder)
+    env = tool_env()
     results, reports = Path(values["RESULTS_DIR"]), Path(values["REPORTS_DIR"])
     gds = existing(results / "6_final.gds", "the final GDS")
     figures = route_violations(values)
@@ -435,6 +467,7 @@ def build(folder):
                 raise FlowError(f"{name} differs between corners")
         figures.update(measured)
     figures["run_time_s"] = time.monotonic() - start
+    figures["flow_reruns"] = reruns
     return figures
 
 
@@ -443,7 +476,7 @@ ORDER = (
     "setup_slack_fast_ns", "hold_slack_fast_ns", "pulse_width_slack_fast_ns", "electrical_violations_fast",
     "route_violations", "antenna_violations", "drc_violations", "drc_density_violations",
     "cell_count", "cell_area_um2", "die_width_um", "die_height_um", "die_area_um2",
-    "core_width_um", "core_height_um", "core_area_um2",
+    "core_width_um", "core_height_um", "core_area_um2", "flow_reruns",
 )
 
 
