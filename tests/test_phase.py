@@ -8,7 +8,8 @@ import skrf
 
 from rovstep import BenchError, RovstepError, TouchstoneError
 from rovstep.benches import (PHASE_SLOT_S, PHASE_STATES_CODES, PHASE_WINDOW_S, PD_SLOT_S,
-                             pd_figures, phase_states_figures, wakeup_figures)
+                             pd_figures, phase_states_figures, slot_dip_db, wakeup_figures)
+from rovstep.envelope import Envelope
 from rovstep.phase import N_CODES, phase_figures
 from rovstep.touchstone import read_state_set
 from synthetic import (F_CARRIER, GRID_HZ, carrier, db_to_mag, ideal_phase_states, shift_s21,
@@ -16,6 +17,7 @@ from synthetic import (F_CARRIER, GRID_HZ, carrier, db_to_mag, ideal_phase_state
 
 I32 = 10  # index of 32 GHz on the grid
 NS = 1e-9
+GHZ = 1e9
 
 
 def networks(states, order=range(N_CODES)):
@@ -160,7 +162,8 @@ def test_cli_reads_a_phase_set(tmp_path, cli):
 
 
 def stepped_record(slot_phases_deg, slot_db, slot_s, settle_s=1.5 * NS):
-    """A carrier that holds each slot's phase and level after a wrong one for ``settle_s``."""
+    """A carrier that holds each slot's phase and level after a wrong one (40 deg off, 6 dB low)
+    for ``settle_s``, one time or one per slot."""
     slots = len(slot_phases_deg)
     t = uniform_time(slots * slot_s, samples_per_cycle=16)
     # a sample on a slot boundary still belongs to the slot it ends
@@ -168,7 +171,7 @@ def stepped_record(slot_phases_deg, slot_db, slot_s, settle_s=1.5 * NS):
     into = t - slot * slot_s
     phase = np.deg2rad(np.asarray(slot_phases_deg, dtype=float)[slot])
     amp = 0.08 * db_to_mag(np.asarray(slot_db, dtype=float)[slot])
-    wrong = into < settle_s
+    wrong = into < np.broadcast_to(np.asarray(settle_s, dtype=float), (slots,))[slot]
     phase = np.where(wrong, phase + 0.7, phase)
     amp = np.where(wrong, 0.5 * amp, amp)
     return t, carrier(t, amp, phase)
@@ -209,6 +212,41 @@ def test_function_run_wraps_the_slot_phase():
     phases = ideal_slot_phases(codes, offset_deg=178.0)
     t, v = stepped_record(phases, [0.0] * len(codes), PHASE_SLOT_S)
     assert dict(phase_states_figures(t, v))["rms_phase_err_deg"] == pytest.approx(0, abs=1e-6)
+
+
+def test_function_run_settling_and_dip():
+    codes = PHASE_STATES_CODES + (31,)
+    settle = [1.0 * NS] * len(codes)
+    settle[0] = 4.5 * NS      # the first slot starts the run and is no change
+    settle[9] = 3.125 * NS    # code 21, 100 carrier cycles
+    t, v = stepped_record(ideal_slot_phases(codes), [0.0] * len(codes), PHASE_SLOT_S, settle)
+    f = dict(phase_states_figures(t, v))
+    assert f["settle_ns"] == pytest.approx(3.125, abs=1e-6)
+    assert f["settle_slot"] == 9
+    # the first cycle of each slot also mixes in the last sample of the slot before
+    assert 20 * math.log10(2) - 1e-6 <= f["dip_db"] < 9.0
+    wide = dict(phase_states_figures(t, v, settle_db=7.0, settle_deg=45.0))
+    assert wide["settle_ns"] <= 0.03125 + 1e-6  # the first cycle of a slot at most
+
+
+def test_slot_dip_against_the_slot_level():
+    period = 1 / (32 * GHZ)
+    t_end = period * np.arange(1, 321)
+    amp = np.full(320, 0.1 + 0j)
+    amp[163] = 0.025           # slot 1, a quarter of its level
+    amp[10] = 0.001            # slot 0 is not looked at
+    envelope = Envelope(32 * GHZ, t_end, amp)
+    level = envelope.level(9 * NS, 10 * NS)
+    assert slot_dip_db(envelope, 1, 5 * NS, level) == pytest.approx(20 * math.log10(4), abs=1e-9)
+
+
+def test_function_run_slot_that_never_settles_fails():
+    codes = PHASE_STATES_CODES + (31,)
+    settle = [1.0 * NS] * len(codes)
+    settle[4] = PHASE_SLOT_S - 0.5 * NS
+    t, v = stepped_record(ideal_slot_phases(codes), [0.0] * len(codes), PHASE_SLOT_S, settle)
+    with pytest.raises(BenchError, match="slot 4 does not settle"):
+        phase_states_figures(t, v)
 
 
 def test_function_run_with_the_wrong_slot_length_fails():

@@ -163,7 +163,8 @@ PHASE_PD_CODE = phase.N_CODES - 1
 
 def phase_states_figures(
     t, v, *, codes=PHASE_STATES_CODES, slot_s: float = PHASE_SLOT_S,
-    window_s: float = PHASE_WINDOW_S, carrier_hz: float = 32 * GHZ, source: str = "states record",
+    window_s: float = PHASE_WINDOW_S, carrier_hz: float = 32 * GHZ, settle_db: float = 0.2,
+    settle_deg: float = 2.0, source: str = "states record",
 ) -> Figures:
     """Return the figures of the rovphase function run.
 
@@ -177,8 +178,12 @@ def phase_states_figures(
     Figures: ``rms_phase_err_deg`` (RMS over those errors), ``pd_error_deg``
     (the power-down slot's error, unsigned), ``worst_slot_err_deg`` (the error
     of largest magnitude, signed), ``rms_amp_err_db`` (RMS of every slot's
-    level less the mean level of the slots) and ``pd_error_db`` (distance of
-    the power-down level from that of the code 31 slot, when the run holds one).
+    level less the mean level of the slots), ``pd_error_db`` (distance of
+    the power-down level from that of the code 31 slot, when the run holds one),
+    ``settle_ns`` (the longest time from a slot's start, where its code
+    changes, to its last cycle outside ``settle_deg`` and ``settle_db`` of the
+    slot's own level), ``settle_slot`` (that slot) and ``dip_db`` (the deepest
+    cycle below its slot's level after a change).
     """
     t = np.asarray(t, dtype=float)
     codes = tuple(int(code) for code in codes)
@@ -201,7 +206,37 @@ def phase_states_figures(
     ]
     if PHASE_PD_CODE in codes:
         figures.append(("pd_error_db", float(abs(db[-1] - db[codes.index(PHASE_PD_CODE)]))))
+    settle = [slot_settling(envelope, k, slot_s, levels[k], settle_db, settle_deg, source)
+              for k in range(1, len(ideal))]
+    slowest = int(np.argmax(settle))
+    dips = [slot_dip_db(envelope, k, slot_s, levels[k]) for k in range(1, len(ideal))]
+    figures += [("settle_ns", settle[slowest] / NS), ("settle_slot", slowest + 1),
+                ("dip_db", float(max(dips)))]
     return figures
+
+
+def _slot_cycles(envelope: Envelope, k: int, slot_s: float) -> Envelope:
+    """The whole carrier cycles of slot ``k`` alone."""
+    tol = 1e-6 * envelope.period
+    inside = (envelope.t_start >= k * slot_s - tol) & (envelope.t_end <= (k + 1) * slot_s + tol)
+    return Envelope(envelope.freq_hz, envelope.t_end[inside], envelope.amp[inside])
+
+
+def slot_settling(envelope: Envelope, k: int, slot_s: float, final: Level, tol_db: float,
+                  tol_deg: float, source: str) -> float:
+    """Seconds from slot ``k``'s start to its last cycle outside the bands around ``final``."""
+    try:
+        return _slot_cycles(envelope, k, slot_s).settling_time(
+            k * slot_s, final.db, tol_db, final_phase_deg=final.phase_deg, tol_deg=tol_deg)
+    except EnvelopeError as exc:
+        raise BenchError(f"{source}: slot {k} does not settle within its own slot: {exc}") from exc
+
+
+def slot_dip_db(envelope: Envelope, k: int, slot_s: float, final: Level) -> float:
+    """How far the weakest cycle of slot ``k`` lies below ``final``, in dB."""
+    cycles = _slot_cycles(envelope, k, slot_s)
+    with np.errstate(divide="ignore"):
+        return float(final.db - 20 * np.log10(np.min(np.abs(cycles.amp))))
 
 
 def run_phase_states(folder: PathLike, **options) -> Figures:
