@@ -672,6 +672,32 @@ set at 0.05 dB, failed that corner although the creep lies inside the 0.2 dB
 band. The bound is now half the band, and the post-processing of the kept
 runs was repeated (runs/serial/post.txt).
 
+The flow stalled in synthesis without a terminal
+-----------------------------------------------
+
+CI runs without TERM, and there the ctrl_flow bench stalled in Yosys's first
+ABC pass and was ended by signoff after 30 minutes, leaving nine rows without
+a value. ABC had written its result, then Yosys waited on its pipe and ABC on
+its input, both at no CPU. The flow script had set TMPDIR to its run folder's
+own tmp, about 85 characters into the sign-off run folder, so ABC echoed a
+long ``source`` line for its script. The same synthesis of rovstep_ctrl by
+hand without TERM stalled with TMPDIR 36, 40, 42, 45 and 85 characters long
+and finished with 14 and 30 (``timeout 60 yosys ... abc -liberty ...``,
+not kept). With TERM set it always finished.
+
+Fix: tools/ctrl_flow.py gives the flow a fresh folder under /tmp (17
+characters) and removes it afterwards, and runs the flow step by step
+(synth, floorplan, place, cts, route, finish, drc). Each step runs under a
+guard (python/rovstep/stall.py) that ends it when its processes take no CPU
+and its logs do not grow over 24 polls 5 s apart, and starts it again, at most
+twice. The bench prints the reruns as flow_reruns. tests/test_stall.py runs
+the synthesis step without TERM from a run folder 130 characters deep, and
+the guard on a step that stalls once (rerun, pass) and on one that always
+stalls (a clear error). A copy of the script that still used the run folder's
+tmp, with the guard at 6 polls, stalled three times in that synthesis step and
+failed with the guard's error after 106 s. The whole flow then ran through
+`signoff sim signoff/rovstep.toml ctrl_flow` without TERM with no rerun.
+
 The phase shifter
 -----------------
 
