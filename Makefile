@@ -214,6 +214,21 @@ phase-crossings: setup netlists
 	rm -rf build/phase/crossings
 	-{ echo "$$ $(PHASE_CROSSINGS_SCHEMATIC)"; $(PHASE_CROSSINGS_SCHEMATIC); echo "exit status $$?"; } > runs/phase/crossings_schematic.txt
 
+# Every transient bench of both macros at tt, at the sign-off reltol of 1e-3
+# and again at 1e-4, kept under runs/convergence with the commands.
+.PHONY: convergence
+STEP_TRANSIENTS := states wakeup wakeup_ac idle p1db carry carry_major serial
+PHASE_TRANSIENTS := states pd wakeup idle p1db
+convergence: setup netlists ctrl extracted
+	@mkdir -p runs/convergence
+	rm -rf build/convergence
+	{ for reltol in 1e-3 1e-4; do \
+	    command="signoff sim signoff/rovstep.toml $(STEP_TRANSIENTS) --corner tt -D reltol=$$reltol -j 8 --out build/convergence/rovstep_$$reltol"; \
+	    echo "$$ $$command"; $$command || exit 1; \
+	    command="signoff sim signoff/rovphase.toml $(PHASE_TRANSIENTS) --corner tt -D reltol=$$reltol -j 8 --out build/convergence/rovphase_$$reltol"; \
+	    echo "$$ $$command"; $$command || exit 1; \
+	done; } > runs/convergence/tt.txt
+
 datasheet: setup
 	python3 tools/datasheet.py --run $(SIGNOFF_RUN) --uncorrected build/datasheet/uncorrected \
 	    --yield-records runs/yield --out doc/img
