@@ -217,7 +217,7 @@ phase-crossings: setup netlists
 # Every transient bench of both macros at tt, at the sign-off reltol of 1e-3
 # and again at 1e-4, kept under runs/convergence with the commands.
 .PHONY: convergence
-STEP_TRANSIENTS := states wakeup wakeup_ac idle p1db carry carry_major serial
+STEP_TRANSIENTS := states wakeup wakeup_ac idle p1db carry_major serial
 PHASE_TRANSIENTS := states pd wakeup idle p1db
 convergence: setup netlists ctrl extracted
 	@mkdir -p runs/convergence

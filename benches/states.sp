@@ -1,4 +1,4 @@
-rovstep states, 32 GHz carrier through the 16 codes and power-down
+rovstep states, 32 GHz carrier through the 16 codes, the major carries and power-down
 
 .include ../cells/rovstep.spice
 .include ../cells/coil_q15.spice
@@ -14,15 +14,24 @@ rload rf_out 0 50
 
 xdut rf_in rf_out d0 d1 d2 d3 pd vdd 0 rovstep
 
-* control, 8 ns per slot
-* Slots 0 to 15 step through the codes. Slot 16 asserts pd over 0000 and slot 17 over 0101,
-* so d2 needs a PWL while the other bits repeat.
-vd0 d0_in 0 pulse(0 {vdd} 8n 50p 50p 7.95n 16n)
-vd1 d1_in 0 pulse(0 {vdd} 16n 50p 50p 15.95n 32n)
-vd2 d2_in 0 pwl(0 0 32n 0 32.05n {vdd} 64n {vdd} 64.05n 0 96n 0 96.05n {vdd}
-+ 128n {vdd} 128.05n 0 136n 0 136.05n {vdd})
-vd3 d3_in 0 pwl(0 0 64n 0 64.05n {vdd} 128n {vdd} 128.05n 0)
-vpd pd_in 0 pwl(0 0 128n 0 128.05n {vdd})
+* control, 6 ns per slot
+* Codes 0 15 0 1 2 1 3 4 3 5 6 7 8 7 9 10 11 12 11 13 14, the order of STATES_CODES in
+* python/rovstep/benches.py: every code once, and each major carry both ways. Slot 21
+* asserts pd over 0000 and slot 22 over 0101.
+vd0 d0_in 0 pwl(0 0 6n 0 6.05n {vdd} 12n {vdd} 12.05n 0 18n 0 18.05n {vdd} 24n {vdd} 24.05n 0 30n
++ 0 30.05n {vdd} 42n {vdd} 42.05n 0 48n 0 48.05n {vdd} 60n {vdd} 60.05n 0 66n 0 66.05n {vdd} 72n
++ {vdd} 72.05n 0 78n 0 78.05n {vdd} 90n {vdd} 90.05n 0 96n 0 96.05n {vdd} 102n {vdd} 102.05n 0 108n
++ 0 108.05n {vdd} 120n {vdd} 120.05n 0 132n 0 132.05n {vdd})
+vd1 d1_in 0 pwl(0 0 6n 0 6.05n {vdd} 12n {vdd} 12.05n 0 24n 0 24.05n {vdd} 30n {vdd} 30.05n 0 36n
++ 0 36.05n {vdd} 42n {vdd} 42.05n 0 48n 0 48.05n {vdd} 54n {vdd} 54.05n 0 60n 0 60.05n {vdd} 72n
++ {vdd} 72.05n 0 78n 0 78.05n {vdd} 84n {vdd} 84.05n 0 90n 0 90.05n {vdd} 102n {vdd} 102.05n 0 108n
++ 0 108.05n {vdd} 114n {vdd} 114.05n 0 120n 0 120.05n {vdd} 126n {vdd} 126.05n 0)
+vd2 d2_in 0 pwl(0 0 6n 0 6.05n {vdd} 12n {vdd} 12.05n 0 42n 0 42.05n {vdd} 48n {vdd} 48.05n 0 54n
++ 0 54.05n {vdd} 72n {vdd} 72.05n 0 78n 0 78.05n {vdd} 84n {vdd} 84.05n 0 102n 0 102.05n {vdd} 108n
++ {vdd} 108.05n 0 114n 0 114.05n {vdd} 126n {vdd} 126.05n 0 132n 0 132.05n {vdd})
+vd3 d3_in 0 pwl(0 0 6n 0 6.05n {vdd} 12n {vdd} 12.05n 0 72n 0 72.05n {vdd} 78n {vdd} 78.05n 0 84n
++ 0 84.05n {vdd} 126n {vdd} 126.05n 0)
+vpd pd_in 0 pwl(0 0 126n 0 126.05n {vdd})
 xbuf0 d0 d0_in vdd_buf 0 sg13g2_buf_1
 xbuf1 d1 d1_in vdd_buf 0 sg13g2_buf_1
 xbuf2 d2 d2_in vdd_buf 0 sg13g2_buf_1
@@ -30,7 +39,7 @@ xbuf3 d3 d3_in vdd_buf 0 sg13g2_buf_1
 xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
 
 .save v(rf_out)
-.tran 0.5p 144n 0 1p
+.tran 0.5p 138n 0 1p
 
 .control
 run

@@ -672,6 +672,71 @@ set at 0.05 dB, failed that corner although the creep lies inside the 0.2 dB
 band. The bound is now half the band, and the post-processing of the kept
 runs was repeated (runs/serial/post.txt).
 
+CI past its aim with two macros
+-------------------------------
+
+CI on a clean clone of a28e1dd took 41 min 7 s, most of it transients:
+rovstep's states run took up to 1020 s a corner (ss_hot) and its carry run
+up to 565 s, and rovphase's function run up to 432 s, with eight runs at
+once. Two changes cut that without touching a row.
+
+The transients now run at reltol 1e-3 in place of 1e-4 (gear both). One
+states run of each macro at tt, three to six other runs beside it, took
+418 s against 240 s for rovstep (0.06795 against 0.06908 dB) and 234 s
+against 126 s for rovphase (0.790 against 0.842 deg, settling 2.56 ns both),
+by hand with ``signoff sim ... -D reltol=1e-3``. A maximum step of 2 ps
+instead of 1 ps would have halved the time again, but moved rovstep's
+figure from 0.069 to 0.086 dB and its power-down error from 0.023 to
+0.003 dB, so the step stays at 1 ps. ``make convergence`` reruns every
+transient bench of both macros at tt at both tolerances (runs/convergence).
+
+The carry run is merged into the states run. The states run now steps
+through 0 15 0 1 2 1 3 4 3 5 6 7 8 7 9 10 11 12 11 13 14 and power-down over
+0000 and 0101, 6 ns a slot with the level over the last 1 ns as the carry
+run had it: every code once (judged in its first slot, as before) and every
+major carry both ways. It is 138 ns long against 144 ns for the old states
+run and 90 ns for the carry run. On the extracted core at the five corners
+(``signoff sim signoff/rovstep.toml states``, reltol 1e-3, three at a time)
+it took 239 to 289 s a corner and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - function, before (dB)
+     - function, after (dB)
+     - carry_rise, before (dB)
+     - carry_rise, after (dB)
+   * - tt
+     - 0.0680
+     - 0.0694
+     - 0.0055
+     - 0.0118
+   * - ss_hot
+     - 0.1214
+     - 0.1152
+     - 0.0048
+     - 0.0115
+   * - ff_cold
+     - 0.2732
+     - 0.2765
+     - 0.0187
+     - 0.0128
+   * - ss_cold
+     - 0.1819
+     - 0.1840
+     - 0.0095
+     - 0.0134
+   * - ss_bcs_cold
+     - 0.3130
+     - 0.3158
+     - 0.0055
+     - 0.0124
+
+The before figures are those of the CI run of 7937b97 (runs/signoff). The
+largest rise is now the 0 to 15 change at four corners, where the carry run
+had it elsewhere: the two runs join their carries through other codes.
+
 The flow stalled in synthesis without a terminal
 -----------------------------------------------
 

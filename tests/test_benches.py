@@ -5,6 +5,9 @@ import math
 import numpy as np
 import pytest
 
+from rovstep import BenchError
+from rovstep.benches import STATES_CODES, states_figures
+from rovstep.wrdata import read_table
 from synthetic import F_CARRIER, carrier, uniform_time, write_table
 
 NS = 1e-9
@@ -21,32 +24,49 @@ def slot_of_samples(n_samples, per_slot, slots):
     return np.clip((i + per_slot - 1) // per_slot - 1, 0, slots - 1)
 
 
-def write_states(folder, attenuation_db, slot_ns=8.0, settle_ns=4.0, slots=18):
-    """states.txt: slot k holds attenuation_db[k] below 0.25 V after a wrong level for settle_ns."""
+def write_states(folder, attenuation_db, slot_ns=6.0, settle_ns=3.0, slots=len(STATES_CODES) + 2,
+                 bumps=()):
+    """states.txt: slot k settles from the level before it to attenuation_db[k] below 0.25 V with a
+    time constant of a tenth of settle_ns, and is exact after settle_ns. bumps maps a slot to a rise
+    in dB above the higher of its two levels, held from 0.2 to 0.4 ns after the change."""
     folder.mkdir(exist_ok=True)
     per_slot = round(slot_ns * NS * F_CARRIER * 16)
     t = uniform_time(slots * slot_ns * NS, samples_per_cycle=16)
     slot = slot_of_samples(len(t), per_slot, slots)
     into_ns = (np.arange(len(t)) - slot * per_slot) * (slot_ns / per_slot)
-    amp = 0.25 * 10 ** (-np.asarray(attenuation_db)[slot] / 20)
-    amp = np.where(into_ns < settle_ns, 1.7 * amp + 0.05, amp)  # transient at the slot start
-    phase = np.deg2rad(-35 - 3.0 * slot)
-    return write_table(folder / "states.txt", ["time", "v(rf_out)"], [t, carrier(t, amp, phase)])
+    levels = 0.25 * 10 ** (-np.asarray(attenuation_db, dtype=float) / 20)
+    target, before = levels[slot], levels[np.maximum(slot - 1, 0)]
+    amp = np.where(into_ns < settle_ns,
+                   target + (before - target) * np.exp(-into_ns / (settle_ns / 10)), target)
+    for bumped, rise_db in dict(bumps).items():
+        top = max(levels[bumped - 1], levels[bumped]) * 10 ** (rise_db / 20)
+        amp = np.where((slot == bumped) & (into_ns >= 0.2) & (into_ns <= 0.4), top, amp)
+    return write_table(folder / "states.txt", ["time", "v(rf_out)"], [t, carrier(t, amp, 0.6)])
 
 
 def nominal_attenuation():
-    """Slots 0 to 15: codes 0 to 15; slot 16: power-down over 0000; slot 17: over 0101."""
-    return np.concatenate((0.5 * np.arange(16), [PD_DB, PD_DB]))
+    """The slots of STATES_CODES, then power-down over 0000 and over 0101."""
+    return np.concatenate((0.5 * np.array(STATES_CODES, dtype=float), [PD_DB, PD_DB]))
+
+
+def first_slot(code):
+    return STATES_CODES.index(code)
+
+
+PD_SLOTS = (len(STATES_CODES), len(STATES_CODES) + 1)
+CARRY_NAMES = ["carry_rise_db", "carry_rise_from_code", "carry_rise_to_code", "carry_settling_ns",
+               "carry_video_mv"]
 
 
 def test_states_one_slot_off(cli, tmp_path):
     attenuation = nominal_attenuation()
-    attenuation[6] += 0.2
+    attenuation[first_slot(6)] += 0.2
+    attenuation[2] += 0.3  # code 0 again, after 15: judged as a carry only
     write_states(tmp_path, attenuation)
     result = cli("states", tmp_path)
     assert result.status == 0, result.err
     figures = result.figures
-    assert list(figures) == ["rms_amp_err_db", "pd_error_db", "worst_state_err_db"]
+    assert list(figures) == ["rms_amp_err_db", "pd_error_db", "worst_state_err_db"] + CARRY_NAMES
     assert figures["rms_amp_err_db"] == pytest.approx(math.sqrt(0.04 / 17), abs=1e-6)
     assert figures["pd_error_db"] == pytest.approx(0.0, abs=1e-6)
     assert figures["worst_state_err_db"] == pytest.approx(0.2, abs=1e-6)
@@ -54,10 +74,10 @@ def test_states_one_slot_off(cli, tmp_path):
 
 def test_states_power_down_errors(cli, tmp_path):
     attenuation = nominal_attenuation()
-    attenuation[3] += 0.2
-    attenuation[17] -= 0.3  # power-down over code 0101 attenuates 7.2 dB
-    attenuation[16] += 0.1  # power-down over code 0000 attenuates 7.6 dB
-    attenuation[15] += 0.1  # code 15 attenuates 7.6 dB
+    attenuation[first_slot(3)] += 0.2
+    attenuation[PD_SLOTS[1]] -= 0.3  # power-down over code 0101 attenuates 7.2 dB
+    attenuation[PD_SLOTS[0]] += 0.1  # power-down over code 0000 attenuates 7.6 dB
+    attenuation[first_slot(15)] += 0.1  # code 15 attenuates 7.6 dB
     write_states(tmp_path, attenuation, slot_ns=3.0, settle_ns=1.0)
     result = cli("states", "--slot-ns", 3, "--window-ns", 1.5, tmp_path)
     assert result.status == 0, result.err
@@ -78,26 +98,51 @@ def test_states_reference_error_moves_every_slot(cli, tmp_path):
     assert result.figures["worst_state_err_db"] == pytest.approx(0.1, abs=1e-6)
 
 
-def test_states_window_too_long_sees_the_transient(cli, tmp_path):
+def test_states_window_too_long_sees_the_transient(tmp_path):
     write_states(tmp_path, nominal_attenuation(), slot_ns=3.0, settle_ns=1.0)
-    assert cli("states", "--slot-ns", 3, "--window-ns", 2, tmp_path).figures["rms_amp_err_db"] == (
-        pytest.approx(0.0, abs=1e-6))
-    whole_slot = cli("states", "--slot-ns", 3, "--window-ns", 3, tmp_path)
-    assert whole_slot.figures["rms_amp_err_db"] > 0.05
+    table = read_table(tmp_path / "states.txt", ("time", "v(rf_out)"))
+    good = dict(states_figures(table.time, table.column(1), slot_s=3 * NS, window_s=2 * NS))
+    assert good["rms_amp_err_db"] == pytest.approx(0.0, abs=1e-6)
+    whole = dict(states_figures(table.time, table.column(1), slot_s=3 * NS, window_s=3 * NS))
+    assert whole["rms_amp_err_db"] > 0.05
+
+
+@pytest.mark.parametrize(("slot", "before", "after"), [(12, 7, 8), (13, 8, 7), (1, 0, 15)])
+def test_states_carries_from_the_same_run(cli, tmp_path, slot, before, after):
+    write_states(tmp_path, nominal_attenuation(), bumps={slot: 0.8, 4: 0.5})
+    figures = cli("states", tmp_path).figures
+    assert figures["carry_rise_db"] == pytest.approx(0.8, abs=0.005)
+    assert (figures["carry_rise_from_code"], figures["carry_rise_to_code"]) == (before, after)
+    assert figures["rms_amp_err_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_states_clean_carries_rise_by_nothing(cli, tmp_path):
+    write_states(tmp_path, nominal_attenuation())
+    assert abs(cli("states", tmp_path).figures["carry_rise_db"]) < 0.02
+
+
+def test_states_codes_must_hold_every_code(tmp_path):
+    write_states(tmp_path, nominal_attenuation())
+    table = read_table(tmp_path / "states.txt", ("time", "v(rf_out)"))
+    codes = list(STATES_CODES)
+    codes[9] = 4  # no code 5
+    with pytest.raises(BenchError, match="every code 0 to 15"):
+        states_figures(table.time, table.column(1), codes=codes)
 
 
 def test_states_short_file_fails(cli, tmp_path):
-    write_states(tmp_path, nominal_attenuation()[:17], slot_ns=3.0, settle_ns=1.0, slots=17)
+    write_states(tmp_path, nominal_attenuation()[:-1], slot_ns=3.0, settle_ns=1.0,
+                 slots=len(STATES_CODES) + 1)
     result = cli("states", "--slot-ns", 3, "--window-ns", 1, tmp_path)
     assert result.status != 0 and result.out == ""
-    assert "states.txt" in result.err and "shorter than 18 slots" in result.err
+    assert "states.txt" in result.err and "shorter than 23 slots" in result.err
 
 
 def test_states_slot_length_mismatch_fails(cli, tmp_path):
     write_states(tmp_path, nominal_attenuation(), slot_ns=3.0, settle_ns=1.0)
     result = cli("states", "--slot-ns", 2, "--window-ns", 1, tmp_path)
     assert result.status != 0 and result.out == ""
-    assert "more than 18 slots" in result.err
+    assert "more than 23 slots" in result.err
 
 
 def test_states_missing_and_garbled_files_fail(cli, tmp_path):

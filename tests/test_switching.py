@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from rovstep import BenchError, TableError
-from rovstep.benches import STATES_SLOT_S
+from rovstep.benches import STATES_CODES, STATES_SLOT_S
 from rovstep.switching import code_changes, main, states_changes, worst
 from synthetic import F_CARRIER, carrier, uniform_time, write_table
 
@@ -63,12 +63,15 @@ def test_worst_change_in_either_order(codes):
 
 
 def test_states_record_from_a_folder(tmp_path):
-    codes = list(range(16))
-    t, v = stepped_record(codes, [0.3 * NS] * 16, slot_s=STATES_SLOT_S)
+    codes = list(STATES_CODES)
+    t, v = stepped_record(codes, [0.3 * NS] * len(codes), slot_s=STATES_SLOT_S)
     write_table(tmp_path / "states.txt", ["time", "v(rf_out)"], [t, v])
     changes = states_changes(tmp_path)
-    assert len(changes) == 15
-    assert worst(changes).settling_s == pytest.approx(expected_settling(0, 1, 0.3 * NS), abs=CYCLE)
+    assert [(change.before, change.after) for change in changes] == list(zip(codes, codes[1:]))
+    slowest = worst(changes)
+    # the 7.5 dB fall from 0 to 15 takes longest to enter the band
+    assert (slowest.before, slowest.after) == (0, 15)
+    assert slowest.settling_s == pytest.approx(expected_settling(0, 15, 0.3 * NS), abs=CYCLE)
 
 
 def test_unsettled_slot_is_an_error():

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from rovstep import carry, metrics, switching  # noqa: E402
-from rovstep.benches import GHZ, NS, STATES_SLOT_S, power_steps, release_time  # noqa: E402
+from rovstep.benches import (GHZ, NS, STATES_CODES, STATES_SLOT_S, STATES_WINDOW_S,  # noqa: E402
+                             power_steps, release_time)
 from rovstep.envelope import demodulate, without_baseband  # noqa: E402
 from rovstep.touchstone import read_state_set  # noqa: E402
 from rovstep.wrdata import read_table  # noqa: E402
@@ -23,6 +24,8 @@ CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ss_bcs_cold")
 COLOURS = {"tt": "k", "ss_hot": "tab:red", "ff_cold": "tab:blue", "ss_cold": "tab:purple",
            "ss_bcs_cold": "tab:orange"}
 CARRIER = 32 * GHZ
+#: Slot of the states run that the code 7 to 8 change starts; code 8 to 7 follows it.
+MAJOR_SLOT = STATES_CODES.index(8)
 DPI = 90
 SIGNOFF = "extracted core, signoff run signoff/rovstep.toml"
 
@@ -168,8 +171,8 @@ def plot_switching(run, out):
         summary[corner] = switching.worst(changes)
         table = read_table(folder / "states.txt", ("time", "v(rf_out)"))
         envelope, level = envelope_db(table)
-        change = 8 * slot
-        final = envelope.level(change + slot - 2 * NS, change + slot).db
+        change = MAJOR_SLOT * slot
+        final = envelope.level(change + slot - STATES_WINDOW_S, change + slot).db
         near = (envelope.t_end > change - 1 * NS) & (envelope.t_end < change + 4 * NS)
         axis.plot((envelope.t_end[near] - change) / NS, level[near] - final, color=COLOURS[corner],
                   lw=0.9, label=corner)
@@ -183,17 +186,18 @@ def plot_switching(run, out):
     return summary
 
 
-# the 7 to 8 carry both ways in the carry run, against the higher of the two codes' levels
+# the 7 to 8 carry both ways in the states run, against the higher of the two codes' levels
 def plot_carry(run, out):
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), sharey=True)
     slot, window = carry.SLOT_S, carry.WINDOW_S
     summary = {}
     for corner in CORNERS:
-        table = read_table(run / "carry" / corner / "carry.txt", ("time", "v(rf_out)"))
-        summary[corner] = carry.largest(carry.code_rises(table.time, table.column(1)))
-        envelope = demodulate(table.time, without_baseband(table.time, table.column(1), CARRIER), CARRIER)
+        table = read_table(run / "states" / corner / "states.txt", ("time", "v(rf_out)"))
+        time, v = carry.code_slots(table.time, table.column(1))
+        summary[corner] = carry.largest(carry.code_rises(time, v))
+        envelope = demodulate(time, without_baseband(time, v, CARRIER), CARRIER)
         level = 20 * np.log10(np.maximum(np.abs(envelope.amp), 1e-12))
-        for axis, index in zip(axes, (1, 2)):
+        for axis, index in zip(axes, (MAJOR_SLOT, MAJOR_SLOT + 1)):
             start = index * slot
             higher = max(envelope.level(start - window, start).db, envelope.level(start + slot - window, start + slot).db)
             near = (envelope.t_end > start - 1 * NS) & (envelope.t_end < start + 4 * NS)

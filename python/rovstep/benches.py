@@ -15,11 +15,15 @@ from .wrdata import read_table
 PathLike = Union[str, Path]
 Figures = list[tuple[str, Union[float, int]]]
 
-#: Slots of the states run: codes 0 to 15, then power-down over 0000 and over 0101.
-STATES_SLOTS = 18
-#: Slot length of the states run. On the extracted core the level over 6 to 8 ns into
-#: a 12 ns slot lay within 0.004 dB of that over its last 2 ns at every corner.
-STATES_SLOT_S = 8e-9
+#: Codes of the states run, one per slot: every code once, and each major carry both
+#: ways (0 15 0, 1 2 1, 3 4 3, 7 8 7, 11 12 11). Power-down over 0000 and over 0101 follows.
+STATES_CODES = (0, 15, 0, 1, 2, 1, 3, 4, 3, 5, 6, 7, 8, 7, 9, 10, 11, 12, 11, 13, 14)
+#: Power-down slots at the end of the states run.
+STATES_PD_SLOTS = 2
+#: Slot length of the states run and its level window (design notes, "Carries merged
+#: into the states run").
+STATES_SLOT_S = 6e-9
+STATES_WINDOW_S = 1e-9
 #: Slots of the idle run: codes 0 to 15, then power-down over 0000.
 IDLE_SLOTS = 17
 #: Slots of rovphase's idle run: codes 0 to 31, then power-down over code 0.
@@ -111,44 +115,42 @@ def run_phase_sparams(folder: PathLike) -> Figures:
 
 
 def states_figures(
-    t, v, *, slot_s: float = STATES_SLOT_S, window_s: float = 2 * NS, carrier_hz: float = 32 * GHZ,
-    source: str = "states record",
+    t, v, *, codes=STATES_CODES, slot_s: float = STATES_SLOT_S, window_s: float = STATES_WINDOW_S,
+    carrier_hz: float = 32 * GHZ, source: str = "states record",
 ) -> Figures:
     """Return the figures of the whole-circuit states run.
 
-    The run is 18 slots of ``slot_s``: codes 0 to 15 (slots 0 to 15), then
-    power-down over code 0000 (slot 16), then power-down over code 0101
-    (slot 17).  The level ``L`` of each slot is taken over its last
-    ``window_s`` at ``carrier_hz``.  The error of slot ``k`` (1..15) is
-    ``(L_0 - L_k) - 0.5 k`` dB, that of each power-down slot
-    ``(L_0 - L_pd) - 7.5`` dB: 17 errors in all, slot 0 being the
-    reference.
+    The run holds one slot of ``slot_s`` per entry of ``codes``, which starts
+    with code 0 and holds every code, then two power-down slots (over 0000 and
+    over 0101).  The level ``L`` of each slot is taken over its last
+    ``window_s`` at ``carrier_hz``, and each code is judged in its first slot.
+    The error of code k (1..15) is ``(L_0 - L_k) - 0.5 k`` dB, that of each
+    power-down slot ``(L_0 - L_pd) - 7.5`` dB: 17 errors in all.
 
     Figures: ``rms_amp_err_db`` (RMS over the 17 errors), ``pd_error_db``
     (larger absolute error of the two power-down slots) and
     ``worst_state_err_db`` (the error of largest magnitude, signed).
     """
     t = np.asarray(t, dtype=float)
-    _check_slots(source, t, STATES_SLOTS, slot_s, window_s)
+    codes = tuple(int(code) for code in codes)
+    if not codes or codes[0] != 0 or sorted(set(codes)) != list(range(touchstone.N_STATES)):
+        raise BenchError(f"codes must start with 0 and hold every code 0 to 15, got {codes}")
+    slots = len(codes) + STATES_PD_SLOTS
+    _check_slots(source, t, slots, slot_s, window_s)
     envelope = demodulate(t, v, carrier_hz)
-    levels = np.array([level.db for level in
-                       slot_levels(envelope, STATES_SLOTS, slot_s, window_s, source)])
+    levels = np.array([level.db for level in slot_levels(envelope, slots, slot_s, window_s, source)])
+    judged = [codes.index(code) for code in range(1, touchstone.N_STATES)]
+    judged += list(range(len(codes), slots))
     nominal = np.concatenate(
-        (touchstone.STEP_DB * np.arange(1, touchstone.N_STATES), [PD_ATTENUATION_DB] * 2)
+        (touchstone.STEP_DB * np.arange(1, touchstone.N_STATES), [PD_ATTENUATION_DB] * STATES_PD_SLOTS)
     )
-    errors = (levels[0] - levels[1:]) - nominal  # errors[k - 1] belongs to slot k
+    errors = (levels[0] - levels[judged]) - nominal
     worst = int(np.argmax(np.abs(errors)))
     return [
         ("rms_amp_err_db", float(np.sqrt(np.mean(np.square(errors))))),
         ("pd_error_db", float(np.max(np.abs(errors[touchstone.N_STATES - 1:])))),
         ("worst_state_err_db", float(errors[worst])),
     ]
-
-
-def run_states(folder: PathLike, **options) -> Figures:
-    """Read ``states.txt`` (time, v(rf_out)) in ``folder`` and return :func:`states_figures`."""
-    table = read_table(Path(folder) / "states.txt", ("time", "v(rf_out)"))
-    return states_figures(table.time, table.column(1), source=str(table.path), **options)
 
 
 #: Codes of the rovphase function run, one per slot; power-down over code 0 follows.
@@ -215,18 +217,11 @@ def phase_states_figures(
     return figures
 
 
-def _slot_cycles(envelope: Envelope, k: int, slot_s: float) -> Envelope:
-    """The whole carrier cycles of slot ``k`` alone."""
-    tol = 1e-6 * envelope.period
-    inside = (envelope.t_start >= k * slot_s - tol) & (envelope.t_end <= (k + 1) * slot_s + tol)
-    return Envelope(envelope.freq_hz, envelope.t_end[inside], envelope.amp[inside])
-
-
 def slot_settling(envelope: Envelope, k: int, slot_s: float, final: Level, tol_db: float,
                   tol_deg: float, source: str) -> float:
     """Seconds from slot ``k``'s start to its last cycle outside the bands around ``final``."""
     try:
-        return _slot_cycles(envelope, k, slot_s).settling_time(
+        return envelope.within(k * slot_s, (k + 1) * slot_s).settling_time(
             k * slot_s, final.db, tol_db, final_phase_deg=final.phase_deg, tol_deg=tol_deg)
     except EnvelopeError as exc:
         raise BenchError(f"{source}: slot {k} does not settle within its own slot: {exc}") from exc
@@ -234,7 +229,7 @@ def slot_settling(envelope: Envelope, k: int, slot_s: float, final: Level, tol_d
 
 def slot_dip_db(envelope: Envelope, k: int, slot_s: float, final: Level) -> float:
     """How far the weakest cycle of slot ``k`` lies below ``final``, in dB."""
-    cycles = _slot_cycles(envelope, k, slot_s)
+    cycles = envelope.within(k * slot_s, (k + 1) * slot_s)
     with np.errstate(divide="ignore"):
         return float(final.db - 20 * np.log10(np.min(np.abs(cycles.amp))))
 

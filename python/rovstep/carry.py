@@ -1,4 +1,4 @@
-"""Rise of the output envelope above both settled levels during each code change (bench carry)."""
+"""Rise of the output envelope above both settled levels during each code change."""
 
 from __future__ import annotations
 
@@ -8,7 +8,8 @@ from typing import Sequence, Union
 
 import numpy as np
 
-from .benches import GHZ, NS, Figures, _check_slots, _level
+from .benches import (GHZ, NS, STATES_CODES, STATES_SLOT_S, STATES_WINDOW_S, Figures, _check_slots,
+                      _level, states_figures)
 from .envelope import demodulate, without_baseband
 from .errors import BenchError, EnvelopeError
 from .switching import code_changes
@@ -16,13 +17,10 @@ from .wrdata import read_table
 
 PathLike = Union[str, Path]
 
-#: Codes of the carry run, one per slot: the major carries in both directions, joined so
-#: that every change between neighbours is measured as well.
-CARRY_CODES = (7, 8, 7, 3, 4, 3, 11, 12, 11, 1, 2, 1, 0, 15, 0)
 #: Codes of the short carry run (bench carry_major): the 7 to 8 carry and back.
 MAJOR_CODES = (7, 8, 7)
-SLOT_S = 6 * NS
-WINDOW_S = 1 * NS
+SLOT_S = STATES_SLOT_S
+WINDOW_S = STATES_WINDOW_S
 
 _BOUNDARY_TOL = 1e-6
 
@@ -38,7 +36,7 @@ class Rise:
 
 
 def code_rises(
-    t, v, codes: Sequence[int] = CARRY_CODES, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
+    t, v, codes: Sequence[int] = STATES_CODES, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
     carrier_hz: float = 32 * GHZ, source: str = "carry record",
 ) -> list[Rise]:
     """Return the rise of every change between consecutive slots of ``codes``.
@@ -85,7 +83,7 @@ def largest(rises: Sequence[Rise]) -> Rise:
     return max(rises, key=lambda rise: rise.rise_db)
 
 
-def carry_figures(t, v, codes: Sequence[int] = CARRY_CODES, *, slot_s: float = SLOT_S,
+def carry_figures(t, v, codes: Sequence[int] = STATES_CODES, *, slot_s: float = SLOT_S,
                   window_s: float = WINDOW_S, carrier_hz: float = 32 * GHZ,
                   source: str = "carry record") -> Figures:
     """Return the largest rise with the codes of its change, the slowest settling and the
@@ -114,7 +112,23 @@ def carry_figures(t, v, codes: Sequence[int] = CARRY_CODES, *, slot_s: float = S
     ]
 
 
-def run_carry(folder: PathLike, codes: Sequence[int] = CARRY_CODES, **options) -> Figures:
+def run_carry(folder: PathLike, codes: Sequence[int] = MAJOR_CODES, **options) -> Figures:
     """Read ``carry.txt`` (time, v(rf_out)) in ``folder`` and return :func:`carry_figures`."""
     table = read_table(Path(folder) / "carry.txt", ("time", "v(rf_out)"))
     return carry_figures(table.time, table.column(1), codes, source=str(table.path), **options)
+
+
+def code_slots(t, v, codes: Sequence[int] = STATES_CODES, slot_s: float = SLOT_S):
+    """The part of a states record that holds its code slots, before power-down."""
+    end = np.searchsorted(t, len(codes) * slot_s * (1 + _BOUNDARY_TOL), side="right")
+    return np.asarray(t)[:end], np.asarray(v)[:end]
+
+
+def run_states(folder: PathLike, *, slot_s: float = SLOT_S, window_s: float = WINDOW_S,
+               carrier_hz: float = 32 * GHZ) -> Figures:
+    """Read ``states.txt`` in ``folder``; return :func:`states_figures` and the carries of its code slots."""
+    table = read_table(Path(folder) / "states.txt", ("time", "v(rf_out)"))
+    options = dict(slot_s=slot_s, window_s=window_s, carrier_hz=carrier_hz, source=str(table.path))
+    figures = states_figures(table.time, table.column(1), codes=STATES_CODES, **options)
+    t, v = code_slots(table.time, table.column(1), STATES_CODES, slot_s)
+    return figures + carry_figures(t, v, STATES_CODES, **options)

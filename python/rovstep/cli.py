@@ -68,7 +68,8 @@ def _parser() -> argparse.ArgumentParser:
                          "from the state files code_00.s2p and on (16 for rovstep, 32 for rovphase)")
     macro(p)
     p = bench("states", "RMS error of the stepped codes and power-down from states.txt "
-                        "(rovstep: amplitude over the 16 codes; rovphase: phase over its function run)")
+                        "(rovstep: amplitude over the 16 codes, and the rise over its carries; "
+                        "rovphase: phase over its function run)")
     macro(p)
     option(p, "--slot-ns", None, "ns", "slot length")
     option(p, "--window-ns", None, "ns", "level window at the end of each slot")
@@ -87,9 +88,9 @@ def _parser() -> argparse.ArgumentParser:
     option(p, "--window-ns", 5.0, "ns", "averaging window at the end of each slot")
     p = bench("carry", "largest rise of the output envelope above both codes' levels during a code "
                        "change, from carry.txt")
-    p.add_argument("--codes", type=_codes, default=carry.CARRY_CODES, metavar="K,K,...",
+    p.add_argument("--codes", type=_codes, default=carry.MAJOR_CODES, metavar="K,K,...",
                    help="code of each slot, as the deck steps them (default "
-                        + ",".join(map(str, carry.CARRY_CODES)) + ")")
+                        + ",".join(map(str, carry.MAJOR_CODES)) + ")")
     option(p, "--slot-ns", carry.SLOT_S / benches.NS, "ns", "slot length")
     option(p, "--window-ns", carry.WINDOW_S / benches.NS, "ns", "level window at the end of each slot")
     option(p, "--carrier-ghz", 32.0, "GHz", "carrier frequency")
@@ -131,7 +132,7 @@ def compute(args: argparse.Namespace, folder: str) -> benches.Figures:
         return benches.run_phase_sparams(folder) if phase else benches.run_sparams(folder)
     if args.bench == "states":
         run, slot, window = ((benches.run_phase_states, benches.PHASE_SLOT_S, benches.PHASE_WINDOW_S)
-                             if phase else (benches.run_states, benches.STATES_SLOT_S, 2 * ns))
+                             if phase else (carry.run_states, benches.STATES_SLOT_S, benches.STATES_WINDOW_S))
         if args.slot_ns is not None:
             slot = args.slot_ns * ns
         if args.window_ns is not None:

@@ -47,6 +47,12 @@ class Envelope:
         """Start of each cycle in seconds."""
         return self.t_end - self.period
 
+    def within(self, t0: float, t1: float) -> "Envelope":
+        """The cycles that end after ``t0`` and by ``t1``."""
+        tol = _BOUNDARY_TOL * self.period
+        keep = (self.t_end > t0 + tol) & (self.t_end <= t1 + tol)
+        return Envelope(self.freq_hz, self.t_end[keep], self.amp[keep])
+
     def level(self, t0: float, t1: float) -> Level:
         """Return the mean of |amplitude| over the whole cycles inside ``[t0, t1]``.
 

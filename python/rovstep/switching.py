@@ -10,16 +10,13 @@ from typing import Sequence, Union
 
 import numpy as np
 
-from .benches import GHZ, NS, STATES_SLOT_S
-from .envelope import Envelope, demodulate
+from .benches import GHZ, NS, STATES_CODES, STATES_SLOT_S, STATES_WINDOW_S
+from .envelope import demodulate
 from .errors import BenchError, EnvelopeError, RovstepError
-from .touchstone import N_STATES
 from .wrdata import read_table
 
 PathLike = Union[str, Path]
 
-#: Codes of the first 16 slots of the states run; the two power-down slots after them are no code change.
-STATES_CODES = tuple(range(N_STATES))
 #: Settling band around the final level, dB.
 BAND_DB = 0.2
 
@@ -40,15 +37,8 @@ class Change:
         return self.settling_s / NS
 
 
-def _within(envelope: Envelope, t0: float, t1: float) -> Envelope:
-    """The cycles of ``envelope`` that end after ``t0`` and by ``t1``."""
-    tol = 1e-6 * envelope.period
-    keep = (envelope.t_end > t0 + tol) & (envelope.t_end <= t1 + tol)
-    return Envelope(envelope.freq_hz, envelope.t_end[keep], envelope.amp[keep])
-
-
 def code_changes(
-    t, v, codes: Sequence[int], *, slot_s: float = STATES_SLOT_S, window_s: float = 2 * NS,
+    t, v, codes: Sequence[int], *, slot_s: float = STATES_SLOT_S, window_s: float = STATES_WINDOW_S,
     carrier_hz: float = 32 * GHZ, band_db: float = BAND_DB, source: str = "record",
 ) -> list[Change]:
     """Return the settling of every change between consecutive slots of ``codes``.
@@ -85,7 +75,7 @@ def code_changes(
         what = f"{source}: code {codes[slot - 1]} to {codes[slot]} at {start / NS:g} ns"
         try:
             final = envelope.level(stop - window_s, stop).db
-            settling = _within(envelope, start, stop).settling_time(start, final, band_db)
+            settling = envelope.within(start, stop).settling_time(start, final, band_db)
         except EnvelopeError as exc:
             raise BenchError(f"{what}: {exc}") from exc
         changes.append(Change(slot, codes[slot - 1], codes[slot], settling))
@@ -100,7 +90,10 @@ def worst(changes: Sequence[Change]) -> Change:
 
 
 def states_changes(folder: PathLike, **options) -> list[Change]:
-    """Read ``states.txt`` (time, v(rf_out)) in ``folder``; return the 15 code changes of codes 0 to 15."""
+    """Read ``states.txt`` (time, v(rf_out)) in ``folder``; return the changes between its code slots.
+
+    The two power-down slots after them are no code change.
+    """
     table = read_table(Path(folder) / "states.txt", ("time", "v(rf_out)"))
     return code_changes(table.time, table.column(1), STATES_CODES, source=str(table.path), **options)
 
