@@ -7,7 +7,7 @@ E {}
 T {bit_11p25deg: switched shunt capacitance, 11.25 deg} -560 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -520 -420 0 1 {name=p1 lab=rf}
 C {ipin.sym} -520 -380 0 0 {name=p2 lab=shu}
-C {iopin.sym} -520 -340 0 1 {name=p3 lab=gnd}
+C {iopin.sym} -520 -340 0 1 {name=p3 lab=rfgnd}
 C {iopin.sym} -520 -300 0 1 {name=p4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=7.10e-6 l=7.10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=rf}
@@ -18,7 +18,7 @@ as=8.35p ad=7.6p ps=51.68u pd=46.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -90 0 0 {name=l3 lab=x}
 C {lab_pin.sym} -20 -60 0 1 {name=l4 lab=g}
-C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=gnd}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=rfgnd}
 C {lab_pin.sym} 20 -60 0 0 {name=l6 lab=vss}
 T {Ron 16 ohm: its loss against C1 partly offsets the rise of the step with C and frequency; wider adds off capacitance and error} 60 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 -60 0 0 {name=Rg w=0.5e-6 l=1.60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}

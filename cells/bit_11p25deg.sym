@@ -14,11 +14,11 @@ L 4 40 40 40 60 {}
 B 4 -60 -40 60 40 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=rf dir=inout}
 B 5 17.5 -62.5 22.5 -57.5 {name=shu dir=in}
-B 5 37.5 57.5 42.5 62.5 {name=gnd dir=inout}
+B 5 37.5 57.5 42.5 62.5 {name=rfgnd dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
 T {rf} -55 -6 0 0 0.15 0.15 {}
 T {shu} 20 -37 0 1 0.15 0.15 {}
 T {vss} 0 25 0 0 0.15 0.15 {}
-T {gnd} 40 25 0 1 0.15 0.15 {}
+T {rfgnd} 40 25 0 1 0.15 0.15 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
 T {@name} 65 -55 0 0 0.2 0.2 {}

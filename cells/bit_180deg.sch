@@ -12,7 +12,7 @@ C {iopin.sym} -520 -500 0 1 {name=p4 lab=lpa}
 C {iopin.sym} -520 -460 0 1 {name=p5 lab=lpb}
 C {ipin.sym} -520 -420 0 0 {name=p6 lab=ser}
 C {ipin.sym} -520 -380 0 0 {name=p7 lab=shu}
-C {iopin.sym} -520 -340 0 1 {name=p8 lab=gnd}
+C {iopin.sym} -520 -340 0 1 {name=p8 lab=rfgnd}
 C {iopin.sym} -520 -300 0 1 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=Ms1 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 as=15.76p ad=15.02p ps=96.74u pd=91.2u
@@ -51,7 +51,7 @@ as=2.618p ad=1.877p ps=16.94u pd=11.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -130 0 0 {name=l70 lab=ha}
 C {lab_pin.sym} -20 -100 0 1 {name=l71 lab=gp1}
-C {lab_pin.sym} 20 -70 0 0 {name=l72 lab=gnd}
+C {lab_pin.sym} 20 -70 0 0 {name=l72 lab=rfgnd}
 C {lab_pin.sym} 20 -100 0 0 {name=l73 lab=vss}
 T {66 ohm on: grounds an idle end and returns it to DC, and adds little off capacitance to the live path} 60 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 -100 0 0 {name=Rgp1 w=0.5e-6 l=3.40e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -63,7 +63,7 @@ as=2.618p ad=1.877p ps=16.94u pd=11.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 70 0 0 {name=l90 lab=hb}
 C {lab_pin.sym} -20 100 0 1 {name=l91 lab=gp2}
-C {lab_pin.sym} 20 130 0 0 {name=l92 lab=gnd}
+C {lab_pin.sym} 20 130 0 0 {name=l92 lab=rfgnd}
 C {lab_pin.sym} 20 100 0 0 {name=l93 lab=vss}
 T {as Mp1} 60 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 100 0 0 {name=Rgp2 w=0.5e-6 l=3.40e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -96,18 +96,18 @@ C {lab_pin.sym} -160 530 0 0 {name=l141 lab=gs4}
 T {as Rgs1} -135 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C3 model=cap_cmim w=9.22e-6 l=9.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 0 {name=l150 lab=lpa}
-C {lab_pin.sym} 480 330 0 0 {name=l151 lab=gnd}
+C {lab_pin.sym} 480 330 0 0 {name=l151 lab=rfgnd}
 T {129 fF shunt arm: with the switch capacitance the pi lags about 135 deg, the rest of the step} 505 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=C4 model=cap_cmim w=9.22e-6 l=9.22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 470 0 0 {name=l160 lab=lpb}
-C {lab_pin.sym} 480 530 0 0 {name=l161 lab=gnd}
+C {lab_pin.sym} 480 530 0 0 {name=l161 lab=rfgnd}
 T {as C3, the pi drawn symmetric} 505 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=Mp3 l=0.13u w=9.88u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.618p ad=1.877p ps=16.94u pd=11.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 670 0 0 {name=l170 lab=lpa}
 C {lab_pin.sym} -20 700 0 1 {name=l171 lab=gp3}
-C {lab_pin.sym} 20 730 0 0 {name=l172 lab=gnd}
+C {lab_pin.sym} 20 730 0 0 {name=l172 lab=rfgnd}
 C {lab_pin.sym} 20 700 0 0 {name=l173 lab=vss}
 T {as Mp1, for the idle pi} 60 675 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 700 0 0 {name=Rgp3 w=0.5e-6 l=3.40e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -119,7 +119,7 @@ as=2.618p ad=1.877p ps=16.94u pd=11.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 870 0 0 {name=l190 lab=lpb}
 C {lab_pin.sym} -20 900 0 1 {name=l191 lab=gp4}
-C {lab_pin.sym} 20 930 0 0 {name=l192 lab=gnd}
+C {lab_pin.sym} 20 930 0 0 {name=l192 lab=rfgnd}
 C {lab_pin.sym} 20 900 0 0 {name=l193 lab=vss}
 T {as Mp3} 60 875 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 900 0 0 {name=Rgp4 w=0.5e-6 l=3.40e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}

@@ -24,7 +24,7 @@ B 5 -42.5 77.5 -37.5 82.5 {name=lpa dir=inout}
 B 5 37.5 77.5 42.5 82.5 {name=lpb dir=inout}
 B 5 -42.5 -82.5 -37.5 -77.5 {name=ser dir=in}
 B 5 37.5 -82.5 42.5 -77.5 {name=shu dir=in}
-B 5 17.5 77.5 22.5 82.5 {name=gnd dir=inout}
+B 5 17.5 77.5 22.5 82.5 {name=rfgnd dir=inout}
 B 5 -22.5 77.5 -17.5 82.5 {name=vss dir=inout}
 T {in} -75 -6 0 0 0.15 0.15 {}
 T {out} 75 -6 0 1 0.15 0.15 {}
@@ -33,7 +33,7 @@ T {ser} -40 -57 0 0 0.15 0.15 {}
 T {shu} 40 -57 0 1 0.15 0.15 {}
 T {lpa} -40 45 0 0 0.15 0.15 {}
 T {vss} -20 45 0 0 0.15 0.15 {}
-T {gnd} 20 45 0 1 0.15 0.15 {}
+T {rfgnd} 20 45 0 1 0.15 0.15 {}
 T {lpb} 40 45 0 1 0.15 0.15 {}
 T {@symname} -50 -25 0 0 0.2 0.2 {}
 T {@name} 85 -75 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ T {bit_22p5deg: series capacitor bypassed and shunt capacitor switched in, 22.5 
 C {iopin.sym} -520 -420 0 1 {name=p1 lab=in}
 C {iopin.sym} -520 -380 0 1 {name=p2 lab=out}
 C {ipin.sym} -520 -340 0 0 {name=p3 lab=shu}
-C {iopin.sym} -520 -300 0 1 {name=p4 lab=gnd}
+C {iopin.sym} -520 -300 0 1 {name=p4 lab=rfgnd}
 C {iopin.sym} -520 -260 0 1 {name=p5 lab=vss}
 T {In the reference state the series capacitor leads by about 11 deg; switched, Mb bypasses it and the shunt arm lags by about 11 deg.} -560 -480 0 0 0.2 0.2 {}
 T {Both states hold a MIM capacitor in the path, so a capacitor corner moves them the same way and the step holds; over the band the lead falls as the lag rises.} -560 -460 0 0 0.2 0.2 {}
@@ -41,7 +41,7 @@ as=12.15p ad=11.4p ps=74.72u pd=69.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 150 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 460 180 0 1 {name=l14 lab=gp}
-C {lab_pin.sym} 500 210 0 0 {name=l15 lab=gnd}
+C {lab_pin.sym} 500 210 0 0 {name=l15 lab=rfgnd}
 C {lab_pin.sym} 500 180 0 0 {name=l16 lab=vss}
 T {Ron 11 ohm, small beside Cp; wider adds off capacitance that Cp does not track} 540 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 320 180 0 0 {name=Rgp w=0.5e-6 l=1.20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}

@@ -24,7 +24,7 @@ B 5 -42.5 -62.5 -37.5 -57.5 {name=lpa dir=inout}
 B 5 37.5 -62.5 42.5 -57.5 {name=lpb dir=inout}
 B 5 -42.5 57.5 -37.5 62.5 {name=ser dir=in}
 B 5 -22.5 57.5 -17.5 62.5 {name=shu dir=in}
-B 5 37.5 57.5 42.5 62.5 {name=gnd dir=inout}
+B 5 37.5 57.5 42.5 62.5 {name=rfgnd dir=inout}
 B 5 17.5 57.5 22.5 62.5 {name=vss dir=inout}
 T {in} -55 -6 0 0 0.15 0.15 {}
 T {out} 55 -6 0 1 0.15 0.15 {}
@@ -34,6 +34,6 @@ T {lpb} 40 -37 0 1 0.15 0.15 {}
 T {ser} -40 25 0 0 0.15 0.15 {}
 T {shu} -20 25 0 0 0.15 0.15 {}
 T {vss} 20 25 0 1 0.15 0.15 {}
-T {gnd} 40 25 0 1 0.15 0.15 {}
+T {rfgnd} 40 25 0 1 0.15 0.15 {}
 T {@symname} -40 -20 0 0 0.2 0.2 {}
 T {@name} 65 -55 0 0 0.2 0.2 {}

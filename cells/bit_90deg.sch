@@ -12,7 +12,7 @@ C {iopin.sym} -520 -300 0 1 {name=p4 lab=lpa}
 C {iopin.sym} -520 -260 0 1 {name=p5 lab=lpb}
 C {ipin.sym} -520 -220 0 0 {name=p6 lab=ser}
 C {ipin.sym} -520 -180 0 0 {name=p7 lab=shu}
-C {iopin.sym} -520 -140 0 1 {name=p8 lab=gnd}
+C {iopin.sym} -520 -140 0 1 {name=p8 lab=rfgnd}
 C {iopin.sym} -520 -100 0 1 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mha l=0.13u w=101.27u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X
 as=19.61p ad=19.61p ps=119.6u pd=119.6u
@@ -67,7 +67,7 @@ as=5.434p ad=4.693p ps=34.04u pd=28.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 310 0 0 {name=l_Msha_d lab=ha}
 C {lab_pin.sym} -20 340 0 1 {name=l_Msha_g lab=gsha}
-C {lab_pin.sym} 20 370 0 0 {name=l_Msha_s lab=gnd}
+C {lab_pin.sym} 20 370 0 0 {name=l_Msha_s lab=rfgnd}
 C {lab_pin.sym} 20 340 0 0 {name=l_Msha_b lab=vss}
 T {grounds the idle high-pass ends; kept small, its off capacitance loads the T in the reference state} 60 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 340 0 0 {name=Rsha w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -79,7 +79,7 @@ as=5.434p ad=4.693p ps=34.04u pd=28.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 470 0 0 {name=l_Mshb_d lab=hb}
 C {lab_pin.sym} -20 500 0 1 {name=l_Mshb_g lab=gshb}
-C {lab_pin.sym} 20 530 0 0 {name=l_Mshb_s lab=gnd}
+C {lab_pin.sym} 20 530 0 0 {name=l_Mshb_s lab=rfgnd}
 C {lab_pin.sym} 20 500 0 0 {name=l_Mshb_b lab=vss}
 T {as Msha} 60 475 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rshb w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -91,7 +91,7 @@ as=4.495p ad=3.754p ps=28.34u pd=22.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 630 0 0 {name=l_Msla_d lab=lpa}
 C {lab_pin.sym} -20 660 0 1 {name=l_Msla_g lab=gsla}
-C {lab_pin.sym} 20 690 0 0 {name=l_Msla_s lab=gnd}
+C {lab_pin.sym} 20 690 0 0 {name=l_Msla_s lab=rfgnd}
 C {lab_pin.sym} 20 660 0 0 {name=l_Msla_b lab=vss}
 T {grounds the idle pi ends; its off capacitance is part of the pi shunt arm} 60 635 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 660 0 0 {name=Rsla w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -103,7 +103,7 @@ as=4.495p ad=3.754p ps=28.34u pd=22.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 790 0 0 {name=l_Mslb_d lab=lpb}
 C {lab_pin.sym} -20 820 0 1 {name=l_Mslb_g lab=gslb}
-C {lab_pin.sym} 20 850 0 0 {name=l_Mslb_s lab=gnd}
+C {lab_pin.sym} 20 850 0 0 {name=l_Mslb_s lab=rfgnd}
 C {lab_pin.sym} 20 820 0 0 {name=l_Mslb_b lab=vss}
 T {as Msla} 60 795 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 820 0 0 {name=Rslb w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -120,10 +120,10 @@ C {lab_pin.sym} 900 -110 0 0 {name=l_Chb_b lab=hb}
 T {as Cha, T drawn symmetric} 925 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 20 0 0 {name=Cla model=cap_cmim w=2.28e-6 l=2.28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -10 0 0 {name=l_Cla_a lab=lpa}
-C {lab_pin.sym} 900 50 0 0 {name=l_Cla_b lab=gnd}
+C {lab_pin.sym} 900 50 0 0 {name=l_Cla_b lab=rfgnd}
 T {8.2 fF, near the smallest drawable; the switch capacitance at lpa and lpb already exceeds the shunt arm} 925 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 180 0 0 {name=Clb model=cap_cmim w=2.28e-6 l=2.28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 150 0 0 {name=l_Clb_a lab=lpb}
-C {lab_pin.sym} 900 210 0 0 {name=l_Clb_b lab=gnd}
+C {lab_pin.sym} 900 210 0 0 {name=l_Clb_b lab=rfgnd}
 T {as Cla, pi drawn symmetric} 925 170 0 0 0.2 0.2 {}
 C {code_shown.sym} -560 1060 0 0 {name=coils only_toplevel=false value="* coils outside the leaf: hp to the bit's RF ground 207 pH, lpa to lpb 340.6 pH; its ports take about 140 pH of line coil each"}
