@@ -126,4 +126,12 @@ C {sg13g2_pr/cap_cmim.sym} 900 180 0 0 {name=Clb model=cap_cmim w=1.20e-6 l=1.20
 C {lab_pin.sym} 900 150 0 0 {name=l_Clb_a lab=lpb}
 C {lab_pin.sym} 900 210 0 0 {name=l_Clb_b lab=rfgnd}
 T {as Cla, pi drawn symmetric} 925 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=Rda w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -330 0 0 {name=l_Rda_a lab=ha}
+C {lab_pin.sym} 1300 -270 0 0 {name=l_Rda_b lab=hp}
+T {330 ohm across Cha returns ha, and the port behind the on series switch, to DC through the shunt coil. Cha is a few ohms at 32 GHz, so it dissipates almost nothing, and it drains Cha in about 0.5 ns after a change} 1325 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -140 0 0 {name=Rdb w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -170 0 0 {name=l_Rdb_a lab=hp}
+C {lab_pin.sym} 1300 -110 0 0 {name=l_Rdb_b lab=hb}
+T {as Rda, across Chb} 1325 -150 0 0 0.2 0.2 {}
 C {code_shown.sym} -560 1060 0 0 {name=coils only_toplevel=false value="* coils outside the leaf: hp to the bit's RF ground 590 pH, lpa to lpb 309.3 pH; its ports take about 214 pH of line coil each"}

@@ -28,15 +28,17 @@ Xslice3 p3 pd ser3 shu3 vdd vss driver_slice
 Xslice2 p2 pd ser2 shu2 vdd vss driver_slice
 
 * DC returns
-* The 22.5 deg bit and the high-pass paths block DC, so in code 0 the line
-* falls into five groups joined only by coils: rfi; l1a and l1b; l2a, l2b and
-* l3b; l4a and l4b; rfo. One rppd of 1.77 kOhm (1.92 kOhm at res wcs and
-* -40 C) returns each group.
+* The 22.5 deg bit and the 180 deg bit's high-pass path block DC. The 45 and
+* 90 deg bits do not: a resistor across each high-pass capacitor returns their
+* ports to the shunt coil in the reference state, and the low-pass path joins
+* their ports once switched. So only rfi, the l1 group and the l2 group need a
+* shunt return, each an rppd of 1.77 kOhm (1.92 kOhm at res wcs and -40 C).
+* The l2 return also holds l3b, l4a, l4b and rfo whenever the 90 or 45 deg bit
+* is switched, through up to four on switches and four coils, so it is cut to
+* 1.66 kOhm to keep that path under 2 kOhm.
 Xbias_rfi rfi vss vss rppd w=0.5u l=3.2u m=1 b=0
 Xbias_l1b l1b vss vss rppd w=0.5u l=3.2u m=1 b=0
-Xbias_l2b l2b vss vss rppd w=0.5u l=3.2u m=1 b=0
-Xbias_l4b l4b vss vss rppd w=0.5u l=3.2u m=1 b=0
-Xbias_rfo rfo vss vss rppd w=0.5u l=3.2u m=1 b=0
+Xbias_l2b l2b vss vss rppd w=0.5u l=3.0u m=1 b=0
 
 * wiring, estimated: not drawn yet
 * Each node takes the TopMetal2 line's 0.160 fF/um over half of each bit beside
