@@ -14,35 +14,35 @@ C {ipin.sym} -520 -420 0 0 {name=p6 lab=ser}
 C {ipin.sym} -520 -380 0 0 {name=p7 lab=shu}
 C {iopin.sym} -520 -340 0 1 {name=p8 lab=rfgnd}
 C {iopin.sym} -520 -300 0 1 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=Ms1 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-as=15.76p ad=15.02p ps=96.74u pd=91.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=Ms1 l=0.13u w=108.68u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X
+as=21.39p ad=20.65p ps=130.9u pd=125.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -530 0 0 {name=l10 lab=in}
 C {lab_pin.sym} -20 -500 0 1 {name=l11 lab=gs1}
 C {lab_pin.sym} 20 -470 0 0 {name=l12 lab=ha}
 C {lab_pin.sym} 20 -500 0 0 {name=l13 lab=vss}
 T {Ron 8.2 ohm. Wider cuts its loss, but its junction and off capacitance at in and out pull the T's lead down and spoil the match} 60 -525 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 -500 0 0 {name=Rgs1 w=0.5e-6 l=1.00e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 -500 0 0 {name=Rgs1 w=0.5e-6 l=0.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -530 0 0 {name=l20 lab=ser}
 C {lab_pin.sym} -160 -470 0 0 {name=l21 lab=gs1}
 T {3.3 kOhm keeps the gate floating at RF and RC near 0.5 ns for wake-up} -135 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms2 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-as=15.76p ad=15.02p ps=96.74u pd=91.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms2 l=0.13u w=108.68u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X
+as=21.39p ad=20.65p ps=130.9u pd=125.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -330 0 0 {name=l30 lab=out}
 C {lab_pin.sym} -20 -300 0 1 {name=l31 lab=gs2}
 C {lab_pin.sym} 20 -270 0 0 {name=l32 lab=hb}
 C {lab_pin.sym} 20 -300 0 0 {name=l33 lab=vss}
 T {as Ms1, the T drawn symmetric} 60 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rgs2 w=0.5e-6 l=1.00e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rgs2 w=0.5e-6 l=0.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -330 0 0 {name=l40 lab=ser}
 C {lab_pin.sym} -160 -270 0 0 {name=l41 lab=gs2}
 T {as Rgs1} -135 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -500 0 0 {name=C1 model=cap_cmim w=8.76e-6 l=8.76e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -500 0 0 {name=C1 model=cap_cmim w=8.55e-6 l=8.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -530 0 0 {name=l50 lab=ha}
 C {lab_pin.sym} 480 -470 0 0 {name=l51 lab=hp}
 T {117 fF series arm: with the switch capacitance at in and out the T leads about 45 deg and tracks the pi over the cap_cmim corners} 505 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=C2 model=cap_cmim w=8.76e-6 l=8.76e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=C2 model=cap_cmim w=8.55e-6 l=8.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -330 0 0 {name=l60 lab=hp}
 C {lab_pin.sym} 480 -270 0 0 {name=l61 lab=hb}
 T {as C1} 505 -310 0 0 0.2 0.2 {}
@@ -70,35 +70,35 @@ C {sg13g2_pr/rhigh.sym} -160 100 0 0 {name=Rgp2 w=0.5e-6 l=3.40e-06 model=rhigh 
 C {lab_pin.sym} -160 70 0 0 {name=l100 lab=shu}
 C {lab_pin.sym} -160 130 0 0 {name=l101 lab=gp2}
 T {as Rgp1} -135 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Ms3 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-as=15.76p ad=15.02p ps=96.74u pd=91.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Ms3 l=0.13u w=108.68u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X
+as=21.39p ad=20.65p ps=130.9u pd=125.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 270 0 0 {name=l110 lab=in}
 C {lab_pin.sym} -20 300 0 1 {name=l111 lab=gs3}
 C {lab_pin.sym} 20 330 0 0 {name=l112 lab=lpa}
 C {lab_pin.sym} 20 300 0 0 {name=l113 lab=vss}
 T {as Ms1, so both states carry the same Ron and the same capacitance at in and out} 60 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 300 0 0 {name=Rgs3 w=0.5e-6 l=1.00e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 300 0 0 {name=Rgs3 w=0.5e-6 l=0.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 270 0 0 {name=l120 lab=shu}
 C {lab_pin.sym} -160 330 0 0 {name=l121 lab=gs3}
 T {as Rgs1} -135 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Ms4 l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-as=15.76p ad=15.02p ps=96.74u pd=91.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Ms4 l=0.13u w=108.68u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X
+as=21.39p ad=20.65p ps=130.9u pd=125.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 470 0 0 {name=l130 lab=out}
 C {lab_pin.sym} -20 500 0 1 {name=l131 lab=gs4}
 C {lab_pin.sym} 20 530 0 0 {name=l132 lab=lpb}
 C {lab_pin.sym} 20 500 0 0 {name=l133 lab=vss}
 T {as Ms3} 60 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rgs4 w=0.5e-6 l=1.00e-06 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rgs4 w=0.5e-6 l=0.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 470 0 0 {name=l140 lab=shu}
 C {lab_pin.sym} -160 530 0 0 {name=l141 lab=gs4}
 T {as Rgs1} -135 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C3 model=cap_cmim w=9.22e-6 l=9.22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C3 model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 0 {name=l150 lab=lpa}
 C {lab_pin.sym} 480 330 0 0 {name=l151 lab=rfgnd}
 T {129 fF shunt arm: with the switch capacitance the pi lags about 135 deg, the rest of the step} 505 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=C4 model=cap_cmim w=9.22e-6 l=9.22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=C4 model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 470 0 0 {name=l160 lab=lpb}
 C {lab_pin.sym} 480 530 0 0 {name=l161 lab=rfgnd}
 T {as C3, the pi drawn symmetric} 505 490 0 0 0.2 0.2 {}

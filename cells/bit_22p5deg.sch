@@ -12,11 +12,11 @@ C {iopin.sym} -520 -300 0 1 {name=p4 lab=rfgnd}
 C {iopin.sym} -520 -260 0 1 {name=p5 lab=vss}
 T {In the reference state the series capacitor leads by about 11 deg; switched, Mb bypasses it and the shunt arm lags by about 11 deg.} -560 -480 0 0 0.2 0.2 {}
 T {Both states hold a MIM capacitor in the path, so a capacitor corner moves them the same way and the step holds; over the band the lead falls as the lag rises.} -560 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=Ra w=6e-6 l=12.47e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=Ra w=6e-6 l=11.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -90 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -160 -30 0 0 {name=l2 lab=m}
 T {16 ohm: the reference path loses what Mb and the shunt arm lose when switched, and rises with heat as Ron does} -135 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 -60 0 0 {name=Cs model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 -60 0 0 {name=Cs model=cap_cmim w=9.31e-6 l=9.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -90 0 0 {name=l3 lab=m}
 C {lab_pin.sym} 160 -30 0 0 {name=l4 lab=out}
 T {152 fF, with the off capacitance of Mb across it: the lead that tracks the shunt arm's lag} 185 -70 0 0 0.2 0.2 {}
@@ -32,12 +32,12 @@ C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rgb w=0.5e-6 l=0.60e-6 model=rhigh b
 C {lab_pin.sym} -160 -330 0 0 {name=l9 lab=shu}
 C {lab_pin.sym} -160 -270 0 0 {name=l10 lab=gb}
 T {2.3 kOhm, gate floats at RF, RC near 0.45 ns with 193 fF of gate} -135 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=Cp model=cap_cmim w=5.76e-6 l=5.76e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=Cp model=cap_cmim w=5.30e-6 l=5.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -90 0 0 {name=l11 lab=out}
 C {lab_pin.sym} 480 -30 0 0 {name=l12 lab=x}
 T {51 fF, the lag of the switched state; sized with Cs to centre the step over the capacitor corners} 505 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 180 0 0 {name=Mp l=0.13u w=60u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
-as=12.15p ad=11.4p ps=74.72u pd=69.12u
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 180 0 0 {name=Mp l=0.13u w=65u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X
+as=13.1p ad=12.35p ps=80.48u pd=74.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 500 150 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 460 180 0 1 {name=l14 lab=gp}

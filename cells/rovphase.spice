@@ -16,27 +16,27 @@ Xcore rfi rfo l1a l1b l2a l2b l3b l4a l4b hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 l
 Xground gnd0 gnd1 gnd2 gnd3 gnd4 vss rf_ground_phase scale={ground}
 
 * line coils
-Xl0 rf_in w0 coil_q15 l={coils*118.6p}
+Xl0 rf_in w0 coil_q15 l={coils*127.3p}
 Lwire0 w0 rfi 7.4p
 
 Lwire1a l1a w1a 7.4p
-Xl1 w1a w1b coil_q15 l={coils*247.9p}
+Xl1 w1a w1b coil_q15 l={coils*259.9p}
 Lwire1b w1b l1b 9.9p
 
 Lwire2a l2a w2a 9.9p
-Xl2 w2a w2b coil_q15 l={coils*117.8p}
+Xl2 w2a w2b coil_q15 l={coils*177.9p}
 Lwire2b w2b l2b 2.3p
 
 Lwire3a l2b w3a 2.3p
-Xl3 w3a w3b coil_q15 l={coils*175.1p}
+Xl3 w3a w3b coil_q15 l={coils*182.9p}
 Lwire3b w3b l3b 11.2p
 
 Lwire4a l4a w4a 11.2p
-Xl4 w4a w4b coil_q15 l={coils*350.8p}
+Xl4 w4a w4b coil_q15 l={coils*331.2p}
 Lwire4b w4b l4b 12.5p
 
 Lwire5 rfo w5 12.5p
-Xl5 w5 rf_out coil_q15 l={coils*199.8p}
+Xl5 w5 rf_out coil_q15 l={coils*224.5p}
 
 Xpairs hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 pair_coils coils={coils}
 .ends rovphase
@@ -47,9 +47,9 @@ Xpairs hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 pair_coils coils
 .subckt pair_coils hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 coils=1
 * 180 deg pair: high-pass shunt coil and low-pass series coil
 Lwire_hp4 hp4 whp4 6p
-Xhp4 whp4 gnd4 coil_q15 l={coils*207.4p}
+Xhp4 whp4 gnd4 coil_q15 l={coils*203.6p}
 Lwire_lpa4 lpa4 wlpa4 6p
-Xlp4 wlpa4 wlpb4 coil_q15 l={coils*192.4p}
+Xlp4 wlpa4 wlpb4 coil_q15 l={coils*193.7p}
 Lwire_lpb4 wlpb4 lpb4 6p
 
 * 90 deg pair

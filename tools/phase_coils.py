@@ -93,7 +93,7 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, required=True,
                         help="signoff sim output folder of the sections bench (its spec/sections)")
     parser.add_argument("--corners", default=",".join(CORNERS))
-    parser.add_argument("--start", default="118.6,247.9,117.8,175.1,350.8,199.8", help="l0..l5 in pH")
+    parser.add_argument("--start", default="127.3,259.9,177.9,182.9,331.2,224.5", help="l0..l5 in pH")
     parser.add_argument("--iterations", type=int, default=0, help="Nelder-Mead iterations (0: evaluate only)")
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
@@ -110,7 +110,9 @@ def main(argv=None):
         amp = max(f["rms_amp_err_db"] for f in table.values())
         match = min(f["return_loss_db"] for f in table.values())
         loss = max(f["mean_il_db"] for f in table.values())
-        return phase + 4 * max(0, amp - 0.45) + 2 * max(0, 10 - match) + 10 * max(0, loss - 11.8)
+        lsb = max(abs(f["amp_diff_code1_db"]) for f in table.values())
+        return (loss + max(0, phase - 2.5) + 4 * max(0, amp - 0.35) + 2 * max(0, 12 - match)
+                + 4 * max(0, lsb - 0.2))
 
     best = start
     if args.iterations:
