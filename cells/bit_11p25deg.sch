@@ -20,13 +20,13 @@ C {lab_pin.sym} 20 -90 0 0 {name=l3 lab=x}
 C {lab_pin.sym} -20 -60 0 1 {name=l4 lab=g}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=rfgnd}
 C {lab_pin.sym} 20 -60 0 0 {name=l6 lab=vss}
-T {Ron 16 ohm: its loss against C1 partly offsets the rise of the step with C and frequency; wider adds off capacitance and error} 60 -85 0 0 0.2 0.2 {}
+T {Ron 6.7 ohm, so the switched state loses little; the off capacitance it adds is part of the reference state, and the line coils around the node turn what is left of the loss difference into no amplitude step} 60 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 -60 0 0 {name=Rg w=0.5e-6 l=0.60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -90 0 0 {name=l7 lab=shu}
 C {lab_pin.sym} -160 -30 0 0 {name=l8 lab=g}
-T {5.5 kOhm, gate floats at RF, RC near 0.4 ns with 65 fF of gate} -135 -70 0 0 0.2 0.2 {}
+T {2.3 kOhm, gate floats at RF, RC near 0.36 ns with 158 fF of gate} -135 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 160 0 0 {name=Rx w=0.5e-6 l=7.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 130 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 0 190 0 0 {name=l10 lab=vss}
 T {23 kOhm DC return for x while M1 is off} 25 150 0 0 0.2 0.2 {}
-C {code_shown.sym} -560 300 0 0 {name=node_capacitance only_toplevel=false value="* node l2b of the core, between the line coils l2 and l3 (about 118 and 175 pH)"}
+C {code_shown.sym} -560 300 0 0 {name=node_capacitance only_toplevel=false value="* node l2b of the core, between the line coils l2 and l3 (about 178 and 183 pH)"}

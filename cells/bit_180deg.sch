@@ -21,11 +21,11 @@ C {lab_pin.sym} 20 -530 0 0 {name=l10 lab=in}
 C {lab_pin.sym} -20 -500 0 1 {name=l11 lab=gs1}
 C {lab_pin.sym} 20 -470 0 0 {name=l12 lab=ha}
 C {lab_pin.sym} 20 -500 0 0 {name=l13 lab=vss}
-T {Ron 8.2 ohm. Wider cuts its loss, but its junction and off capacitance at in and out pull the T's lead down and spoil the match} 60 -525 0 0 0.2 0.2 {}
+T {Ron 6.0 ohm. Wider cuts its loss, but its junction and off capacitance at in and out pull the T's lead down and spoil the match} 60 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 -500 0 0 {name=Rgs1 w=0.5e-6 l=0.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -530 0 0 {name=l20 lab=ser}
 C {lab_pin.sym} -160 -470 0 0 {name=l21 lab=gs1}
-T {3.3 kOhm keeps the gate floating at RF and RC near 0.5 ns for wake-up} -135 -510 0 0 0.2 0.2 {}
+T {2.8 kOhm keeps the gate floating at RF and RC near 0.5 ns with 174 fF of gate} -135 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Ms2 l=0.13u w=108.68u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X
 as=21.39p ad=20.65p ps=130.9u pd=125.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -41,7 +41,7 @@ T {as Rgs1} -135 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -500 0 0 {name=C1 model=cap_cmim w=8.55e-6 l=8.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -530 0 0 {name=l50 lab=ha}
 C {lab_pin.sym} 480 -470 0 0 {name=l51 lab=hp}
-T {117 fF series arm: with the switch capacitance at in and out the T leads about 45 deg and tracks the pi over the cap_cmim corners} 505 -510 0 0 0.2 0.2 {}
+T {112 fF series arm: with the switch capacitance at in and out the T leads about 45 deg; sized with C3 on the step at 31, 32 and 33 GHz so the two paths' slopes cancel} 505 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=C2 model=cap_cmim w=8.55e-6 l=8.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -330 0 0 {name=l60 lab=hp}
 C {lab_pin.sym} 480 -270 0 0 {name=l61 lab=hb}
@@ -97,7 +97,7 @@ T {as Rgs1} -135 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C3 model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 0 {name=l150 lab=lpa}
 C {lab_pin.sym} 480 330 0 0 {name=l151 lab=rfgnd}
-T {129 fF shunt arm: with the switch capacitance the pi lags about 135 deg, the rest of the step} 505 290 0 0 0.2 0.2 {}
+T {118 fF shunt arm: with the switch capacitance the pi lags about 135 deg, the rest of the step} 505 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=C4 model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 470 0 0 {name=l160 lab=lpb}
 C {lab_pin.sym} 480 530 0 0 {name=l161 lab=rfgnd}
@@ -126,4 +126,4 @@ C {sg13g2_pr/rhigh.sym} -160 900 0 0 {name=Rgp4 w=0.5e-6 l=3.40e-06 model=rhigh 
 C {lab_pin.sym} -160 870 0 0 {name=l200 lab=ser}
 C {lab_pin.sym} -160 930 0 0 {name=l201 lab=gp4}
 T {as Rgp1} -135 890 0 0 0.2 0.2 {}
-C {code_shown.sym} -560 1060 0 0 {name=coils only_toplevel=false value="* coils outside: 207.4 pH from hp to the bit's RF ground, 192.4 pH from lpa to lpb, both Q 15"}
+C {code_shown.sym} -560 1060 0 0 {name=coils only_toplevel=false value="* coils outside: 203.6 pH from hp to the bit's RF ground, 193.7 pH from lpa to lpb, both Q 15"}

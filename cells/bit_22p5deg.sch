@@ -15,11 +15,11 @@ T {Both states hold a MIM capacitor in the path, so a capacitor corner moves the
 C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=Ra w=6e-6 l=11.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -90 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -160 -30 0 0 {name=l2 lab=m}
-T {16 ohm: the reference path loses what Mb and the shunt arm lose when switched, and rises with heat as Ron does} -135 -70 0 0 0.2 0.2 {}
+T {15 ohm: the reference path loses what Mb and the shunt arm lose when switched, and rises with heat as Ron does} -135 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 -60 0 0 {name=Cs model=cap_cmim w=9.31e-6 l=9.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -90 0 0 {name=l3 lab=m}
 C {lab_pin.sym} 160 -30 0 0 {name=l4 lab=out}
-T {152 fF, with the off capacitance of Mb across it: the lead that tracks the shunt arm's lag} 185 -70 0 0 0.2 0.2 {}
+T {133 fF, with the off capacitance of Mb across it: the lead that tracks the shunt arm's lag} 185 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mb l=0.13u w=120u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
 as=23.55p ad=22.8p ps=143.8u pd=138.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -35,7 +35,7 @@ T {2.3 kOhm, gate floats at RF, RC near 0.45 ns with 193 fF of gate} -135 -310 0
 C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=Cp model=cap_cmim w=5.30e-6 l=5.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -90 0 0 {name=l11 lab=out}
 C {lab_pin.sym} 480 -30 0 0 {name=l12 lab=x}
-T {51 fF, the lag of the switched state; sized with Cs to centre the step over the capacitor corners} 505 -70 0 0 0.2 0.2 {}
+T {43 fF, the lag of the switched state; sized with Cs to centre the step over the capacitor corners} 505 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 180 0 0 {name=Mp l=0.13u w=65u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X
 as=13.1p ad=12.35p ps=80.48u pd=74.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -43,11 +43,11 @@ C {lab_pin.sym} 500 150 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 460 180 0 1 {name=l14 lab=gp}
 C {lab_pin.sym} 500 210 0 0 {name=l15 lab=rfgnd}
 C {lab_pin.sym} 500 180 0 0 {name=l16 lab=vss}
-T {Ron 11 ohm, small beside Cp; wider adds off capacitance that Cp does not track} 540 155 0 0 0.2 0.2 {}
+T {Ron 10 ohm, small beside Cp; wider adds off capacitance that Cp does not track} 540 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 320 180 0 0 {name=Rgp w=0.5e-6 l=1.20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 150 0 0 {name=l17 lab=shu}
 C {lab_pin.sym} 320 210 0 0 {name=l18 lab=gp}
-T {4.2 kOhm, gate floats at RF, RC near 0.4 ns with 97 fF of gate} 345 170 0 0 0.2 0.2 {}
+T {4.2 kOhm, gate floats at RF, RC near 0.44 ns with 104 fF of gate} 345 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 400 0 0 {name=Rx w=0.5e-6 l=7.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 370 0 0 {name=l19 lab=x}
 C {lab_pin.sym} 480 430 0 0 {name=l20 lab=vss}

@@ -58,3 +58,23 @@ def test_cascade_of_ideal_bits_shifts_by_their_steps():
     for code in range(32):
         lag = 11.25 * (code & ~1)
         assert np.allclose(s[code, :, 1, 0], np.exp(-1j * np.deg2rad(lag)))
+
+
+def test_order_and_dropped_coils():
+    sections = {0: [], 1: []}
+    for names, bit in phase_coils.SECTIONS:
+        step = 11.25 * (1 << bit)
+        if len(names.split()) == 1:
+            sections[0].append(np.ones(len(GRID_HZ), dtype=complex))
+            sections[1].append(np.ones(len(GRID_HZ), dtype=complex))
+        else:
+            sections[0].append(through())
+            sections[1].append(through(delay_deg=step))
+    values = dict.fromkeys(phase_coils.COILS, 100e-12)
+    order = (4, 3, 2, 1, 0)
+    s = phase_coils.cascade(GRID_HZ, sections, values, order=order, dropped=phase_coils.COILS)
+    for code in range(32):
+        assert np.allclose(s[code, :, 1, 0], np.exp(-1j * np.deg2rad(11.25 * (code & ~1))))
+    # a kept coil still loads the line, whatever the order
+    kept = phase_coils.cascade(GRID_HZ, sections, values, order=order, dropped=("l0", "l1", "l2", "l3", "l4"))
+    assert not np.allclose(kept[0, :, 1, 0], 1)

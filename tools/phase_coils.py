@@ -25,6 +25,8 @@ WIRES = {"l0": 7.4e-12, "l1": 17.3e-12, "l2": 12.2e-12, "l3": 13.5e-12, "l4": 23
 #: Sections in line order: (columns of sections_N.txt, control bit).
 SECTIONS = (("S_1_1 S_2_1 S_1_2 S_2_2", 1), ("S_3_3 S_4_3 S_3_4 S_4_4", 4),
             ("S_5_5", 0), ("S_6_6 S_7_6 S_6_7 S_7_7", 3), ("S_8_8 S_9_8 S_8_9 S_9_9", 2))
+#: Names of the sections, as --order takes them.
+BITS = ("22.5", "180", "11.25", "90", "45")
 #: Every vector that phase_sections.sp writes, in its order.
 VECTORS = tuple(name for names, _ in SECTIONS for name in names.split())
 
@@ -63,9 +65,15 @@ def coil(freqs, value, wire):
     return series_abcd(coil_impedance(value, freqs) + wire_impedance(wire, freqs))
 
 
-def cascade(freqs, sections, values):
-    """S of the 32 codes, shape (32, n_freq, 2, 2), for line coil ``values`` in henry."""
-    coils = [coil(freqs, values[name], WIRES[name]) for name in COILS]
+def cascade(freqs, sections, values, order=range(len(SECTIONS)), dropped=()):
+    """S of the 32 codes, shape (32, n_freq, 2, 2), for line coil ``values`` in henry.
+
+    ``order`` lists the sections in line order (indices into SECTIONS); a coil
+    named in ``dropped`` is left out together with its wiring, so its two
+    neighbours meet at one node.
+    """
+    coils = [coil(freqs, 0.0, 0.0) if name in dropped else coil(freqs, values[name], WIRES[name])
+             for name in COILS]
     blocks = {}
     for state in (0, 1):
         blocks[state] = []
@@ -78,14 +86,14 @@ def cascade(freqs, sections, values):
     out = []
     for code in range(N_CODES):
         m = coils[0]
-        for k, (_, bit) in enumerate(SECTIONS):
-            m = m @ blocks[(code >> bit) & 1][k] @ coils[k + 1]
+        for k, index in enumerate(order):
+            m = m @ blocks[(code >> SECTIONS[index][1]) & 1][index] @ coils[k + 1]
         out.append(s_from_abcd(m))
     return np.stack(out)
 
 
-def figures(freqs, sections, values):
-    return dict(state_figures(freqs, cascade(freqs, sections, values)).figures())
+def figures(freqs, sections, values, order=range(len(SECTIONS)), dropped=()):
+    return dict(state_figures(freqs, cascade(freqs, sections, values, order, dropped)).figures())
 
 
 def main(argv=None):
@@ -95,14 +103,27 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--start", default="127.3,259.9,177.9,182.9,331.2,224.5", help="l0..l5 in pH")
     parser.add_argument("--iterations", type=int, default=0, help="Nelder-Mead iterations (0: evaluate only)")
+    parser.add_argument("--order", default=",".join(BITS),
+                        help="bits in line order; each takes the DC return and wiring of its own section")
+    parser.add_argument("--drop", default="", help="line coils left out, for example l0,l5")
+    parser.add_argument("--max-phase", type=float, default=2.5, help="RMS phase error above which the fit pays, deg")
+    parser.add_argument("--min-return-loss", type=float, default=12, help="return loss below which the fit pays, dB")
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     data = {corner: read_sections(args.run / corner) for corner in corners}
     start = np.array([float(x) for x in args.start.split(",")])
+    order = [BITS.index(name) for name in args.order.split(",")]
+    if sorted(order) != list(range(len(BITS))):
+        raise SystemExit(f"--order must name each of {', '.join(BITS)} once")
+    dropped = tuple(name for name in args.drop.split(",") if name)
+    unknown = set(dropped) - set(COILS)
+    if unknown:
+        raise SystemExit(f"--drop names no line coil: {', '.join(sorted(unknown))}")
 
     def evaluate(x):
         values = dict(zip(COILS, np.abs(x) * 1e-12))
-        return {corner: figures(freqs, sections, values) for corner, (freqs, sections) in data.items()}
+        return {corner: figures(freqs, sections, values, order, dropped)
+                for corner, (freqs, sections) in data.items()}
 
     def cost(x):
         table = evaluate(x)
@@ -111,8 +132,8 @@ def main(argv=None):
         match = min(f["return_loss_db"] for f in table.values())
         loss = max(f["mean_il_db"] for f in table.values())
         lsb = max(abs(f["amp_diff_code1_db"]) for f in table.values())
-        return (loss + max(0, phase - 2.5) + 4 * max(0, amp - 0.35) + 2 * max(0, 12 - match)
-                + 4 * max(0, lsb - 0.2))
+        return (loss + max(0, phase - args.max_phase) + 4 * max(0, amp - 0.35)
+                + 2 * max(0, args.min_return_loss - match) + 4 * max(0, lsb - 0.2))
 
     best = start
     if args.iterations:
