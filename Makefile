@@ -186,8 +186,10 @@ ground: setup netlists extracted
 # rovphase's bits alone at the capacitor corners (typical transistors, cap_cmim at
 # 0.9 and 1.1 of typical) and at the five corners, and sparams with every coil
 # at 0.95 and 1.05 of its value, kept under runs/phase with their commands.
+# PHASE_JOBS caps the runs at once on a shared machine.
 .PHONY: phase-bits phase-coils
-PHASE_BITS_COMMAND := signoff sim signoff/crossings/phase_caps.toml bits --corner $(CORNERS),tt_cap_bcs,tt_cap_wcs --samples 0 -j 7 --out build/phase/bits
+PHASE_JOBS ?= 8
+PHASE_BITS_COMMAND := signoff sim signoff/crossings/phase_caps.toml bits --corner $(CORNERS),tt_cap_bcs,tt_cap_wcs --samples 0 -j $(PHASE_JOBS) --out build/phase/bits
 phase-bits: setup netlists
 	@mkdir -p runs/phase
 	rm -rf build/phase/bits
@@ -197,7 +199,7 @@ phase-bits: setup netlists
 	    echo "== $$corner"; grep -E '^[a-z0-9_]+ = ' build/phase/bits/spec/bits/$$corner/run.log; \
 	done >> runs/phase/bits.txt
 
-PHASE_COILS_COMMAND := signoff sim signoff/rovphase.toml sparams --corner tt,ss_bcs_cold --at coils=0.95,1,1.05 --samples 0 -j 6 --out build/phase/coils
+PHASE_COILS_COMMAND := signoff sim signoff/rovphase.toml sparams --corner tt,ss_bcs_cold --at coils=0.95,1,1.05 --samples 0 -j $(PHASE_JOBS) --out build/phase/coils
 phase-coils: setup netlists
 	@mkdir -p runs/phase
 	rm -rf build/phase/coils
@@ -208,7 +210,7 @@ phase-coils: setup netlists
 # Not run in CI. A missed row is recorded with its exit status.
 .PHONY: phase-crossings
 PHASE_CROSSINGS := ss_bcs_hot,ff_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lowv_hot_bcs,ff_lowv_hot_wcs,sf_bcs_cold,sf_wcs_hot,fs_bcs_cold,fs_wcs_hot
-PHASE_CROSSINGS_SCHEMATIC := signoff sim signoff/crossings/phase_crossings.toml sparams pd --corner $(CORNERS),$(PHASE_CROSSINGS) --schematic --samples 0 -j 8 --out build/phase/crossings/schematic
+PHASE_CROSSINGS_SCHEMATIC := signoff sim signoff/crossings/phase_crossings.toml sparams pd --corner $(CORNERS),$(PHASE_CROSSINGS) --schematic --samples 0 -j $(PHASE_JOBS) --out build/phase/crossings/schematic
 phase-crossings: setup netlists
 	@mkdir -p runs/phase
 	rm -rf build/phase/crossings

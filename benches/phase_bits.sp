@@ -6,6 +6,7 @@ rovphase bits alone: each bit's phase step, amplitude difference and match betwe
 .include ../build/netlists/bit_180deg.spice
 .include ../build/netlists/driver_slice.spice
 .include ../cells/coil_q15.spice
+.include ../cells/rovphase.spice
 
 * Each bit sits between its own 50 ohm ports with its own coils. The 11.25 deg
 * bit is seen by one port at its node, and the control block places that
@@ -15,25 +16,36 @@ rovphase bits alone: each bit's phase step, amplitude difference and match betwe
 * step_code1_deg). The other bits take a series
 * coil at each port, standing for the interstage coils that the cascade puts
 * there: each carries about 0.1 pF of switch capacitance at its ports in both
-* states and cannot be matched without them. RF grounds are ideal here, since
-* ngspice takes the node gnd as 0. The sp analysis runs once per state.
+* states and cannot be matched without them. Each bit's RF ground takes the
+* macro's estimate (rf_ground_phase). The sp analysis runs once per state.
+*
+* The 11.25 deg and 180 deg bits are sized in the macro's ladder, not here. The
+* reactance of the node between l2 and l3 balances the 11.25 deg bit's
+* amplitude step, and the line coils on either side of the 180 deg bit flatten
+* its step over the band, so for those two figures sparams (amp_diff_code1_db,
+* and the Touchstone files for code 16) is the reference.
 .param switched=0
 
 Vdd vdd 0 {vdd}
 Vbuffers vbuf 0 {vdd}
+
+* each bit's RF ground, and the pairs' own coils with their wiring, as in the macro
+Xground ground0 ground1 ground2 ground3 ground4 0 rf_ground_phase
+Xpairs hp_45deg lpa_45deg lpb_45deg hp_90deg lpa_90deg lpb_90deg hp_180deg lpa_180deg lpb_180deg
++ ground2 ground3 ground4 pair_coils
 
 * control, through a buffer and the real slices
 Vcontrol scontrol 0 pulse({switched*vdd} {vdd-switched*vdd} 1u 50p 50p 1u 2u)
 Xbuffer control scontrol vbuf 0 sg13g2_buf_1
 
 * bit_11p25deg
-Xbit_11p25deg p1 shu_11p25deg gnd 0 bit_11p25deg
+Xbit_11p25deg p1 shu_11p25deg ground0 0 bit_11p25deg
 Xslice_11p25deg control 0 ser_11p25deg shu_11p25deg vdd 0 driver_slice
 Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50
 
 * bit_22p5deg
 Xport_22p5deg_in p3 in_22p5deg coil_q15 l=160p
-Xbit_22p5deg in_22p5deg out_22p5deg shu_22p5deg gnd 0 bit_22p5deg
+Xbit_22p5deg in_22p5deg out_22p5deg shu_22p5deg ground1 0 bit_22p5deg
 Xport_22p5deg_out out_22p5deg p4 coil_q15 l=160p
 Xslice_22p5deg control 0 ser_22p5deg shu_22p5deg vdd 0 driver_slice
 Vport2 p3 0 dc 0 ac 1 portnum 2 z0 50
@@ -41,28 +53,22 @@ Vport3 p4 0 dc 0 ac 1 portnum 3 z0 50
 
 * bit_45deg
 Xport_45deg_in p5 in_45deg coil_q15 l=214p
-Xbit_45deg in_45deg out_45deg hp_45deg lpa_45deg lpb_45deg ser_45deg shu_45deg gnd 0 bit_45deg
+Xbit_45deg in_45deg out_45deg hp_45deg lpa_45deg lpb_45deg ser_45deg shu_45deg ground2 0 bit_45deg
 Xport_45deg_out out_45deg p6 coil_q15 l=214p
-Xhp_45deg hp_45deg gnd coil_q15 l=590p
-Xlp_45deg lpa_45deg lpb_45deg coil_q15 l=309.3p
 Xslice_45deg control 0 ser_45deg shu_45deg vdd 0 driver_slice
 Vport4 p5 0 dc 0 ac 1 portnum 4 z0 50
 Vport5 p6 0 dc 0 ac 1 portnum 5 z0 50
 
 * bit_90deg
 Xport_90deg_in p7 in_90deg coil_q15 l=140p
-Xbit_90deg in_90deg out_90deg hp_90deg lpa_90deg lpb_90deg ser_90deg shu_90deg gnd 0 bit_90deg
+Xbit_90deg in_90deg out_90deg hp_90deg lpa_90deg lpb_90deg ser_90deg shu_90deg ground3 0 bit_90deg
 Xport_90deg_out out_90deg p8 coil_q15 l=140p
-Xhp_90deg hp_90deg gnd coil_q15 l=207p
-Xlp_90deg lpa_90deg lpb_90deg coil_q15 l=340.6p
 Xslice_90deg control 0 ser_90deg shu_90deg vdd 0 driver_slice
 Vport6 p7 0 dc 0 ac 1 portnum 6 z0 50
 Vport7 p8 0 dc 0 ac 1 portnum 7 z0 50
 
-* bit_180deg, matched without port coils
-Xbit_180deg p9 p10 hp_180deg lpa_180deg lpb_180deg ser_180deg shu_180deg gnd 0 bit_180deg
-Xhp_180deg hp_180deg gnd coil_q15 l=207.4p
-Xlp_180deg lpa_180deg lpb_180deg coil_q15 l=192.4p
+* bit_180deg, between bare ports; in the macro l1 and l2 take up the capacitance of its wider switches
+Xbit_180deg p9 p10 hp_180deg lpa_180deg lpb_180deg ser_180deg shu_180deg ground4 0 bit_180deg
 Xslice_180deg control 0 ser_180deg shu_180deg vdd 0 driver_slice
 Vport8 p9 0 dc 0 ac 1 portnum 8 z0 50
 Vport9 p10 0 dc 0 ac 1 portnum 9 z0 50
