@@ -819,3 +819,165 @@ The 180 deg pair's first bench set ``.param vdd=1.2`` itself, which overrode
 the corner header's supply, so its slow corners ran at 1.2 V and gave 3.37 dB
 of loss at ss_hot. At 1.08 V the same bit loses 3.71 dB (runs/phase/bits.txt).
 Decks now take vdd from the header alone, as rovstep's do.
+
+Each phase bit's RF ground was node 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice joins every node called ``gnd`` to node 0, and it does so inside a
+subcircuit too, pins included. Each phase bit named its RF ground pin
+``gnd``, so its shunt switches, the 11.25 and 22.5 deg shunt arms and the
+pairs' low-pass capacitors were grounded ideally, and only the pairs'
+high-pass coils (outside the bits, in pair_coils) went through the ground
+estimate of rf_ground_phase. We found it when a bit's deck with the pin
+renamed did not match the sections bench.
+
+Fix: the pin is ``rfgnd`` in the five phase bits. With nothing else changed,
+the cascade of the sections (``signoff sim signoff/rovphase.toml sections``
+at the five corners, then ``tools/phase_coils.py``) moved as below. rovstep's
+bits name their ground pin ``gnd`` as well; that was not looked into here.
+
+============================== ====================== =====================
+Figure (schematic)             ground bypassed        ground in
+============================== ====================== =====================
+rms_phase_err_deg, worst       2.77 (ss_cold)         5.21 (ss_cold)
+rms_amp_err_db, worst          0.472 (ss_hot)         0.562 (ss_cold)
+mean_il_db, ss_hot             11.885                 12.112
+error_code16_deg, ss_hot       -1.25                  -3.56
+============================== ====================== =====================
+
+Loss budget of the phase shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loss bench (benches/phase_loss.sp) follows the power along the line at
+32 GHz in each code. Each line coil and each bit is a stage whose loss is
+10 log of the power into it over the power out of it, so the stages and the
+input reflection add up to the code's insertion loss. Inside a bit the loss
+is split over its parts in proportion to the power each dissipates, and
+"rest" is what the switches, capacitors and wiring take. Every figure is the
+mean over the 32 codes, in dB, at ss_hot on the schematic, from ``signoff sim
+signoff/rovphase.toml loss --corner ss_hot --samples 0``. The first column
+comes from the same bench on the tree before this work (commit 038a6f7, its
+returns at l4b and rfo added to the sums), where the bits' grounds were still
+ideal; the second is the present circuit with each bit's ground estimate in.
+
+=================================== ============ ============
+Part                                before       now
+=================================== ============ ============
+input reflection                    0.12         0.09
+line coil l0                        0.18         0.18
+line coil l1                        0.44         0.48
+line coil l2                        0.23         0.35
+line coil l3                        0.31         0.33
+line coil l4                        0.53         0.53
+line coil l5                        0.23         0.25
+180 deg high-pass and low-pass coil 0.28, 0.39   0.40, 0.49
+90 deg high-pass and low-pass coil  0.22, 0.27   0.20, 0.27
+45 deg high-pass and low-pass coil  0.11, 0.13   0.12, 0.12
+DC return at rfi                    0.18         0.19
+DC return at l1b                    0.15         0.14
+DC return at l2b                    0.07         0.08
+DC returns at l4b and rfo           0.41         removed
+22.5 deg bit's rsil                 0.58         0.46
+rest of the 11.25 deg bit           0.36         0.22
+rest of the 22.5 deg bit            0.53         0.51
+rest of the 45 deg bit              1.94         1.89
+rest of the 90 deg bit              1.71         1.72
+rest of the 180 deg bit             2.51         2.13
+mean insertion loss                 11.89        11.15
+=================================== ============ ============
+
+Each bit's own loss (its coils, return, rsil and rest) in each of its states,
+over the 16 codes that hold it:
+
+============ ================== ================== ================== ==================
+Bit          before, reference  before, switched   now, reference     now, switched
+============ ================== ================== ================== ==================
+11.25 deg    0.08               0.79               0.09               0.52
+22.5 deg     1.38               1.20               1.22               1.12
+45 deg       2.61               2.56               2.10               2.16
+90 deg       2.35               2.04               2.24               2.14
+180 deg      3.35               3.32               2.99               3.31
+============ ================== ================== ================== ==================
+
+The pairs' series switches are most of what is left: every code passes six
+of them. The coils take 3.7 dB together. The ground estimate of 1.6 ohm and
+7 pH per bit costs 0.48 dB at ss_hot (``signoff sim signoff/rovphase.toml
+sparams --corner ss_hot --at ground=0,0.5`` reads 10.67 and 10.90 dB against
+11.15 dB), so the drawn grounds matter as much to the loss as to the phase.
+
+Mean insertion loss over the 11 dB aim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawing and its ground added 0.4 to 0.8 dB to rovstep, so we aimed for
+11 dB on the schematic at every corner and crossing against the
+specification's 12 dB. With each bit's ground in, the circuit lost 12.11 dB
+at ss_hot.
+
+Fix, in three steps. The 45 and 90 deg bits got a 330 ohm rppd across each
+high-pass capacitor. Those capacitors are a few ohms at 32 GHz, so the
+resistors dissipate almost nothing, and they return the ports through the
+shunt coil in the reference state, while the low-pass path joins the ports
+once switched. That let the returns at l4b and rfo go (0.41 dB). The return
+at l2b shrank to 1.66 kOhm, because the longest path now runs through four
+on switches and four coils and must stay under 2 kOhm. A DC run by hand over
+the 32 codes at ss_cold (res wcs and -40 C, not kept) read at most
+1.92 kOhm from any line node to vss. Second,
+the 180 deg bit's series switches went from 79 to 108.7 um, the 11.25 deg
+switch from 40 to 97.5 um and the 22.5 deg bit's rsil from 16 to 15 ohm, each
+sized by Nelder-Mead on decks of its own in the cascade of the other sections,
+with the line coils on either side free. Last, ``tools/phase_coils.py`` sized
+the six line coils on the loss, with the phase, amplitude, match and the
+11.25 deg bit's amplitude step held as bounds.
+
+The loss fell to 11.15 dB at ss_hot and 11.43 dB at the crossing ss_bcs_hot
+(``make phase-crossings``, runs/phase/crossings_schematic.txt). That still
+misses the aim. Moving the bits and leaving out l0 or l5 in the cascade only
+made it worse (11.38 to 12.05 dB), because every bit but the 180 deg one
+carries 0.1 pF or more of switch capacitance at its ports. The three
+attempts are under runs/attempts (phase_loss_1.txt to phase_loss_3.txt). The
+specification's 12 dB holds with 0.57 dB to spare at the worst crossing.
+
+The resistors across the high-pass capacitors drain them in about 0.5 ns,
+yet the function run settles no faster. ``tools/phase_settling.py`` on the
+states run at tt reads 2.56 ns for the slowest change (code 0 to power-down)
+before and after, so the tail to 2 deg and 0.2 dB is not set by those
+capacitors. It was not traced further.
+
+The 11.25 deg bit's switched state was 0.5 to 0.9 dB low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every odd code sat below its even neighbour by 0.47 to 0.90 dB
+(amp_diff_code1_db of sparams over the five corners), 0.55 to 0.98 dB once
+the bit's ground was in. The on switch's 16 ohm in series with the 77 fF
+capacitor is a conductance on the line that the reference state does not
+have. A wider switch alone helped little, because the ladder node between l2
+and l3 is not real: its reactance turns part of the bit's susceptance step
+into an amplitude step as well.
+
+Fix: a 97.5 um switch (6.7 ohm at tt) with C1 kept at 77 fF, and l2 and l3
+sized together with the bit (now 177.9 and 182.9 pH), so the node's
+reactance cancels what is left of the loss difference. No resistor went into
+the reference state, so no loss was added. amp_diff_code1_db now spans -0.20
+to +0.06 dB over the five corners and -0.24 to +0.05 dB over the crossings at
+32 GHz (runs/phase/crossings_schematic.txt). The bit does this only on its
+node: alone on a bare 50 ohm node the bits bench still reads -0.67 to
+-1.12 dB (runs/phase/bits.txt), so sparams is the figure to watch.
+
+The 180 deg step sloped across the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Code 16's error ran from +0.03 deg at 31 GHz to -3.14 deg at 33 GHz at
+ss_cold, and with the bit's ground in from -2.0 to -5.7 deg at ss_hot and
+ss_cold. The low-pass pi of about 135 deg has far more delay than the
+high-pass T of about 45 deg, so the difference of the two paths grows with
+frequency.
+
+Fix: the bit was sized on its step at 31, 32 and 33 GHz at the five corners
+together, with l1 and l2 free. Its series switches went to 108.7 um, its
+high-pass capacitors to 112 fF and its low-pass capacitors to 118 fF, and its
+coils to 203.6 and 193.7 pH. From the Touchstone files of ``make
+phase-crossings`` (code 16 against code 0), the step is now within 1.34 deg
+of 180 over 31 to 33 GHz at the five corners and within 1.48 deg at the ten
+crossings. The slope now follows the capacitor corner: bcs corners rise with
+frequency and wcs corners fall. The bits bench reads -2.0 to +1.1 deg for the
+bit alone, since there l1 and l2 are missing.
