@@ -127,40 +127,46 @@ rf_in -LLL-[22.5]--LLL--[180 pair]--LLL--o--LLL--[90 pair]--LLL--[45 pair]-LLL- 
 rovphase is not drawn yet. Every figure below is from the schematic: the
 hand-written core netlist over the xschem leaves, with the wiring, the DC
 returns and each bit's RF ground as estimates in cells/rovphase_core.spice
-and cells/rovphase.spice. They come from `signoff run
-signoff/rovphase.toml` (build/signoff/rovphase/spec/values.csv of that run).
-Worst is the worst of the five corners. Rows marked own are the project's.
+and cells/rovphase.spice. They come from `signoff run signoff/rovphase.toml
+-j 4 --out build/work_bits/run` (spec/values.csv of that run). Worst is the
+worst of the five corners. Rows marked own are the project's.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| RMS phase error, 31 codes, 31-33 GHz | at most 5.625 deg (stretch 3) | 1.19 deg | 2.77 deg (ss_cold) |
-| RMS amplitude error, 32 codes against their mean | at most 0.6 dB | 0.384 dB | 0.472 dB (ss_hot) |
-| Mean insertion loss, 32 codes, 32 GHz | at most 12 dB | 10.06 dB | 11.89 dB (ss_hot) |
-| Return loss, 32 codes, both ports | at least 8 dB | 14.9 dB | 13.6 dB (ss_hot) |
-| RMS phase error, 30 mismatch samples | at most 5.625 deg | | 3.29 deg (ss_cold, sample 3) |
-| Function run, RMS phase error over 12 codes and pd | at most 5.625 deg | 0.79 deg | 1.71 deg (ss_cold) |
-| Power-down against code 31 (own pd bench) | at most 5.625 deg | 0.0009 deg | 0.0022 deg (ff_cold) |
-| Wake-up from power-down, 2 deg and 0.2 dB | at most 10 ns | 2.57 ns | 4.19 ns (ss_cold) |
-| Held phase in the wake-up run against code 31 (own) | at most 5.625 deg | 0.0014 deg | 0.0061 deg (ff_cold) |
-| Static supply current | at most 1 uA (tt) | 0.043 uA | |
-| Input 1 dB compression, code 0 | at least 8 dBm (stretch, tt) | 10.6 dBm | |
+| RMS phase error, 31 codes, 31-33 GHz | at most 5.625 deg (stretch 3) | 1.19 deg | 1.90 deg (ss_bcs_cold) |
+| RMS amplitude error, 32 codes against their mean | at most 0.6 dB | 0.218 dB | 0.305 dB (ss_hot) |
+| Mean insertion loss, 32 codes, 32 GHz | at most 12 dB | 9.56 dB | 11.15 dB (ss_hot) |
+| Return loss, 32 codes, both ports | at least 8 dB | 12.9 dB | 12.4 dB (ss_hot) |
+| RMS phase error, 30 mismatch samples | at most 5.625 deg | | 2.04 deg (ss_cold, sample 3) |
+| Function run, RMS phase error over 12 codes and pd | at most 5.625 deg | 0.66 deg | 1.26 deg (ss_bcs_cold) |
+| Power-down against code 31 (own pd bench) | at most 5.625 deg | 0.0012 deg | 0.032 deg (ss_hot) |
+| Wake-up from power-down, 2 deg and 0.2 dB | at most 10 ns | 2.54 ns | 4.13 ns (ss_cold) |
+| Held phase in the wake-up run against code 31 (own) | at most 5.625 deg | 0.0004 deg | 0.031 deg (ss_hot) |
+| Static supply current | at most 1 uA (tt) | 0.042 uA | |
+| Input 1 dB compression, code 0 | at least 8 dBm (stretch, tt) | 10.1 dBm | |
 | Model against transistors, model's own RMS phase error | within 0.5 deg, at most 5.625 deg | not built | |
 
 The cascade model is not built yet, so its two rows stand open in
-signoff/pending, and the configuration ends with SIGNOFF OPEN. The mean
-insertion loss leaves 0.11 dB at ss_hot, which the drawing will have to
-respect.
+signoff/pending, and the configuration ends with SIGNOFF OPEN. At the ten
+crossings of transistors against passives the mean insertion loss reaches
+11.43 dB (ss_bcs_hot) and the RMS phase error 2.51 deg (`make
+phase-crossings`, runs/phase/crossings_schematic.txt). The loss is over the
+11 dB that we aimed for on the schematic to leave room for the drawing
+(design notes, "Mean insertion loss over the 11 dB aim"). After each code
+change of the function run the 32 GHz output settles to 2 deg and 0.2 dB
+within 1.97 to 3.66 ns (tools/phase_settling.py on the states runs above).
 
 ### Coils to place
 
 The twelve coils sit outside the core at its coil pins, each with a Q of at
 least 15 at 32 GHz. The line coils were sized by cascading the core's own
-sections at the five corners (tools/phase_coils.py), each pair's coils in
-that pair's bits bench. cells/rovphase.spice holds them with the estimated
+sections at the five corners (tools/phase_coils.py), the pair coils of the
+45 and 90 deg bits in their bits bench, and those of the 180 deg bit in the
+cascade with l1 and l2. cells/rovphase.spice holds them with the estimated
 wiring in series (7.4 to 12.5 pH at each line coil pin and 6 pH at each pair
 coil pin, until the core is drawn). With every coil at 0.95 or 1.05 of its
-value the RMS phase error stays between 1.07 and 1.81 deg, the RMS amplitude
-error at most 0.436 dB and the mean loss at most 10.85 dB at tt and
+value the RMS phase error stays between 1.16 and 2.10 deg, the RMS amplitude
+error at most 0.315 dB and the mean loss at most 10.29 dB at tt and
 ss_bcs_cold (`make phase-coils`, runs/phase/coils.txt, schematic). A pair
 tracks a common coil error but not one coil alone (design notes, "The 180 deg
 pair could not be split 90 and 90"), so the coils of one pair must be drawn
@@ -168,21 +174,25 @@ alike.
 
 | Coil | Between | Inductance |
 |---|---|---|
-| l0 | rf_in pad and rfi | 118.6 pH |
-| l1 | l1a and l1b | 247.9 pH |
-| l2 | l2a and l2b | 117.8 pH |
-| l3 | l2b and l3b | 175.1 pH |
-| l4 | l4a and l4b | 350.8 pH |
-| l5 | rfo and rf_out pad | 199.8 pH |
-| hp4, lp4 | hp4 to gnd4; lpa4 and lpb4 (180 deg) | 207.4 pH; 192.4 pH |
+| l0 | rf_in pad and rfi | 127.3 pH |
+| l1 | l1a and l1b | 259.9 pH |
+| l2 | l2a and l2b | 177.9 pH |
+| l3 | l2b and l3b | 182.9 pH |
+| l4 | l4a and l4b | 331.2 pH |
+| l5 | rfo and rf_out pad | 224.5 pH |
+| hp4, lp4 | hp4 to gnd4; lpa4 and lpb4 (180 deg) | 203.6 pH; 193.7 pH |
 | hp3, lp3 | hp3 to gnd3; lpa3 and lpb3 (90 deg) | 207 pH; 340.6 pH |
 | hp2, lp2 | hp2 to gnd2; lpa2 and lpb2 (45 deg) | 590 pH; 309.3 pH |
 
 The core brings out rfi and rfo, both ends of every coil, and each bit's RF
 ground gndK (K being the bit's control pin), which the macro joins to vss
-through an estimate of 1.6 ohm and 7 pH each. Each of the five groups of RF
-nodes that only coils join in code 0 returns to vss through an rppd of
-1.77 kOhm (1.92 kOhm at res wcs and -40 C), so the RF pins may be AC-coupled.
+through an estimate of 1.6 ohm and 7 pH each. rfi, the l1 group and the l2
+group return to vss through an rppd each (1.77, 1.77 and 1.66 kOhm). The
+45 and 90 deg bits carry a 330 ohm rppd across each high-pass capacitor, so
+their ports return through the shunt coil or, once switched, through the
+low-pass path to l2b. Every line node stays within 2 kOhm of vss in every
+code, so the RF pins may be AC-coupled (design notes, "Mean insertion loss
+over the 11 dB aim").
 
 ## rovstep's cascade model and yield
 
