@@ -939,9 +939,12 @@ specification's 12 dB holds with 0.57 dB to spare at the worst crossing.
 
 The resistors across the high-pass capacitors drain them in about 0.5 ns,
 yet the function run settles no faster. ``tools/phase_settling.py`` on the
-states run at tt reads 2.56 ns for the slowest change (code 0 to power-down)
-before and after, so the tail to 2 deg and 0.2 dB is not set by those
-capacitors. It was not traced further.
+states runs reads, for the slowest change, 2.56 ns at tt, 3.34 ns at ss_hot
+and 3.66 ns at ss_cold before (states bench on commit 038a6f7), and 2.56,
+3.37 and 3.66 ns now, with 1.97 and 3.25 ns at ff_cold and ss_bcs_cold (the
+states runs of ``signoff run signoff/rovphase.toml``). So the tail to 2 deg
+and 0.2 dB is not set by those capacitors, and it is under 4 ns at every
+corner with little to spare at ss_cold. It was not traced further.
 
 The 11.25 deg bit's switched state was 0.5 to 0.9 dB low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
