@@ -1029,8 +1029,8 @@ attempts are under runs/attempts (phase_loss_1.txt to phase_loss_3.txt). The
 specification's 12 dB holds with 0.57 dB to spare at the worst crossing.
 
 The resistors across the high-pass capacitors drain them in about 0.5 ns,
-yet the function run settles no faster. ``tools/phase_settling.py`` on the
-states runs reads, for the slowest change, 2.56 ns at tt, 3.34 ns at ss_hot
+yet the function run settles no faster. The states bench's settle_ns reads,
+for the slowest change, 2.56 ns at tt, 3.34 ns at ss_hot
 and 3.66 ns at ss_cold before (states bench on commit 038a6f7), and 2.56,
 3.37 and 3.66 ns now, with 1.97 and 3.25 ns at ff_cold and ss_bcs_cold (the
 states runs of ``signoff run signoff/rovphase.toml``). So the tail to 2 deg

@@ -154,7 +154,7 @@ phase-crossings`, runs/phase/crossings_schematic.txt). The loss is over the
 11 dB that we aimed for on the schematic to leave room for the drawing
 (design notes, "Mean insertion loss over the 11 dB aim"). After each code
 change of the function run the 32 GHz output settles to 2 deg and 0.2 dB
-within 1.97 to 3.66 ns (tools/phase_settling.py on the states runs above).
+within 1.97 to 3.66 ns (settle_ns of the states runs above).
 
 ### Coils to place
 
