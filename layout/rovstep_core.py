@@ -1,40 +1,24 @@
 # Layout of rovstep_core from the kit's PCells, sized from the netlists.
 
-import importlib.util
-import math
 import os
 import sys
 
 import pya
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(ROOT, "python"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rovstep import wiring  # noqa: E402
+from drawing import (  # noqa: E402
+    BAR, ROOT, bus, bus_box, capacitor, clear_spans, cmim, cut_array, extent, gate_resistor, ground_pad,
+    inside, layer, line, load_driver_slice, new_layout, nmos, openings_for, pin, place, ptap, read_leaf, read_subckt,
+    resistor_ends, rect, rhigh, rsil, save, snap, stack, switch, too_wide, via, via_up, wiring, write_report,
+)
 
 TOP = "rovstep_core"
 OUT = globals().get("out", os.path.join(ROOT, "build", "gds", TOP + ".gds"))
 REPORT = os.path.splitext(OUT)[0] + "_wiring.txt"
 
-GRID = 0.005
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29,
-    "Metal3": 30, "MIM": 36, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-    "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-# cut size, space, enclosure by the metal below and above
-CUTS = {
-    "Via1": (0.19, 0.22, 0.05, 0.05), "Via2": (0.19, 0.22, 0.05, 0.05),
-    "Via3": (0.19, 0.22, 0.05, 0.05), "Via4": (0.19, 0.22, 0.05, 0.05),
-    "TopVia1": (0.42, 0.42, 0.1, 0.42), "TopVia2": (0.9, 1.06, 0.5, 0.5),
-}
-
 # floorplan, um
 BUS = 0.7            # switch drain and source buses
-BAR = 0.4            # gate poly bar
 LINE_GAP = 4.0       # break in the RF line over each series switch
 SLOT = 3.0           # RF line to the grounds beside it
 NORTH = 6.0          # width of the vss ground north of the line
@@ -52,23 +36,7 @@ STRAP_GAPS = (0, 2)  # the gaps after the first and third bit carry vss down
 SLIT = 3.0           # opening in a ground wider than 30 um both ways (Slt.c)
 STRAP = 0.7          # vss straps down the gaps
 
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def load(name):
-    """A sibling script of this folder, as a module."""
-    spec = importlib.util.spec_from_file_location(name, os.path.join(HERE, name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 # Netlists
-
-netlist = load("netlist")
-um, read_subckt = netlist.um, netlist.read_subckt
 
 CORE = read_subckt(os.path.join(ROOT, "cells", "rovstep_core.spice"), "rovstep_core")
 BITS = [(nets, model) for nets, model, _ in CORE.values() if model.startswith("bit_")]
@@ -76,217 +44,7 @@ DRIVER_INPUT = {nets[2]: nets[0] for nets, model, _ in CORE.values() if model ==
 BIAS = {nets[0]: values for nets, model, values in CORE.values() if model == "rhigh"}
 TECH = wiring.read_interconnect()
 
-
-# Layout primitives
-
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-pcells = {}
-
-
-def layer(name, datatype=0):
-    return ly.layer(LAYERS[name], datatype)
-
-
-def rect(cell, name, x0, y0, x1, y1):
-    box = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-    cell.shapes(layer(name)).insert(box)
-    return box
-
-
-def pin(cell, name, box, text):
-    cell.shapes(layer(name, 2)).insert(box)
-    cell.shapes(layer(name, 25)).insert(pya.DText(text, box.center().x, box.center().y))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def place(cell, child, x, y, rotation=0):
-    trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
-    cell.insert(pya.DCellInstArray(child.cell_index(), trans))
-    return trans
-
-
-def shapes(child, name, trans=pya.DCplxTrans()):
-    """Boxes of one layer of a PCell, west to east, in its parent's coordinates."""
-    found = [trans * shape.dbbox() for shape in child.each_shape(layer(name)) if shape.is_box() or shape.is_polygon()]
-    return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
-def extent(child, name, trans=pya.DCplxTrans()):
-    return trans * child.dbbox_per_layer(layer(name))
-
-
-def cut_array(cell, cut, x0, y0, x1, y1):
-    """As many cuts as fit inside a box, centred. Returns their number."""
-    size, space = CUTS[cut][:2]
-    columns = int((x1 - x0 + space) / (size + space) + 1e-6)
-    rows = int((y1 - y0 + space) / (size + space) + 1e-6)
-    if columns > 3 and rows > 3 and cut.startswith("Via"):
-        space = 0.29
-        columns = int((x1 - x0 + space) / (size + space) + 1e-6)
-        rows = int((y1 - y0 + space) / (size + space) + 1e-6)
-    if columns < 1 or rows < 1:
-        raise ValueError("no room for %s in %s" % (cut, (x0, y0, x1, y1)))
-    left = snap((x0 + x1 - columns * size - (columns - 1) * space) / 2)
-    bottom = snap((y0 + y1 - rows * size - (rows - 1) * space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * (size + space), bottom + j * (size + space)
-            rect(cell, cut, x, y, x + size, y + size)
-    return columns * rows
-
-
-def inside(cut, x0, y0, x1, y1):
-    """The part of a metal overlap that cuts may fill."""
-    margin = max(CUTS[cut][2:])
-    return x0 + margin, y0 + margin, x1 - margin, y1 - margin
-
-
-def bus(cell, bottom, top, x0, y0, x1, y1):
-    """One rectangle on every metal from bottom to top, joined by cut arrays. Returns the cuts per level."""
-    first, last = METALS.index(bottom), METALS.index(top)
-    counts = []
-    for index in range(first, last + 1):
-        rect(cell, METALS[index], x0, y0, x1, y1)
-        if index > first:
-            counts.append(cut_array(cell, VIAS[index - 1], *inside(VIAS[index - 1], x0, y0, x1, y1)))
-    return counts
-
-
-def bus_box(cell, bottom, top, x0, y0, x1, y1):
-    bus(cell, bottom, top, x0, y0, x1, y1)
-    return pya.DBox(x0, y0, x1, y1)
-
-
-def stack(cell, bottom, top, x, y, columns=2, rows=2):
-    place(cell, pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows), x, y)
-
-
-def gate_cuts(cell, switch, x0, y0, x1, y1):
-    """Contacts joining a switch gate's poly bar to the Metal1 that runs to its gate resistor."""
-    size, space = 0.16, 0.18
-    count = int((x1 - x0 + space) / (size + space) + 1e-6)
-    left = snap((x0 + x1 - count * size - (count - 1) * space) / 2)
-    bottom = snap((y0 + y1 - size) / 2)
-    for i in range(count):
-        rect(cell, "Cont", left + i * (size + space), bottom, left + i * (size + space) + size, bottom + size)
-
-
-def via_up(cell, bottom, top, x, y):
-    """Single cuts from one metal up to another at (x, y), with square pads on the metals between."""
-    first, last = METALS.index(bottom), METALS.index(top)
-    for index in range(first, last):
-        rect(cell, VIAS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if index > first:
-            rect(cell, METALS[index], x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-
-def via1(cell, x, y):
-    rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via2(cell, x, y):
-    rect(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-# Devices
-
-def nmos(device):
-    return pcell("nmos", w=um(device["w"]), l=um(device["l"]), ng=str(int(device["ng"])))
-
-
-def rsil(device):
-    return pcell("rsil", w=um(device["w"]), l=um(device["l"]))
-
-
-def rhigh(device):
-    return pcell("rhigh", w=um(device["w"]), l=um(device["l"]), b="0")
-
-
-def cmim(device):
-    return pcell("cmim", w=um(device["w"]), l=um(device["l"]))
-
-
-def capacitor(cell, device, x, y):
-    """A cmim with its lower left MIM corner at (x, y). Returns the MIM and the top plate."""
-    child = cmim(device)
-    trans = place(cell, child, x, y)
-    mim, plate = extent(child, "MIM", trans), extent(child, "TopMetal1", trans)
-
-    # The PCell's top plate comes in steps of 1.26 um and is narrower than TopMetal1 allows
-    # below w = 2.4 um, so such a plate is widened to 1.64 um.
-    if min(plate.width(), plate.height()) < 1.64:
-        half_width, half_height = max(plate.width(), 1.64) / 2, max(plate.height(), 1.64) / 2
-        centre = mim.center()
-        plate = rect(cell, "TopMetal1", centre.x - half_width, centre.y - half_height,
-                     centre.x + half_width, centre.y + half_height)
-    return mim, plate
-
-
-def resistor_ends(child, trans=pya.DCplxTrans()):
-    """Metal1 of the two contacts of a resistor PCell, south then north (west then east when laid flat)."""
-    ends = shapes(child, "Metal1", trans)
-    if abs(ends[0].left - ends[-1].left) < abs(ends[0].bottom - ends[-1].bottom):
-        ends = sorted(ends, key=lambda box: box.bottom)
-    return ends[0], ends[-1]
-
-
-def switch(cell, name, device, x_centre, y_bottom, up, down, side):
-    """A multi-finger NMOS with its gate bar on the south side and the gate contact at one end.
-
-    Odd columns (drain) run north to the bus edge `up`, even columns (source) run south across
-    the gate bar to `down`. The gate contact sits at the east end for side = +1, the west end for
-    -1. Returns the columns and the outer end of the gate wire."""
-    child = nmos(device)
-    active = extent(child, "Activ")
-    trans = place(cell, child, x_centre - active.width() / 2, y_bottom)
-    columns = shapes(child, "Metal1", trans)
-    fingers = shapes(child, "GatPoly", trans)
-    top = y_bottom + active.height()
-    bar_top, bar_bottom = y_bottom - 0.18, y_bottom - 0.18 - BAR
-    end = columns[-1].right if side > 0 else columns[0].left
-    rect(cell, "GatPoly", fingers[0].left if side > 0 else end - 0.82, bar_bottom,
-         end + 0.82 if side > 0 else fingers[-1].right, bar_top)
-    for index, column in enumerate(columns):
-        if index % 2:
-            rect(cell, "Metal1", column.left, top, column.right, up)
-        else:
-            rect(cell, "Metal1", column.left, down, column.right, y_bottom)
-    cut_west, cut_east = sorted((end + side * 0.25, end + side * 0.75))
-    gate_cuts(cell, name, cut_west, bar_bottom, cut_east, bar_top)
-    gate_y = (bar_top + bar_bottom) / 2
-    rect(cell, "Metal1", end + side * 0.20, gate_y - 0.1, end + side * 0.80, gate_y + 0.1)
-    return columns, (end + side * 0.80, gate_y)
-
-
-def gate_resistor(cell, device, x, y_edge, gate_x, gate_y, up=False):
-    """A vertical rhigh whose near contact takes the gate wire, hanging below y_edge or standing
-    above it. Returns its far contact and its body."""
-    child = rhigh(device)
-    south, north = resistor_ends(child)
-    if up:
-        trans = place(cell, child, x - south.center().x, y_edge - south.bottom)
-        near, far = resistor_ends(child, trans)
-        rect(cell, "Metal1", near.left, gate_y - 0.1, near.right, near.top)
-    else:
-        trans = place(cell, child, x - south.center().x, y_edge - north.top)
-        far, near = resistor_ends(child, trans)
-        rect(cell, "Metal1", near.left, near.bottom, near.right, gate_y + 0.1)
-    rect(cell, "Metal1", gate_x, gate_y - 0.1, near.center().x, gate_y + 0.1)
-    return far, extent(child, "GatPoly", trans)
-
-
-def ground_pad(cell, x0, y0, x1, y1):
-    """A Metal1 pad stacked up to TopMetal2. Returns a wiring.Stack of its footprint and cuts."""
-    counts = bus(cell, "Metal1", "TopMetal2", x0, y0, x1, y1)
-    return wiring.Stack("Metal1", "TopMetal2", snap(x1 - x0), snap(y1 - y0), tuple(counts))
+ly = new_layout()
 
 
 # One bit, with its series switch centred on x = 0 and that switch's active area starting at y = 0.
@@ -298,16 +56,15 @@ def ground_pad(cell, x0, y0, x1, y1):
 
 def draw_bit(model, bias, side, driver, floor=None):
     cell = ly.create_cell(model)
-    devices = {name: values for name, (nets, kind, values) in
-               read_subckt(os.path.join(ROOT, "build", "netlists", model + ".spice"), model).items()}
+    devices = {name: values for name, (nets, kind, values) in read_leaf(model).items()}
     ms, mp = devices["XMs"], devices["XMp"]
     caps_side = -side
 
     # series switch and its buses, Metal1 to Metal5
-    finger = extent(nmos(ms), "Activ").height()
+    finger = extent(nmos(ly, ms), "Activ").height()
     y_in = snap(finger + 0.25 + BUS / 2)
     y_out = snap(-0.18 - BAR - 0.2 - BUS / 2)
-    columns, gate = switch(cell, model + ".Ms", ms, 0, 0, y_in - BUS / 2, y_out + BUS / 2, side)
+    columns, gate = switch(cell, ms, 0, 0, y_in - BUS / 2, y_out + BUS / 2, side)
     x_centre = snap((columns[0].left + columns[-1].right) / 2)
     leg_in, leg_out = snap(columns[0].left - 1.8), snap(columns[-1].right + 1.8)
     in_east = max(column.right for index, column in enumerate(columns) if index % 2)
@@ -331,7 +88,7 @@ def draw_bit(model, bias, side, driver, floor=None):
         raise ValueError(model + ": T arms narrower than the leg's via stack")
     x_arm_1 = snap(min(leg_in - 0.75, x_centre - rsh["w"] / 2 - 1.2 - r1["w"]))
     x_arm_2 = snap(max(leg_out + 0.75 - r2["w"], x_centre + rsh["w"] / 2 + 1.2))
-    arm_1, arm_2 = rsil(r1), rsil(r2)
+    arm_1, arm_2 = rsil(ly, r1), rsil(ly, r2)
     y_arm = snap(y_out - BUS / 2 - 1.0 - resistor_ends(arm_1)[1].top)
     trans_1, trans_2 = place(cell, arm_1, x_arm_1, y_arm), place(cell, arm_2, x_arm_2, y_arm)
     south_1, north_1 = resistor_ends(arm_1, trans_1)
@@ -354,7 +111,7 @@ def draw_bit(model, bias, side, driver, floor=None):
     # centre node and shunt arm
     y_mid = snap(south_1.center().y)
     bus(cell, "Metal2", "Metal3", south_1.left - 0.02, y_mid - 0.5, south_2.right + 0.02, y_mid + 0.5)
-    shunt = rsil(rsh)
+    shunt = rsil(ly, rsh)
     y_shunt = y_mid - resistor_ends(shunt)[1].center().y
     shunt_trans = place(cell, shunt, x_centre - rsh["w"] / 2, y_shunt)
     sh_south, sh_north = resistor_ends(shunt, shunt_trans)
@@ -363,11 +120,11 @@ def draw_bit(model, bias, side, driver, floor=None):
         cut_array(cell, "Via1", end.left + 0.05, end.bottom + 0.035, end.right - 0.05, end.top - 0.035)
 
     # shunt switch over its ground pad, which is stacked straight up to the bit's TopMetal2 ground
-    p_finger = extent(nmos(mp), "Activ").height()
+    p_finger = extent(nmos(ly, mp), "Activ").height()
     y_mp = snap(sh_south.bottom - 0.8 - p_finger)
     y_sh_bus = y_mp + p_finger + 0.25
     y_pad = snap(y_mp - 0.18 - BAR - 0.2)
-    p_columns, p_gate = switch(cell, model + ".Mp", mp, x_centre, y_mp, y_sh_bus, y_pad, side)
+    p_columns, p_gate = switch(cell, mp, x_centre, y_mp, y_sh_bus, y_pad, side)
     drains = p_columns[1::2]
     rect(cell, "Metal1", min(drains[0].left, sh_south.left), y_sh_bus,
          max(drains[-1].right, sh_south.right), y_sh_bus + 0.5)
@@ -412,7 +169,7 @@ def draw_bit(model, bias, side, driver, floor=None):
     rect(cell, "TopMetal1", x_sh_stack - 0.85, y_sh_stack, x_sh_stack + 0.85, cb_plate.bottom + 0.3)
     if cb_plate.top > tm1_ceiling:
         raise ValueError(model + ": Cb reaches the line's TopMetal1")
-    ca_child = cmim(ca)
+    ca_child = cmim(ly, ca)
     ca_inset = extent(ca_child, "TopMetal1").bottom - extent(ca_child, "MIM").bottom
     ca_height = extent(ca_child, "TopMetal1").top - extent(ca_child, "MIM").bottom
     ca_above = snap(max(cb_mim.top + 0.6, cb_plate.top + 1.64 - ca_inset))
@@ -459,7 +216,7 @@ def draw_bit(model, bias, side, driver, floor=None):
 
     # Rs: in a lane just past the sh stack with its pad below Cb, or past the plates, or else
     # flat along the south edge under a tail of the bit's ground, its far end to the east.
-    rs_cell = rsil(rs)
+    rs_cell = rsil(ly, rs)
     rs_south, rs_north = resistor_ends(rs_cell)
     rs_length = rs_north.top - rs_south.bottom
     x_top = min(max(box[3] for box in x_metal) - 0.5, y_mid - 0.5 - 1.2)
@@ -516,19 +273,19 @@ def draw_bit(model, bias, side, driver, floor=None):
     # gate lines: each drops on Metal2 and jogs on Metal3 into its slice port
     def control(south, port, track):
         x, y = south.center().x, south.center().y
-        via1(cell, x, y)
+        via(cell, "Via1", x, y)
         x_port = slice_x + driver[port].center().x
         rect(cell, "Metal2", x - 0.2, min(y, track) - 0.2, x + 0.2, max(y + 0.145, track + 0.2))
         rect(cell, "Metal3", min(x, x_port) - 0.2, track - 0.2, max(x, x_port) + 0.2, track + 0.2)
         rect(cell, "Metal2", x_port - 0.2, slice_top - 0.4, x_port + 0.2, track + 0.2)
-        via2(cell, x, track)
-        via2(cell, x_port, track)
+        via(cell, "Via2", x, track)
+        via(cell, "Via2", x_port, track)
 
     control(ser_south, "ser", snap(slice_top + 1.7))
     control(shu_south, "shu", snap(slice_top + 0.9))
 
     # bias resistor sites above the input and output legs; the core places the resistors
-    b_south, b_north = resistor_ends(rhigh(bias))
+    b_south, b_north = resistor_ends(rhigh(ly, bias))
     y_bias = snap(y_in + BUS / 2 + 0.3 - b_south.bottom)
     y_north = snap(y_bias + b_north.top + 0.3)
     sites = []
@@ -556,16 +313,9 @@ def draw_bit(model, bias, side, driver, floor=None):
 
 # The core: bits west to east on one RF line, each with its ground island south of the line
 
-def load_driver_slice():
-    cell, ports = load("driver_slice").draw_driver_slice(ly)
-    driver = {name: box for name, (number, datatype, box) in ports.items()}
-    driver["width"], driver["height"] = cell.dbbox().width(), cell.dbbox().height()
-    return cell, driver
-
-
 def draw_core(name):
     core = ly.create_cell(name)
-    slice_cell, driver = load_driver_slice()
+    slice_cell, driver = load_driver_slice(ly)
 
     # The slices pair up at the first and third coil, where the supply straps come down.
     sides = [+1, -1, +1, -1]
@@ -631,48 +381,30 @@ def draw_core(name):
     for nets, model, side, cell, ports, dy, dx in bits:
         place(core, cell, dx, dy)
         for (x, y), node in zip(ports["sites"], nets[:2]):
-            place(core, rhigh(BIAS[node]), x + dx, y + dy)
+            place(core, rhigh(ly, BIAS[node]), x + dx, y + dy)
 
-    # RF line on TopMetal2, broken over every series switch and at every coil
-    sections, stubs = [], []
+    # RF line on TopMetal2, broken over every series switch and at every coil, with the vss
+    # ground north of it between the coil stubs, stacked onto a Metal1 strip that ties the series
+    # switches' bodies
+    spans, sections, stubs = [], [], []
     for index, (nets, model, side, cell, ports, dy, dx) in enumerate(bits):
         first, last = index == 0, index == len(bits) - 1
         line_west = west_edge if first else starts[index] + BREAK / 2
         line_east = east_edge if last else boundaries[index] - BREAK / 2
         gap_west, gap_east = ports["gap"][0] + dx, ports["gap"][1] + dx
-        rect(core, "TopMetal2", line_west, line_low, gap_west, line_high)
-        rect(core, "TopMetal2", gap_east, line_low, line_east, line_high)
+        spans += [(line_west, gap_west), (gap_east, line_east)]
         sections.append((nets[0], nets[1], line_west, gap_west, gap_east, line_east))
-        if first:
-            pin(core, "TopMetal2", pya.DBox(west_edge, line_low, west_edge + 2.0, line_high), nets[0])
-        else:
+        if not first:
             stubs.append((nets[0], line_west))
-        if last:
-            pin(core, "TopMetal2", pya.DBox(east_edge - 2.0, line_low, east_edge, line_high), nets[1])
-        else:
+        if not last:
             stubs.append((nets[1], line_east - STUB))
-    for node, x0 in stubs:
-        rect(core, "TopMetal2", x0, line_high, x0 + STUB, north_edge)
-        pin(core, "TopMetal2", pya.DBox(x0, north_edge - 2.0, x0 + STUB, north_edge), node)
-
-    # vss ground north of the line: TopMetal2 between the coil stubs, with pins on the north edge
-    # and beside rfi and rfo, stacked onto a Metal1 strip that ties the series switches' bodies
+    ends = ((bits[0][0][0], west_edge), (bits[-1][0][1], east_edge))
+    pieces = line(core, spans, line_low, line_high, stubs, STUB, SLOT, north_edge, ends)
     strip = (min(ports["north"] + dy for nets, model, side, cell, ports, dy, dx in bits),
              max(ports["north"] + dy for nets, model, side, cell, ports, dy, dx in bits) + 1.0)
-    ground_low = line_high + SLOT
-    openings = [(x0 - SLOT, x0 + STUB + SLOT) for node, x0 in stubs]
-    pieces, start = [], west_edge
-    for x0, x1 in sorted(openings) + [(east_edge, east_edge)]:
-        if x0 - start >= 2.0:
-            pieces.append((start, x0))
-        start = max(start, x1)
     for x0, x1 in pieces:
-        rect(core, "TopMetal2", x0, ground_low, x1, north_edge)
-        pin(core, "TopMetal2", pya.DBox(x0, north_edge - 2.0, x1, north_edge), "vss")
         for x in (x0 + 2.0, x1 - 2.0):
             bus(core, "Metal1", "TopMetal2", x - 1.0, strip[0], x + 1.0, strip[1] + 1.0)
-    pin(core, "TopMetal2", pya.DBox(west_edge, ground_low, west_edge + 2.0, north_edge), "vss")
-    pin(core, "TopMetal2", pya.DBox(east_edge - 2.0, ground_low, east_edge, north_edge), "vss")
     rect(core, "Metal1", west_edge, strip[0], east_edge, strip[1])
     for nets, model, side, cell, ports, dy, dx in bits:
         tie_west, tie_east = ports["columns"][0] + dx + 1.0, ports["columns"][1] + dx - 1.0
@@ -804,9 +536,9 @@ def draw_core(name):
         for box in boxes:
             for hole in openings_for(box, keep):
                 region -= pya.Region(hole.to_itype(ly.dbu))
-        if not region.sized(int(-14.9 / ly.dbu)).is_empty():
+        if too_wide(region, ly):
             raise ValueError(net + ": the ground island is still wider than 30 um both ways somewhere")
-        core.shapes(layer("TopMetal2")).insert(region)
+        core.shapes(layer(ly, "TopMetal2")).insert(region)
 
         # pins where the island meets the core's edges, kept clear of the control pins
         south = pya.Region()
@@ -824,7 +556,7 @@ def draw_core(name):
                 pin(core, "TopMetal2", pya.DBox(east_edge - 2.0, box.bottom, east_edge, box.top), net)
 
     outline = (west_edge, core_bottom, east_edge, north_edge)
-    write_report(sections, stubs, line_high - line_low, north_edge - line_high, outline, report,
+    report_wiring(sections, stubs, line_high - line_low, north_edge - line_high, outline, report,
                  min(NORTH, min(main.height() for net, (main, *rest) in islands)))
     return core
 
@@ -848,56 +580,16 @@ def draw_flat(core, rs_cell, x_start, y_row, x_up, plate_bottom):
 
 def draw_line_band(model):
     """The y extent of a bit's line band in its own coordinates, from its series switch alone."""
-    devices = {name: values for name, (nets, kind, values) in
-               read_subckt(os.path.join(ROOT, "build", "netlists", model + ".spice"), model).items()}
-    finger = extent(nmos(devices["XMs"]), "Activ").height()
+    devices = {name: values for name, (nets, kind, values) in read_leaf(model).items()}
+    finger = extent(nmos(ly, devices["XMs"]), "Activ").height()
     y_in = snap(finger + 0.25 + BUS / 2)
     y_out = snap(-0.18 - BAR - 0.2 - BUS / 2)
     return (y_out - 0.82, y_in + 0.82)
 
 
-def ptap(cell, x0, x1, y_bottom, height=0.5):
-    child = pcell("ptap1", w=um(x1 - x0), l=um(height))
-    return extent(child, "Metal1", place(cell, child, x0, y_bottom))
 
 
-def openings_for(box, keep):
-    """Openings that leave no part of a ground box wider than 30 um both ways, clear of `keep`.
-
-    Vertical slits every 24 um at most, each broken where it would cross a kept box, so the
-    pieces stay joined along the ends and through the kept parts."""
-    holes = []
-    if box.width() <= 29.0 or box.height() <= 29.0:
-        return holes
-    count = int(box.width() // 24.0)
-    for i in range(1, count + 1):
-        x = snap(box.left + box.width() * i / (count + 1))
-        spans = [(box.bottom + 4.0, box.top - 4.0)]
-        for kept in keep:
-            if kept.left - 1.0 < x + SLIT / 2 and kept.right + 1.0 > x - SLIT / 2:
-                pieces = []
-                for y0, y1 in spans:
-                    if kept.bottom - 1.0 > y0:
-                        pieces.append((y0, min(y1, kept.bottom - 1.0)))
-                    if kept.top + 1.0 < y1:
-                        pieces.append((max(y0, kept.top + 1.0), y1))
-                spans = pieces
-        holes += [pya.DBox(x - SLIT / 2, y0, x + SLIT / 2, y1) for y0, y1 in spans if y1 - y0 >= 3.0]
-    return holes
-
-
-def clear_spans(x0, x1, pins, clearance=2.0):
-    spans, start = [], x0
-    for x in sorted(p for p in pins if x0 < p < x1):
-        if x - clearance - start >= 2.0:
-            spans.append((start, x - clearance))
-        start = max(start, x + clearance)
-    if x1 - start >= 2.0:
-        spans.append((start, x1))
-    return spans
-
-
-def write_report(sections, stubs, width, stub_length, outline, paths, ground):
+def report_wiring(sections, stubs, width, stub_length, outline, paths, ground):
     """Drawn TopMetal2 between the coil ports and each bit's ground path, with their estimates."""
     lines = ["RF line on TopMetal2, %.2f um wide" % width,
              "%-10s %8s %8s %8s %8s" % ("section", "in", "gap", "out", "total")]
@@ -910,34 +602,14 @@ def write_report(sections, stubs, width, stub_length, outline, paths, ground):
     lines.append("core %.2f x %.2f um, %.0f um2" % (east - west, north - south, (east - west) * (north - south)))
     print("\n".join(lines))
 
-    thickness = TECH.conductors["TopMetal2"].thickness
-    per_um = wiring.coplanar_inductance(width, SLOT, thickness, ground)
-    estimate = [wiring.format_line("TopMetal2", width, SLOT, thickness, ground, per_um)]
     stub = (stub_length, STUB)
-    parts = [("Lwire0", ("w0", "rfi"), sections[0][3] - sections[0][2], None)]
-    names = ["1", "2", "3"]
-    for index, name in enumerate(names):
+    wires = [("Lwire0", ("w0", "rfi"), sections[0][3] - sections[0][2], None)]
+    for index, name in enumerate(["1", "2", "3"]):
         before, after = sections[index], sections[index + 1]
-        parts.append(("Lwire%sa" % name, (before[1], "w%sa" % name), before[5] - before[4], stub))
-        parts.append(("Lwire%sb" % name, ("w%sb" % name, after[0]), after[3] - after[2], stub))
-    parts.append(("Lwire4", ("rfo", "w4"), sections[-1][5] - sections[-1][4], None))
-    for name, nodes, length, part_stub in parts:
-        length = round(length, 2)
-        estimate.append(wiring.format_wire(name, nodes, length, part_stub,
-                                           wiring.wire_inductance(length, part_stub, round(per_um * 1e12, 4) * 1e-12,
-                                                                  TECH)))
-    for path in paths:
-        estimate += wiring.format_path(path, TECH)
-    print("\n".join(estimate))
-    with open(REPORT, "w") as stream:
-        stream.write("\n".join(estimate) + "\n")
+        wires.append(("Lwire%sa" % name, (before[1], "w%sa" % name), before[5] - before[4], stub))
+        wires.append(("Lwire%sb" % name, ("w%sb" % name, after[0]), after[3] - after[2], stub))
+    wires.append(("Lwire4", ("rfo", "w4"), sections[-1][5] - sections[-1][4], None))
+    print("\n".join(write_report(REPORT, width, SLOT, ground, wires, paths, TECH)))
 
 
-top = draw_core(TOP)
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-options.clear_cells()
-options.add_cell(top.cell_index())
-ly.write(OUT, options)
-print("wrote", OUT)
+save(ly, draw_core(TOP), OUT)
