@@ -272,6 +272,41 @@ def switch(cell, device, x_centre, y_bottom, up, down, side, contacts=True):
     return columns, (end + side * 0.80, gate_y)
 
 
+def switch_rows(layout, device, bus_width):
+    """Centre lines of a switch's drain bus (north) and source bus (south), fingers from y = 0."""
+    finger = extent(nmos(layout, device), "Activ").height()
+    return snap(finger + 0.25 + bus_width / 2), snap(-0.18 - BAR - 0.2 - bus_width / 2)
+
+
+def through_switch(cell, device, side, bus_width, gap, contacts=True):
+    """A series switch under the line with its fingers from y = 0, centred on its columns.
+
+    The drain bus on the north side takes the line's west part (in) on TopMetal1 over the north
+    half of the band, the source bus on the south side its east part (out) over the south half,
+    and the line itself is broken for `gap` over the middle. Legs 1.8 um beyond each end carry
+    the buses further west (in) and east (out). Returns the geometry as a dict."""
+    y_in, y_out = switch_rows(cell.layout(), device, bus_width)
+    columns, gate = switch(cell, device, 0, 0, y_in - bus_width / 2, y_out + bus_width / 2, side, contacts)
+    x_centre = snap((columns[0].left + columns[-1].right) / 2)
+    leg_in, leg_out = snap(columns[0].left - 1.8), snap(columns[-1].right + 1.8)
+    in_east = max(column.right for index, column in enumerate(columns) if index % 2)
+    bus(cell, "Metal1", "Metal5", leg_in - 0.4, y_in - bus_width / 2, in_east, y_in + bus_width / 2)
+    bus(cell, "Metal1", "Metal5", columns[0].left, y_out - bus_width / 2, leg_out + 0.4, y_out + bus_width / 2)
+
+    # Each TopMetal1 bus covers only its own half of the line. Side by side along the whole
+    # switch they would add about 2 fF across it.
+    middle = (y_in + y_out) / 2
+    gap_west, gap_east = x_centre - gap / 2, x_centre + gap / 2
+    tm_in = rect(cell, "TopMetal1", leg_in - 0.4, middle + 0.85, gap_west, y_in + 0.82)
+    tm_out = rect(cell, "TopMetal1", gap_east, y_out - 0.82, leg_out + 0.4, middle - 0.85)
+    cut_array(cell, "TopVia1", leg_in + 0.02, y_in - 0.25, gap_west - 0.42, y_in + 0.25)
+    cut_array(cell, "TopVia1", gap_east + 0.42, y_out - 0.25, leg_out - 0.02, y_out + 0.25)
+    for box in (tm_in, tm_out):
+        cut_array(cell, "TopVia2", *inside("TopVia2", box.left, box.bottom, box.right, box.top))
+    return {"columns": columns, "gate": gate, "y_in": y_in, "y_out": y_out, "x_centre": x_centre,
+            "legs": (leg_in, leg_out), "gap": (gap_west, gap_east), "tm_in": tm_in, "tm_out": tm_out}
+
+
 def gate_resistor(cell, device, x, y_edge, gate_x, gate_y, up=False):
     """A vertical rhigh whose near contact takes the gate wire, hanging below y_edge or standing
     above it. Returns its far contact and its body."""

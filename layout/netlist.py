@@ -32,3 +32,18 @@ def read_subckt(path, name):
             values = {key: number(value) * (1e6 if key in ("w", "l") else 1) for key, value in params.items()}
             instances[words[0]] = (nets[:-1], nets[-1], values)
     return instances
+
+
+def read_ports(path, name):
+    """Port names of one subcircuit, in order, continuation lines included."""
+    lines, inside = [], False
+    for line in open(path):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            lines += words[2:]
+        elif inside and words and words[0] == "+":
+            lines += words[1:]
+        elif inside:
+            break
+    return [word for word in lines if "=" not in word]

@@ -10,7 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (  # noqa: E402
     BAR, ROOT, bus, bus_box, capacitor, clear_spans, cmim, cut_array, extent, gate_resistor, ground_pad,
     inside, layer, line, load_driver_slice, new_layout, nmos, openings_for, pin, place, ptap, read_leaf, read_subckt,
-    resistor_ends, rect, rhigh, rsil, save, snap, stack, switch, too_wide, via, via_up, wiring, write_report,
+    resistor_ends, rect, rhigh, rsil, save, snap, stack, switch, switch_rows, through_switch, too_wide, via,
+    via_up, wiring, write_report,
 )
 
 TOP = "rovstep_core"
@@ -60,27 +61,11 @@ def draw_bit(model, bias, side, driver, floor=None):
     ms, mp = devices["XMs"], devices["XMp"]
     caps_side = -side
 
-    # series switch and its buses, Metal1 to Metal5
-    finger = extent(nmos(ly, ms), "Activ").height()
-    y_in = snap(finger + 0.25 + BUS / 2)
-    y_out = snap(-0.18 - BAR - 0.2 - BUS / 2)
-    columns, gate = switch(cell, ms, 0, 0, y_in - BUS / 2, y_out + BUS / 2, side)
-    x_centre = snap((columns[0].left + columns[-1].right) / 2)
-    leg_in, leg_out = snap(columns[0].left - 1.8), snap(columns[-1].right + 1.8)
-    in_east = max(column.right for index, column in enumerate(columns) if index % 2)
-    bus(cell, "Metal1", "Metal5", leg_in - 0.4, y_in - BUS / 2, in_east, y_in + BUS / 2)
-    bus(cell, "Metal1", "Metal5", columns[0].left, y_out - BUS / 2, leg_out + 0.4, y_out + BUS / 2)
-
-    # Each TopMetal1 bus covers only its own half of the line. Side by side along the whole
-    # switch they would add about 2 fF across it.
-    middle = (y_in + y_out) / 2
-    gap_west, gap_east = x_centre - LINE_GAP / 2, x_centre + LINE_GAP / 2
-    tm_in = rect(cell, "TopMetal1", leg_in - 0.4, middle + 0.85, gap_west, y_in + 0.82)
-    tm_out = rect(cell, "TopMetal1", gap_east, y_out - 0.82, leg_out + 0.4, middle - 0.85)
-    cut_array(cell, "TopVia1", leg_in + 0.02, y_in - 0.25, gap_west - 0.42, y_in + 0.25)
-    cut_array(cell, "TopVia1", gap_east + 0.42, y_out - 0.25, leg_out - 0.02, y_out + 0.25)
-    for box in (tm_in, tm_out):
-        cut_array(cell, "TopVia2", *inside("TopVia2", box.left, box.bottom, box.right, box.top))
+    # series switch, its buses on Metal1 to Metal5 and its halves of the line on TopMetal1
+    ms_rows = through_switch(cell, ms, side, BUS, LINE_GAP)
+    columns, gate, y_in, y_out = ms_rows["columns"], ms_rows["gate"], ms_rows["y_in"], ms_rows["y_out"]
+    x_centre, (leg_in, leg_out) = ms_rows["x_centre"], ms_rows["legs"]
+    (gap_west, gap_east), tm_in, tm_out = ms_rows["gap"], ms_rows["tm_in"], ms_rows["tm_out"]
 
     # T arms under the legs, pushed apart where a short switch would put them on the shunt arm
     r1, r2, rsh = devices["XR1"], devices["XR2"], devices["XRsh"]
@@ -581,9 +566,7 @@ def draw_flat(core, rs_cell, x_start, y_row, x_up, plate_bottom):
 def draw_line_band(model):
     """The y extent of a bit's line band in its own coordinates, from its series switch alone."""
     devices = {name: values for name, (nets, kind, values) in read_leaf(model).items()}
-    finger = extent(nmos(ly, devices["XMs"]), "Activ").height()
-    y_in = snap(finger + 0.25 + BUS / 2)
-    y_out = snap(-0.18 - BAR - 0.2 - BUS / 2)
+    y_in, y_out = switch_rows(ly, devices["XMs"], BUS)
     return (y_out - 0.82, y_in + 0.82)
 
 
