@@ -38,18 +38,4 @@ Xbias_l2b l2b vss vss rppd w=0.5u l=3.2u m=1 b=0
 Xbias_l4b l4b vss vss rppd w=0.5u l=3.2u m=1 b=0
 Xbias_rfo rfo vss vss rppd w=0.5u l=3.2u m=1 b=0
 
-* wiring, estimated: not drawn yet
-* Each node takes the TopMetal2 line's 0.160 fF/um over half of each bit beside
-* it, from the planned bit lengths (22.5: 40 um, 180: 60 um, 11.25: 16 um,
-* 90: 70 um, 45: 80 um), and 2 fF for each coil stub.
-Cwire_rfi rfi vss 5.2f
-Cwire_l1a l1a vss 5.2f
-Cwire_l1b l1b vss 6.8f
-Cwire_l2a l2a vss 6.8f
-Cwire_l2b l2b vss 5.3f
-Cwire_l3b l3b vss 7.6f
-Cwire_l4a l4a vss 7.6f
-Cwire_l4b l4b vss 8.4f
-Cwire_rfo rfo vss 8.4f
-
 .ends rovphase_core

@@ -378,11 +378,12 @@ def clear_spans(x0, x1, pins, clearance=2.0):
     return spans
 
 
-def openings_for(box, keep, slit=3.0):
+def openings_for(box, keep, slit=3.0, longest=None):
     """Openings that leave no part of a ground box wider than 30 um both ways, clear of `keep`.
 
     Vertical slits every 24 um at most, each broken where it would cross a kept box, so the
-    pieces stay joined along the ends and through the kept parts."""
+    pieces stay joined along the ends and through the kept parts. A slit longer than `longest`
+    is broken too, with a bridge of 4 um in its middle (TM2.bR)."""
     holes = []
     if box.width() <= 29.0 or box.height() <= 29.0:
         return holes
@@ -399,6 +400,12 @@ def openings_for(box, keep, slit=3.0):
                     if kept.top + 1.0 < y1:
                         pieces.append((max(y0, kept.top + 1.0), y1))
                 spans = pieces
+        if longest is not None:
+            while any(y1 - y0 > longest for y0, y1 in spans):
+                y0, y1 = next(span for span in spans if span[1] - span[0] > longest)
+                middle = snap((y0 + y1) / 2)
+                spans.remove((y0, y1))
+                spans += [(y0, middle - 2.0), (middle + 2.0, y1)]
         holes += [pya.DBox(x - slit / 2, y0, x + slit / 2, y1) for y0, y1 in spans if y1 - y0 >= 3.0]
     return holes
 
@@ -410,16 +417,18 @@ def too_wide(region, layout):
 
 # Wiring report
 
-def write_report(path, width, slot, ground, wires, paths, tech):
+def write_report(path, width, slot, ground, wires, paths, tech, line_width=None):
     """The line's inductance per um, each wire of (name, nodes, line length, stub or None) and each
-    ground path, as python/rovstep/wiring.py reads them back. Returns the lines written."""
+    ground path, as python/rovstep/wiring.py reads them back. With the line's width given, each
+    wire's DC resistance too. Returns the lines written."""
     thickness = tech.conductors["TopMetal2"].thickness
     per_um = wiring.coplanar_inductance(width, slot, thickness, ground)
     lines = [wiring.format_line("TopMetal2", width, slot, thickness, ground, per_um)]
     for name, nodes, length, stub in wires:
         length = round(length, 2)
-        lines.append(wiring.format_wire(name, nodes, length, stub,
-                                        wiring.wire_inductance(length, stub, round(per_um * 1e12, 4) * 1e-12, tech)))
+        inductance = wiring.wire_inductance(length, stub, round(per_um * 1e12, 4) * 1e-12, tech)
+        resistance = wiring.wire_resistance(length, line_width, stub, tech) if line_width else None
+        lines.append(wiring.format_wire(name, nodes, length, stub, inductance, resistance))
     for ground_path in paths:
         lines += wiring.format_path(ground_path, tech)
     with open(path, "w") as stream:

@@ -13,7 +13,7 @@ from __future__ import annotations
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Union
 
@@ -253,8 +253,9 @@ class GroundPath:
 
 LINE_FORMAT = ("line {layer} {width:.2f} um wide, slots {slot:.2f} um, {thickness:.2f} um thick, "
                "grounds {ground:.2f} um: {value:.4f} pH/um")
-WIRE_FORMAT = "wire {name} {nodes}: line {line:.2f} um{stub}: {value:.1f} pH"
+WIRE_FORMAT = "wire {name} {nodes}: line {line:.2f} um{stub}: {value:.1f} pH{resistance}"
 STUB_FORMAT = ", stub {length:.2f} x {width:.2f} um"
+RESISTANCE_FORMAT = ", {value:.4f} ohm"
 PATH_FORMAT = "ground {bit} {net}: {resistance:.4f} ohm, {inductance:.2f} pH"
 BAR_FORMAT = "  bar {layers} {length:.2f} um long, {width:.2f} um wide: {resistance:.4f} ohm, {inductance:.2f} pH"
 STACK_FORMAT = ("  stack {bottom}-{top} {width:.2f} x {depth:.2f} um, cuts {cuts}: "
@@ -263,7 +264,8 @@ STACK_FORMAT = ("  stack {bottom}-{top} {width:.2f} x {depth:.2f} um, cuts {cuts
 _NUMBER = r"([0-9]+(?:\.[0-9]+)?)"
 _LINE = re.compile(rf"^line (\w+) {_NUMBER} um wide, slots {_NUMBER} um, {_NUMBER} um thick, "
                    rf"grounds {_NUMBER} um: {_NUMBER} pH/um$")
-_WIRE = re.compile(rf"^wire (\w+) (\w+ \w+): line {_NUMBER} um(?:, stub {_NUMBER} x {_NUMBER} um)?: {_NUMBER} pH$")
+_WIRE = re.compile(rf"^wire (\w+) (\w+ \w+): line {_NUMBER} um(?:, stub {_NUMBER} x {_NUMBER} um)?: {_NUMBER} pH"
+                   rf"(?:, {_NUMBER} ohm)?$")
 _PATH = re.compile(rf"^ground (\w+) (\w+): {_NUMBER} ohm, {_NUMBER} pH$")
 _BAR = re.compile(rf"^  bar ([\w+]+) {_NUMBER} um long, {_NUMBER} um wide: {_NUMBER} ohm, {_NUMBER} pH$")
 _STACK = re.compile(rf"^  stack (\w+)-(\w+) {_NUMBER} x {_NUMBER} um, cuts ([0-9 ]+): {_NUMBER} ohm, {_NUMBER} pH$")
@@ -274,11 +276,12 @@ def format_line(layer, width, slot, thickness, ground, per_um) -> str:
                               value=per_um * 1e12)
 
 
-def format_wire(name, nodes, line, stub, inductance) -> str:
-    """``stub`` is (length, width) in um, or None."""
+def format_wire(name, nodes, line, stub, inductance, resistance=None) -> str:
+    """``stub`` is (length, width) in um, or None; ``resistance`` in ohm, or None to leave it out."""
     stub_text = STUB_FORMAT.format(length=stub[0], width=stub[1]) if stub else ""
+    resistance_text = RESISTANCE_FORMAT.format(value=resistance) if resistance is not None else ""
     return WIRE_FORMAT.format(name=name, nodes=" ".join(nodes), line=line, stub=stub_text,
-                              value=inductance * 1e12)
+                              value=inductance * 1e12, resistance=resistance_text)
 
 
 def wire_inductance(line_length: float, stub, per_um: float, tech: Interconnect, layer: str = "TopMetal2") -> float:
@@ -287,6 +290,16 @@ def wire_inductance(line_length: float, stub, per_um: float, tech: Interconnect,
     if stub:
         inductance += bar_inductance(stub[0], stub[1], tech.conductors[layer].thickness)
     return inductance
+
+
+def wire_resistance(line_length: float, line_width: float, stub, tech: Interconnect,
+                    layer: str = "TopMetal2") -> float:
+    """DC resistance of a length of line and a stub to a coil pin, both on ``layer``."""
+    sheet = tech.conductors[layer].sheet
+    resistance = sheet * line_length / line_width if line_length else 0.0
+    if stub:
+        resistance += sheet * stub[0] / stub[1]
+    return resistance
 
 
 def format_path(path: GroundPath, tech: Interconnect) -> list:
@@ -324,11 +337,12 @@ class Report:
     line: dict  # layer, width, slot, thickness, ground and the printed pH/um
     wires: dict  # name: (nodes, line um, stub (um, um) or None, printed pH)
     paths: list  # (GroundPath, printed ohm, printed pH, [(printed ohm, printed pH) per segment])
+    resistances: dict = field(default_factory=dict)  # name: printed ohm, for the wires that give one
 
 
 def parse_report(text: str, source: str = "report") -> Report:
     """Read a wiring report; every line must be understood and every part present."""
-    line, wires, paths = None, {}, []
+    line, wires, paths, resistances = None, {}, [], {}
     current = None
     for number, raw in enumerate(text.splitlines(), 1):
         where = f"{source}: line {number}"
@@ -341,11 +355,13 @@ def parse_report(text: str, source: str = "report") -> Report:
             line = dict(layer=layer, width=float(values[0]), slot=float(values[1]),
                         thickness=float(values[2]), ground=float(values[3]), printed=Printed(values[4]))
         elif match := _WIRE.match(raw):
-            name, nodes, length, stub_length, stub_width, value = match.groups()
+            name, nodes, length, stub_length, stub_width, value, resistance = match.groups()
             if name in wires:
                 raise WiringError(f"{where}: {name} twice")
             stub = (float(stub_length), float(stub_width)) if stub_length else None
             wires[name] = (tuple(nodes.split()), float(length), stub, Printed(value))
+            if resistance is not None:
+                resistances[name] = Printed(resistance)
         elif match := _PATH.match(raw):
             bit, net, resistance, inductance = match.groups()
             current = [bit, net, [], Printed(resistance), Printed(inductance), []]
@@ -375,7 +391,7 @@ def parse_report(text: str, source: str = "report") -> Report:
         if not segments:
             raise WiringError(f"{source}: ground path of {bit} has no segments")
         out.append((GroundPath(bit, net, tuple(segments)), resistance, inductance, printed))
-    return Report(line, wires, out)
+    return Report(line, wires, out, resistances)
 
 
 def read_report(path: PathLike) -> Report:
