@@ -67,6 +67,9 @@ class Leaf:
         self.model = model
         self.ports = netlist.read_ports(path, model)
         self.devices = read_subckt(path, model)
+        self.ground = "rfgnd" if "rfgnd" in self.ports else "gnd"
+        self.coil_pins = [port for port in self.ports
+                          if port not in ("in", "out", "rf", "ser", "shu", "vss", self.ground)]
 
     def nets(self, name):
         return self.devices[name][0]
@@ -112,10 +115,18 @@ def control(cell, far, control_net, lines, dy=0.0):
     lines.setdefault(control_net, []).append(x)
 
 
-def slice_at(preferred, lines, driver, blocked):
-    """The slice's x nearest to `preferred` whose drops to its gate ports miss every blocked span
-    and the drops from the gate resistors."""
-    blocked = blocked + [(x - 0.2, x + 0.2) for xs in lines.values() for x in xs]
+def slice_at(cell, preferred, lines, driver, dy=0.0):
+    """The slice's x nearest to `preferred` whose drops to its gate ports, from the gate lines down,
+    miss all Metal2 and Metal3 already drawn there."""
+    ceiling = min(TRUNK.values()) - dy - 0.3
+    blocked = []
+    for name in ("Metal2", "Metal3"):
+        shapes = cell.begin_shapes_rec(layer(ly, name))
+        while not shapes.at_end():
+            box = shapes.shape().dbbox().transformed(shapes.dtrans())
+            if box.bottom < ceiling:
+                blocked.append((box.left, box.right))
+            shapes.next()
     for step in range(200):
         for x in (preferred + step * 0.5, preferred - step * 0.5):
             ports = [x + driver[control_net].center().x for control_net in lines]
@@ -199,8 +210,8 @@ def bias_site(cell, x, y):
 def draw_bypass(leaf, name, nets, dy, driver):
     cell = ly.create_cell(leaf.model)
     series = leaf.one("sg13_lv_nmos", "in", "out")
-    shunt = leaf.one("sg13_lv_nmos", "gnd")
-    x_node = leaf.other(shunt, "gnd")
+    shunt = leaf.one("sg13_lv_nmos", leaf.ground)
+    x_node = leaf.other(shunt, leaf.ground)
     arm = leaf.named("rsil")[0]
     m_node = leaf.other(arm, "in")
     arm_cap = leaf.one("cap_cmim", m_node)
@@ -271,9 +282,7 @@ def draw_bypass(leaf, name, nets, dy, driver):
 
     # driver slice on the floor, west of the shunt switch's pad
     slice_y = core_y(FLOOR)
-    blocked = [(arm_shunt["pad"].left, arm_shunt["pad"].right), (tap.left, tap.right),
-               (arm_south.left, arm_south.right)]
-    slice_x = slice_at(cs_mim.center().x - driver["width"] / 2, lines, driver, blocked)
+    slice_x = slice_at(cell, cs_mim.center().x - driver["width"] / 2, lines, driver, dy)
     gate_lines(cell, lines, slice_x, slice_y, driver, dy)
 
     # DC return site of the in node, west of the arm
@@ -298,8 +307,8 @@ def draw_bypass(leaf, name, nets, dy, driver):
 
 def draw_shunt(leaf, name, nets, driver):
     cell = ly.create_cell(leaf.model)
-    switch_name = leaf.one("sg13_lv_nmos", "gnd")
-    x_node = leaf.other(switch_name, "gnd")
+    switch_name = leaf.one("sg13_lv_nmos", leaf.ground)
+    x_node = leaf.other(switch_name, leaf.ground)
     cap = leaf.one("cap_cmim", "rf")
     if leaf.nets(cap)[0] != "rf":
         raise ValueError(leaf.model + ": the capacitor's top plate must be the line node")
@@ -325,8 +334,7 @@ def draw_shunt(leaf, name, nets, driver):
 
     # The slice's drops to its gate ports must not cross the switch's ground pad.
     slice_y = FLOOR
-    blocked = [(arm["pad"].left, arm["pad"].right), (tap.left, tap.right)]
-    slice_x = slice_at(-driver["width"] / 2, lines, driver, blocked)
+    slice_x = slice_at(cell, -driver["width"] / 2, lines, driver)
     gate_lines(cell, lines, slice_x, slice_y, driver)
 
     sites = {}
@@ -355,7 +363,7 @@ def draw_shunt(leaf, name, nets, driver):
 # up beside that stub as a tongue, for the high-pass coil's return.
 
 def pair_roles(leaf):
-    coil_pins = [port for port in leaf.ports if port not in ("in", "out", "ser", "shu", "gnd", "vss")]
+    coil_pins = leaf.coil_pins
     halves = {}
     for port in ("in", "out"):
         half = {}
@@ -363,16 +371,20 @@ def pair_roles(leaf):
             other = leaf.other(switch_name, port)
             key = "l" if other in coil_pins else "h"
             half["series_" + key], half[key + "n"] = switch_name, other
-        half["shunt_h"] = leaf.one("sg13_lv_nmos", half["hn"], "gnd")
-        half["shunt_l"] = leaf.one("sg13_lv_nmos", half["ln"], "gnd")
+        half["shunt_h"] = leaf.one("sg13_lv_nmos", half["hn"], leaf.ground)
+        half["shunt_l"] = leaf.one("sg13_lv_nmos", half["ln"], leaf.ground)
         half["cap_h"] = leaf.one("cap_cmim", half["hn"])
-        half["cap_l"] = leaf.one("cap_cmim", half["ln"], "gnd")
+        half["cap_l"] = leaf.one("cap_cmim", half["ln"], leaf.ground)
         if leaf.nets(half["cap_l"])[0] != half["ln"]:
             raise ValueError(leaf.model + ": a low-pass capacitor's top plate must be its coil node")
         halves[port] = half
     hp = leaf.other(halves["in"]["cap_h"], halves["in"]["hn"])
     if hp != leaf.other(halves["out"]["cap_h"], halves["out"]["hn"]):
         raise ValueError(leaf.model + ": the two high-pass capacitors share no node")
+    for half in halves.values():
+        returns = leaf.touching("rppd", half["hn"], hp)
+        if returns:
+            half["return_h"] = leaf.one("rppd", half["hn"], hp)
     return halves, hp
 
 
@@ -534,8 +546,26 @@ def draw_pair(leaf, name, nets, driver):
     stubs.append((port_nets[hp], -1.5))
     wires[hp] = (snap(NORTH_EDGE - junction.center().y), STUB)
 
+    # DC returns across the high-pass capacitors, where the bit has them: each stands on the
+    # junction's Metal5 and reaches its half's strap at the head
+    for port, s in (("in", -1), ("out", +1)):
+        name = halves[port].get("return_h")
+        if name is None:
+            continue
+        child = rppd(ly, leaf.size(name))
+        south, north = resistor_ends(child)
+        x_r = snap(s * 1.3)
+        trans = place(cell, child, x_r - south.center().x, junction.top + 0.6 - south.bottom)
+        foot, head = resistor_ends(child, trans)
+        bus(cell, "Metal1", "Metal5", x_r - 0.5, junction.top - 1.0, x_r + 0.5, foot.top)
+        strap_layer = straps[port][0]
+        x0, x1 = sorted((s * (MID + 0.2), s * (MID + 1.8)))
+        y = head.center().y
+        rect(cell, "Metal1", min(x_r, x0), y - 0.23, max(x_r, x1), y + 0.23)
+        bus(cell, "Metal1", strap_layer, x0, y - 0.7, x1, y + 0.7)
+
     # the ground's tongue beside it
-    gnd = port_nets["gnd"]
+    gnd = port_nets[leaf.ground]
     tongue = (1.5 + SLOT, 1.5 + SLOT + STUB)
     rect(cell, "TopMetal2", tongue[0], ISLAND_TOP - 0.5, tongue[1], HIGH)
     stubs.append((gnd, tongue[0]))
@@ -553,7 +583,7 @@ def draw_pair(leaf, name, nets, driver):
 
     # driver slice under the capacitors, its ser and shu ports reached by drops in the middle
     cap_bottom = min(plates[port][0].bottom for port in plates) - 0.6
-    slice_x, slice_y = snap(-driver["width"] / 2), FLOOR
+    slice_x, slice_y = slice_at(cell, -driver["width"] / 2, lines, driver), FLOOR
     if slice_y + driver["height"] > cap_bottom:
         raise ValueError(leaf.model + ": no room for the driver slice under the capacitors")
     gate_lines(cell, lines, slice_x, slice_y, driver)
@@ -578,17 +608,17 @@ def draw_core():
     bits = []
     for name, nets, model in BITS:
         leaf = Leaf(model)
-        coil_pins = [port for port in leaf.ports if port not in ("in", "out", "rf", "ser", "shu", "gnd", "vss")]
         dy = 0.0
         if "rf" in leaf.ports:
             cell, ports = draw_shunt(leaf, name, nets, driver)
-        elif coil_pins:
+        elif leaf.coil_pins:
             cell, ports = draw_pair(leaf, name, nets, driver)
         else:
             y_in, y_out = switch_rows(ly, leaf.size(leaf.one("sg13_lv_nmos", "in", "out")), BUS)
             dy = snap(-(y_in + y_out) / 2)
             cell, ports = draw_bypass(leaf, name, nets, dy, driver)
         ports["port_nets"] = dict(zip(leaf.ports, nets))
+        ports["ground"] = ports["port_nets"][leaf.ground]
         bits.append([name, nets, model, cell, ports, dy])
 
     # columns: neighbouring islands keep ISLAND_GAP apart around each bit, centred on the break
@@ -646,7 +676,7 @@ def draw_core():
         raise ValueError("no DC return on the line")
     rect(core, "Metal1", west_edge, strip[0], east_edge, strip[1])
     for x0, x1 in pieces:
-        for x in ((x0 + 2.0, x1 - 2.0) if x1 - x0 >= 6.0 else ((x0 + x1) / 2,)):
+        for x in ((x0 + 2.0, x1 - 2.0) if x1 - x0 >= 7.7 else ((x0 + x1) / 2,)):
             bus(core, "Metal1", "TopMetal2", x - 1.0, strip[0], x + 1.0, strip[1] + 1.0)
     for name, nets, model, cell, ports, dy, dx in bits:
         for x0, x1 in ports["taps"]:
@@ -700,7 +730,7 @@ def draw_core():
     # ground islands, one per bit, from the line's slot to the south edge
     paths = []
     for index, (name, nets, model, cell, ports, dy, dx) in enumerate(bits):
-        gnd = ports["port_nets"]["gnd"]
+        gnd = ports["ground"]
         x0 = west_edge if index == 0 else starts[index] + ISLAND_GAP / 2
         x1 = east_edge if index == len(bits) - 1 else ends[index] - ISLAND_GAP / 2
         main = pya.DBox(x0, SOUTH, x1, ISLAND_TOP)
