@@ -66,19 +66,24 @@ flow:
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_TMP  := $(CURDIR)/build/tmp/klayout
 KLAYOUT      := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout
-layout: build/gds/rovstep_core.gds
+CORES := rovstep_core rovphase_core
+layout: $(CORES:%=build/gds/%.gds)
 
-build/gds/rovstep_core.gds: $(wildcard layout/*.py) $(NETLISTS)
+build/gds/rovstep_core.gds: layout/rovstep_core.py layout/drawing.py layout/driver_slice.py layout/netlist.py \
+    cells/rovstep_core.spice $(NETLISTS)
+build/gds/rovphase_core.gds: layout/rovphase_core.py layout/drawing.py layout/driver_slice.py layout/netlist.py \
+    cells/rovphase_core.spice $(NETLISTS)
+build/gds/%.gds:
 	@mkdir -p build/gds $(KLAYOUT_TMP)
-	$(KLAYOUT) -zz -r layout/rovstep_core.py
+	$(KLAYOUT) -zz -r layout/$*.py
 
 # Magic's extraction, matched to the schematic by signoff, then its single-finger
 # transistors merged back into the kit's multi-finger devices (python/rovstep/fingers.py).
-extracted: build/extracted/rovstep_core_merged.spice
+extracted: $(CORES:%=build/extracted/%_merged.spice)
 
-build/extracted/rovstep_core_merged.spice: build/gds/rovstep_core.gds python/rovstep/fingers.py
-	signoff extract signoff/rovstep_core.toml rovstep_core
-	python3 -m rovstep.fingers build/extracted/rovstep_core.spice $@
+build/extracted/%_merged.spice: build/gds/%.gds python/rovstep/fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 -m rovstep.fingers build/extracted/$*.spice $@
 
 # sparams at the five corners on the merged and on Magic's single-finger netlist, kept under runs/.
 .PHONY: fingers

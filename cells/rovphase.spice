@@ -1,85 +1,117 @@
-* rovphase macro as it is instantiated: the core, the estimated series L of its
-* RF line, each bit's RF ground estimate, and the twelve coils that the chip
-* places at the core's coil pins
+* rovphase macro as it is instantiated: the core, the series R and L of its
+* drawn RF wiring, each bit's RF ground estimate, and the twelve coils that the
+* chip places at the core's coil pins
 
 * Coils were sized by cascading the bits' own sections at the five corners
 * (tools/phase_coils.py; design notes, "Coils of the phase shifter"). coils
 * scales every coil together for the tolerance run (make phase-coils).
 *
-* The core is not drawn yet, so every wire below is an estimate from the
-* planned line: TopMetal2 at 0.2547 pH/um over half of each bit beside a coil
-* pin, and 2.3 pH for the 9 um stub to the pin. Inside a pair, each coil pin
-* takes 6 pH for about 15 um of line and its stub.
+* Every wire below comes from the drawn core: layout/rovphase_core.py writes
+* each one's length into build/gds/rovphase_core_wiring.txt, the line at
+* 0.2547 pH/um (coplanar, 5.94 um in 3 um slots) and each stub to a coil pin
+* as a straight TopMetal2 bar, R from the kit's typical sheet resistance, and
+* tests/test_wiring.py holds these values to that report. The wiring of the
+* schematic's plan differed from the drawing, so each coil was moved by the
+* difference to keep the inductance that the cascade was tuned to (coil plus
+* its wires): l0 +3.0, l1 +1.8, l2 -0.8, l3 -0.8, l4 +8.3, l5 +9.3 pH, and in
+* the pairs hp4 -12.1, lp4 +0.2, hp3 -7.7, lp3 +0.2, hp2 -7.7, lp2 +0.2 pH.
 .subckt rovphase rf_in rf_out p0 p1 p2 p3 p4 pd vdd vss ground=1 coils=1
 Xcore rfi rfo l1a l1b l2a l2b l3b l4a l4b hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4
 + gnd0 gnd1 gnd2 gnd3 gnd4 p0 p1 p2 p3 p4 pd vdd vss rovphase_core
 Xground gnd0 gnd1 gnd2 gnd3 gnd4 vss rf_ground_phase scale={ground}
 
-* line coils
-Xl0 rf_in w0 coil_q15 l={coils*118.6p}
-Lwire0 w0 rfi 7.4p
+* line coils, and the drawn line and stub beside each coil pin
+Xl0 rf_in w0 coil_q15 l={coils*121.6p}
+Lwire0 w0 w0r 4.4p
+Rwire0 w0r rfi 0.0318
 
-Lwire1a l1a w1a 7.4p
-Xl1 w1a w1b coil_q15 l={coils*247.9p}
-Lwire1b w1b l1b 9.9p
+Lwire1a l1a w1ar 7.2p
+Rwire1a w1ar w1a 0.0622
+Xl1 w1a w1b coil_q15 l={coils*249.7p}
+Lwire1b w1b w1br 8.3p
+Rwire1b w1br l1b 0.0706
 
-Lwire2a l2a w2a 9.9p
-Xl2 w2a w2b coil_q15 l={coils*117.8p}
-Lwire2b w2b l2b 2.3p
+Lwire2a l2a w2ar 7.7p
+Rwire2a w2ar w2a 0.0658
+Xl2 w2a w2b coil_q15 l={coils*117.0p}
+Lwire2b w2b w2br 5.3p
+Rwire2b w2br l2b 0.0485
 
-Lwire3a l2b w3a 2.3p
-Xl3 w3a w3b coil_q15 l={coils*175.1p}
-Lwire3b w3b l3b 11.2p
+Lwire3a l2b w3ar 5.5p
+Rwire3a w3ar w3a 0.0505
+Xl3 w3a w3b coil_q15 l={coils*174.3p}
+Lwire3b w3b w3br 8.8p
+Rwire3b w3br l3b 0.0743
 
-Lwire4a l4a w4a 11.2p
-Xl4 w4a w4b coil_q15 l={coils*350.8p}
-Lwire4b w4b l4b 12.5p
+Lwire4a l4a w4ar 8.8p
+Rwire4a w4ar w4a 0.0743
+Xl4 w4a w4b coil_q15 l={coils*359.1p}
+Lwire4b w4b w4br 6.6p
+Rwire4b w4br l4b 0.0582
 
-Lwire5 rfo w5 12.5p
-Xl5 w5 rf_out coil_q15 l={coils*199.8p}
+Lwire5 rfo w5r 3.2p
+Rwire5 w5r w5 0.0234
+Xl5 w5 rf_out coil_q15 l={coils*209.1p}
 
 Xpairs hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 pair_coils coils={coils}
 .ends rovphase
 
 * The pairs' own coils, apart so that the sections of the cascade model take
 * exactly the macro's: a high-pass shunt coil from hpK to gndK and a low-pass
-* series coil from lpaK to lpbK.
+* series coil from lpaK to lpbK, each pin behind its drawn stub.
 .subckt pair_coils hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 coils=1
 * 180 deg pair: high-pass shunt coil and low-pass series coil
-Lwire_hp4 hp4 whp4 6p
-Xhp4 whp4 gnd4 coil_q15 l={coils*207.4p}
-Lwire_lpa4 lpa4 wlpa4 6p
-Xlp4 wlpa4 wlpb4 coil_q15 l={coils*192.4p}
-Lwire_lpb4 wlpb4 lpb4 6p
+Lwire_hp4 hp4 whp4r 18.1p
+Rwire_hp4 whp4r whp4 0.1147
+Xhp4 whp4 gnd4 coil_q15 l={coils*195.3p}
+Lwire_lpa4 lpa4 wlpa4r 5.9p
+Rwire_lpa4 wlpa4r wlpa4 0.0508
+Xlp4 wlpa4 wlpb4 coil_q15 l={coils*192.6p}
+Lwire_lpb4 lpb4 wlpb4r 5.9p
+Rwire_lpb4 wlpb4r wlpb4 0.0508
 
 * 90 deg pair
-Lwire_hp3 hp3 whp3 6p
-Xhp3 whp3 gnd3 coil_q15 l={coils*207p}
-Lwire_lpa3 lpa3 wlpa3 6p
-Xlp3 wlpa3 wlpb3 coil_q15 l={coils*340.6p}
-Lwire_lpb3 wlpb3 lpb3 6p
+Lwire_hp3 hp3 whp3r 13.7p
+Rwire_hp3 whp3r whp3 0.0934
+Xhp3 whp3 gnd3 coil_q15 l={coils*199.3p}
+Lwire_lpa3 lpa3 wlpa3r 5.9p
+Rwire_lpa3 wlpa3r wlpa3 0.0508
+Xlp3 wlpa3 wlpb3 coil_q15 l={coils*340.8p}
+Lwire_lpb3 lpb3 wlpb3r 5.9p
+Rwire_lpb3 wlpb3r wlpb3 0.0508
 
 * 45 deg pair
-Lwire_hp2 hp2 whp2 6p
-Xhp2 whp2 gnd2 coil_q15 l={coils*590p}
-Lwire_lpa2 lpa2 wlpa2 6p
-Xlp2 wlpa2 wlpb2 coil_q15 l={coils*309.3p}
-Lwire_lpb2 wlpb2 lpb2 6p
+Lwire_hp2 hp2 whp2r 13.7p
+Rwire_hp2 whp2r whp2 0.0934
+Xhp2 whp2 gnd2 coil_q15 l={coils*582.3p}
+Lwire_lpa2 lpa2 wlpa2r 5.9p
+Rwire_lpa2 wlpa2r wlpa2 0.0508
+Xlp2 wlpa2 wlpb2 coil_q15 l={coils*309.5p}
+Lwire_lpb2 lpb2 wlpb2r 5.9p
+Rwire_lpb2 wlpb2r wlpb2 0.0508
 .ends pair_coils
 
-* Each bit's RF ground joins vss through its path from the shunt switch sources
-* to the chip's ground plane. Not drawn yet: every path takes the estimate of
-* rovstep's drawn grounds (0.5 to 1.6 ohm, 4 to 7 pH), at its worse end.
+* Each bit's RF ground joins vss through its drawn path to the core's edge: a
+* shunt switch's source columns, the via stack of its pad and the bit's
+* TopMetal2 ground out to the nearest edge where the ground has a pin (the
+* south edge, the core's end, or a pair's tongue at the north edge). Where a
+* bit has several shunt switches, the one farthest from a pin sets R and L
+* (build/gds/rovphase_core_wiring.txt, largest L per ground).
 * scale=0 leaves the grounds ideal; the guards keep R and L above zero.
 .subckt rf_ground_phase gnd0 gnd1 gnd2 gnd3 gnd4 vss scale=1
-Rground0 gnd0 ground0 {max(scale*1.6, 1e-6)}
-Lground0 ground0 vss {max(scale*7p, 1e-18)}
-Rground1 gnd1 ground1 {max(scale*1.6, 1e-6)}
-Lground1 ground1 vss {max(scale*7p, 1e-18)}
-Rground2 gnd2 ground2 {max(scale*1.6, 1e-6)}
-Lground2 ground2 vss {max(scale*7p, 1e-18)}
-Rground3 gnd3 ground3 {max(scale*1.6, 1e-6)}
-Lground3 ground3 vss {max(scale*7p, 1e-18)}
-Rground4 gnd4 ground4 {max(scale*1.6, 1e-6)}
-Lground4 ground4 vss {max(scale*7p, 1e-18)}
+* 11.25 deg bit, M1: 61 um of a 16 um wide column down to the south edge
+Rground0 gnd0 ground0 {max(scale*0.7621, 1e-6)}
+Lground0 ground0 vss {max(scale*32.44p, 1e-18)}
+* 22.5 deg bit, Mp: 20 um to the core's west edge
+Rground1 gnd1 ground1 {max(scale*0.4830, 1e-6)}
+Lground1 ground1 vss {max(scale*7.25p, 1e-18)}
+* 45 deg bit, Msla: 28 um to the tongue, then up it
+Rground2 gnd2 ground2 {max(scale*1.5426, 1e-6)}
+Lground2 ground2 vss {max(scale*16.18p, 1e-18)}
+* 90 deg bit, Msla: 36 um to the tongue, then up it
+Rground3 gnd3 ground3 {max(scale*1.4404, 1e-6)}
+Lground3 ground3 vss {max(scale*17.07p, 1e-18)}
+* 180 deg bit, Mp3: 54 um to the south edge
+Rground4 gnd4 ground4 {max(scale*1.5326, 1e-6)}
+Lground4 ground4 vss {max(scale*17.82p, 1e-18)}
 .ends rf_ground_phase

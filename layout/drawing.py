@@ -348,16 +348,17 @@ def line(cell, spans, low, high, stubs, stub_width, slot, north_edge, ends):
     """The line from `low` to `high` over its x spans, a stub from it to each coil pin on the north
     edge, and the vss ground from the slot to the north edge between the stubs.
 
-    stubs are (node, west x); ends are the port at each end of the line, (node, edge x), west
-    first. Every ground piece gets a pin along the north edge, and the ground beside each port a
-    pin along the port's edge. Returns the ground pieces as x spans."""
+    stubs are (node, west x) or (node, west x, width); ends are the port at each end of the line,
+    (node, edge x), west first. Every ground piece gets a pin along the north edge, and the ground
+    beside each port a pin along the port's edge. Returns the ground pieces as x spans."""
+    stubs = [(stub[0], stub[1], stub[2] if len(stub) > 2 else stub_width) for stub in stubs]
     for x0, x1 in spans:
         rect(cell, "TopMetal2", x0, low, x1, high)
-    for node, x0 in stubs:
-        rect(cell, "TopMetal2", x0, high, x0 + stub_width, north_edge)
-        pin(cell, "TopMetal2", pya.DBox(x0, north_edge - PIN, x0 + stub_width, north_edge), node)
+    for node, x0, width in stubs:
+        rect(cell, "TopMetal2", x0, high, x0 + width, north_edge)
+        pin(cell, "TopMetal2", pya.DBox(x0, north_edge - PIN, x0 + width, north_edge), node)
     (west_node, west), (east_node, east) = ends
-    pieces = spans_between(west, east, [(x0 - slot, x0 + stub_width + slot) for node, x0 in stubs])
+    pieces = spans_between(west, east, [(x0 - slot, x0 + width + slot) for node, x0, width in stubs])
     for x0, x1 in pieces:
         rect(cell, "TopMetal2", x0, high + slot, x1, north_edge)
         pin(cell, "TopMetal2", pya.DBox(x0, north_edge - PIN, x1, north_edge), "vss")

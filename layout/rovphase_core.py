@@ -566,9 +566,9 @@ def draw_pair(leaf, name, nets, driver):
 
     # the ground's tongue beside it
     gnd = port_nets[leaf.ground]
-    tongue = (1.5 + SLOT, 1.5 + SLOT + STUB)
+    tongue = (1.5 + SLOT, snap(halves["out"]["geometry"]["u_stub"] - SLOT))
     rect(cell, "TopMetal2", tongue[0], ISLAND_TOP - 0.5, tongue[1], HIGH)
-    stubs.append((gnd, tongue[0]))
+    stubs.append((gnd, tongue[0], tongue[1] - tongue[0]))
 
     # island cuts: the slot around the hp stub below the line, and windows over large capacitors
     cuts = [pya.DBox(-1.5 - SLOT, junction.bottom - SLOT, 1.5 + SLOT, ISLAND_TOP)]
@@ -656,7 +656,7 @@ def draw_core():
             stubs.append((west_node, line_west))
         if not last:
             stubs.append((east_node, line_east - STUB))
-        stubs += [(node, x0 + dx) for node, x0 in ports["stubs"]]
+        stubs += [(stub[0], stub[1] + dx) + tuple(stub[2:]) for stub in ports["stubs"]]
     ends_pins = ((bits[0][4]["nodes"][0], west_edge), (bits[-1][4]["nodes"][1], east_edge))
     pieces = line(core, spans, LOW, HIGH, stubs, STUB, SLOT, NORTH_EDGE, ends_pins)
 
@@ -768,10 +768,17 @@ def draw_core():
             if index == len(bits) - 1:
                 choices.append((east_edge - pad.right, main.height(), pad.height()))
             # The current spreads from the pad at about 45 degrees, so the bar widens by its length.
-            length, across, footprint = min(choices)
-            spread = min(across, footprint + length)
-            paths.append(wiring.GroundPath("%s_%s" % (model, device), gnd, (
-                arm["sources"], arm["stack"], wiring.Bar(("TopMetal2",), snap(length), snap(spread)))))
+            options = []
+            for length, across, footprint in choices:
+                spread = min(across, footprint + length)
+                options.append((wiring.Bar(("TopMetal2",), snap(length), snap(spread)),))
+            if ports["tongue"] is not None:
+                x0, x1 = (value + dx for value in ports["tongue"][1])
+                length = ISLAND_TOP - pad.top + max(0.0, x0 - pad.right, pad.left - x1)
+                options.append((wiring.Bar(("TopMetal2",), snap(length), snap(min(main.width(), pad.width() + length))),
+                                wiring.Bar(("TopMetal2",), snap(NORTH_EDGE - ISLAND_TOP), snap(x1 - x0))))
+            best = min(options, key=lambda bars: sum(bar.inductance(TECH) for bar in bars))
+            paths.append(wiring.GroundPath("%s_%s" % (model, device), gnd, (arm["sources"], arm["stack"]) + best))
 
     outline = (west_edge, SOUTH, east_edge, NORTH_EDGE)
     for index, (name, nets, model, cell, ports, dy, dx) in enumerate(bits):

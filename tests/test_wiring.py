@@ -206,3 +206,78 @@ def test_the_macro_carries_the_drawn_estimate():
         assert r_nodes[0] == net and r_nodes[1] == l_nodes[0] and l_nodes[1] == "vss"
         assert r_value == pytest.approx(resistance, rel=1e-9, abs=0)
         assert l_value == pytest.approx(inductance, rel=1e-9, abs=0)
+
+
+# --- the drawn phase shifter against its macro ----------------------------------------------------
+
+PHASE_REPORT = ROOT / "build" / "gds" / "rovphase_core_wiring.txt"
+PHASE_MACRO = ROOT / "cells" / "rovphase.spice"
+
+
+def test_a_wire_reads_back_with_its_resistance():
+    tech = wiring.read_interconnect()
+    resistance = wiring.wire_resistance(20.0, 5.94, (9.0, 3.0), tech)
+    assert resistance == pytest.approx(0.011 * (20.0 / 5.94 + 9.0 / 3.0), rel=1e-9)
+    line = wiring.format_line("TopMetal2", 5.94, 3.0, 3.0, 6.0, wiring.coplanar_inductance(5.94, 3, 3, 6))
+    wire = wiring.format_wire("Lwire1a", ("l1a", "w1a"), 20.0, (9.0, 3.0), 7.4e-12, resistance)
+    path = wiring.format_path(GroundPath("bit_45deg_XMsla", "gnd2", (Bar(("TopMetal2",), 5.0, 5.0),)), tech)
+    report = wiring.parse_report("\n".join([line, wire] + path) + "\n")
+    assert report.wires["Lwire1a"][2] == (9.0, 3.0)
+    assert report.resistances["Lwire1a"].value == pytest.approx(resistance, abs=5e-5)
+
+
+def test_a_wire_without_a_resistance_gives_none():
+    report = wiring.read_report(CASES / "wiring_report.txt")
+    assert report.resistances == {}
+
+
+def phase_macro_values(text):
+    """{element: (nodes, value)} of the macro's Lwire, Rwire, Rground and Lground elements."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"[LR]wire\w+", words[0]):
+            number = words[3]
+            values[words[0]] = (tuple(words[1:3]), float(number.rstrip("p")) * (PH if number.endswith("p") else 1))
+        elif words and re.fullmatch(r"[RL]ground\d", words[0]):
+            value = " ".join(words[3:])
+            match = re.fullmatch(r"\{max\(scale\*([0-9.]+)(p?), [0-9.e-]+\)\}", value)
+            assert match, f"{words[0]}: {value} is not written as scale times a value"
+            values[words[0]] = (tuple(words[1:3]), float(match.group(1)) * (PH if match.group(2) else 1))
+    return values
+
+
+def test_the_phase_macro_carries_the_drawn_estimate():
+    assert PHASE_REPORT.is_file(), f"{PHASE_REPORT} is missing: run make layout"
+    tech = wiring.read_interconnect()
+    report = wiring.read_report(PHASE_REPORT)
+    macro = phase_macro_values(PHASE_MACRO.read_text())
+
+    # each wire is its L then its R, from the report's first node to its second
+    line = report.line
+    for name, (nodes, length, stub, printed) in report.wires.items():
+        inductance = wiring.wire_inductance(length, stub, line["printed"].value * PH, tech)
+        assert within_print(inductance / PH, printed), name
+        resistance = wiring.wire_resistance(length, line["width"], stub, tech)
+        assert within_print(resistance, report.resistances[name]), name
+        suffix = name[len("Lwire"):]
+        (l_nodes, l_value), (r_nodes, r_value) = macro[name], macro["Rwire" + suffix]
+        assert (l_nodes[0], r_nodes[1]) == nodes and l_nodes[1] == r_nodes[0], name
+        assert l_value == pytest.approx(printed.value * PH, rel=1e-9, abs=0), name
+        assert r_value == pytest.approx(report.resistances[name].value, rel=1e-9, abs=0), name
+    assert len(report.wires) == 10 + 9
+
+    # each gndK reaches vss through the R and L of its worst path
+    worst = {}
+    for path, resistance, inductance, segments in report.paths:
+        assert within_print(path.resistance(tech), resistance), path.bit
+        assert within_print(path.inductance(tech) / PH, inductance), path.bit
+        if path.net not in worst or inductance.value > worst[path.net][1].value:
+            worst[path.net] = (resistance, inductance)
+    assert sorted(worst) == ["gnd0", "gnd1", "gnd2", "gnd3", "gnd4"]
+    for net, (resistance, inductance) in worst.items():
+        index = net[-1]
+        (r_nodes, r_value), (l_nodes, l_value) = macro[f"Rground{index}"], macro[f"Lground{index}"]
+        assert r_nodes[0] == net and r_nodes[1] == l_nodes[0] and l_nodes[1] == "vss"
+        assert r_value == pytest.approx(resistance.value, rel=1e-9, abs=0), net
+        assert l_value == pytest.approx(inductance.value * PH, rel=1e-9, abs=0), net
