@@ -81,8 +81,11 @@ build/gds/%.gds:
 # transistors merged back into the kit's multi-finger devices (python/rovstep/fingers.py).
 extracted: $(CORES:%=build/extracted/%_merged.spice)
 
+# rovphase_core's configuration signs off on the merged netlist, so its extraction
+# is asked for Magic's own.
+EXTRACT_VARS_rovphase_core := -D core_extracted=
 build/extracted/%_merged.spice: build/gds/%.gds python/rovstep/fingers.py
-	signoff extract signoff/$*.toml $*
+	signoff extract signoff/$*.toml $(EXTRACT_VARS_$*) $*
 	python3 -m rovstep.fingers build/extracted/$*.spice $@
 
 # sparams at the five corners on the merged and on Magic's single-finger netlist, kept under runs/.

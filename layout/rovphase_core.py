@@ -450,14 +450,16 @@ def draw_pair(leaf, name, nets, driver):
         stack_box("Metal1", "Metal5", h_inner, y_in - BUS / 2, l_outer, y_in + BUS / 2)
         stack_box("Metal1", "Metal5", h_inner, y_out - BUS / 2, h_outer, y_out + BUS / 2)
         stack_box("Metal1", "Metal5", u_stub, y_out - BUS / 2, l_outer, y_out + BUS / 2)
-        u_line = snap(u_stub + STUB + SLOT)
-        box("TopMetal1", h_inner, tm_north[0], l_outer, tm_north[1])
+        # The line itself stops at the low-pass switch's outer end, so it lies over neither coil
+        # node; the port reaches both switches on TopMetal1 and the buses.
+        u_line = snap(l_outer + 0.5)
+        box("TopMetal1", h_inner, tm_north[0], u_line + 2.5, tm_north[1])
         box("TopMetal1", h_inner, tm_south[0], h_outer, tm_south[1])
         box("TopMetal1", u_stub, tm_south[0], l_outer, tm_south[1])
         for u0, u1, y_bus in ((h_inner, l_outer, y_in), (h_inner, h_outer, y_out), (u_stub, l_outer, y_out)):
             x0, x1 = sorted((x(u0), x(u1)))
             cut_array(cell, "TopVia1", x0 + 0.42, y_bus - 0.25, x1 - 0.42, y_bus + 0.25)
-        cuts("TopVia2", u_line, tm_north[0], l_outer, tm_north[1])
+        cuts("TopVia2", u_line, tm_north[0], u_line + 2.0, tm_north[1])
         cuts("TopVia2", u_stub, tm_south[0], u_stub + STUB, tm_south[1])
         box("TopMetal2", u_stub, LOW, u_stub + STUB, HIGH)
         stubs.append((port_nets[half["ln"]], min(x(u_stub), x(u_stub + STUB))))
@@ -467,8 +469,9 @@ def draw_pair(leaf, name, nets, driver):
         # DC return site of the port's node, beyond the low-pass switch's gate resistor
         if port_nets[port] in BIAS:
             u_site = snap(u_gate_l + 0.45 + CLEAR + 1.0)
-            sites[port_nets[port]] = (x(u_site), 0.4)
-            bias_site(cell, x(u_site), 0.4)
+            y_site = snap(sum(tm_north) / 2)
+            sites[port_nets[port]] = (x(u_site), y_site)
+            bias_site(cell, x(u_site), y_site)
 
         # strap from the high-pass switch's south bus down to its capacitor, on the capacitor's
         # hn plate: TopMetal1 for a top plate, Metal5 for a bottom one
