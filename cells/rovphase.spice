@@ -13,7 +13,7 @@
 * tests/test_wiring.py holds these values to that report. The wiring of the
 * schematic's plan differed from the drawing, so each coil was moved by the
 * difference to keep the inductance that the cascade was tuned to (coil plus
-* its wires): l0 +3.0, l1 +1.8, l2 -0.8, l3 -0.8, l4 +8.3, l5 +9.3 pH, and in
+* its wires): l0 +3.0, l1 +5.5, l2 +2.7, l3 +3.8, l4 +15.3, l5 +11.7 pH, and in
 * the pairs hp4 -12.1, lp4 +0.2, hp3 -7.7, lp3 +0.2, hp2 -7.7, lp2 +0.2 pH.
 .subckt rovphase rf_in rf_out p0 p1 p2 p3 p4 pd vdd vss ground=1 coils=1
 Xcore rfi rfo l1a l1b l2a l2b l3b l4a l4b hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4
@@ -27,31 +27,31 @@ Rwire0 w0r rfi 0.0318
 
 Lwire1a l1a w1ar 7.2p
 Rwire1a w1ar w1a 0.0622
-Xl1 w1a w1b coil_q15 l={coils*249.7p}
-Lwire1b w1b w1br 8.3p
-Rwire1b w1br l1b 0.0706
+Xl1 w1a w1b coil_q15 l={coils*253.4p}
+Lwire1b w1b w1br 4.6p
+Rwire1b w1br l1b 0.0435
 
-Lwire2a l2a w2ar 7.7p
-Rwire2a w2ar w2a 0.0658
-Xl2 w2a w2b coil_q15 l={coils*117.0p}
+Lwire2a l2a w2ar 4.2p
+Rwire2a w2ar w2a 0.0404
+Xl2 w2a w2b coil_q15 l={coils*120.5p}
 Lwire2b w2b w2br 5.3p
 Rwire2b w2br l2b 0.0485
 
 Lwire3a l2b w3ar 5.5p
 Rwire3a w3ar w3a 0.0505
-Xl3 w3a w3b coil_q15 l={coils*174.3p}
-Lwire3b w3b w3br 8.8p
-Rwire3b w3br l3b 0.0743
+Xl3 w3a w3b coil_q15 l={coils*178.9p}
+Lwire3b w3b w3br 4.2p
+Rwire3b w3br l3b 0.0404
 
-Lwire4a l4a w4ar 8.8p
-Rwire4a w4ar w4a 0.0743
-Xl4 w4a w4b coil_q15 l={coils*359.1p}
-Lwire4b w4b w4br 6.6p
-Rwire4b w4br l4b 0.0582
+Lwire4a l4a w4ar 4.2p
+Rwire4a w4ar w4a 0.0404
+Xl4 w4a w4b coil_q15 l={coils*366.1p}
+Lwire4b w4b w4br 4.2p
+Rwire4b w4br l4b 0.0404
 
-Lwire5 rfo w5r 3.2p
-Rwire5 w5r w5 0.0234
-Xl5 w5 rf_out coil_q15 l={coils*209.1p}
+Lwire5 rfo w5r 0.8p
+Rwire5 w5r w5 0.0056
+Xl5 w5 rf_out coil_q15 l={coils*211.5p}
 
 Xpairs hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 pair_coils coils={coils}
 .ends rovphase
