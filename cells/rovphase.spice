@@ -13,45 +13,45 @@
 * tests/test_wiring.py holds these values to that report. The wiring of the
 * schematic's plan differed from the drawing, so each coil was moved by the
 * difference to keep the inductance that the cascade was tuned to (coil plus
-* its wires): l0 +3.0, l1 +5.5, l2 +2.7, l3 +3.8, l4 +15.3, l5 +11.7 pH, and in
-* the pairs hp4 -12.1, lp4 +0.2, hp3 -7.7, lp3 +0.2, hp2 -7.7, lp2 +0.2 pH.
+* its wires): l0 +3.0, l1 +5.6, l2 +1.2, l3 +2.2, l4 +15.3, l5 +11.7 pH, and in
+* the pairs hp4 -11.9, lp4 +0.2, hp3 -7.7, lp3 +0.2, hp2 -7.7, lp2 +0.2 pH.
 .subckt rovphase rf_in rf_out p0 p1 p2 p3 p4 pd vdd vss ground=1 coils=1
 Xcore rfi rfo l1a l1b l2a l2b l3b l4a l4b hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4
 + gnd0 gnd1 gnd2 gnd3 gnd4 p0 p1 p2 p3 p4 pd vdd vss rovphase_core
 Xground gnd0 gnd1 gnd2 gnd3 gnd4 vss rf_ground_phase scale={ground}
 
 * line coils, and the drawn line and stub beside each coil pin
-Xl0 rf_in w0 coil_q15 l={coils*121.6p}
+Xl0 rf_in w0 coil_q15 l={coils*130.3p}
 Lwire0 w0 w0r 4.4p
 Rwire0 w0r rfi 0.0318
 
-Lwire1a l1a w1ar 7.2p
-Rwire1a w1ar w1a 0.0622
-Xl1 w1a w1b coil_q15 l={coils*253.4p}
+Lwire1a l1a w1ar 7.1p
+Rwire1a w1ar w1a 0.0620
+Xl1 w1a w1b coil_q15 l={coils*265.5p}
 Lwire1b w1b w1br 4.6p
 Rwire1b w1br l1b 0.0435
 
 Lwire2a l2a w2ar 4.2p
 Rwire2a w2ar w2a 0.0404
-Xl2 w2a w2b coil_q15 l={coils*120.5p}
-Lwire2b w2b w2br 5.3p
-Rwire2b w2br l2b 0.0485
+Xl2 w2a w2b coil_q15 l={coils*179.1p}
+Lwire2b w2b w2br 6.8p
+Rwire2b w2br l2b 0.0594
 
-Lwire3a l2b w3ar 5.5p
-Rwire3a w3ar w3a 0.0505
-Xl3 w3a w3b coil_q15 l={coils*178.9p}
+Lwire3a l2b w3ar 7.1p
+Rwire3a w3ar w3a 0.0616
+Xl3 w3a w3b coil_q15 l={coils*185.1p}
 Lwire3b w3b w3br 4.2p
 Rwire3b w3br l3b 0.0404
 
 Lwire4a l4a w4ar 4.2p
 Rwire4a w4ar w4a 0.0404
-Xl4 w4a w4b coil_q15 l={coils*366.1p}
+Xl4 w4a w4b coil_q15 l={coils*346.5p}
 Lwire4b w4b w4br 4.2p
 Rwire4b w4br l4b 0.0404
 
 Lwire5 rfo w5r 0.8p
 Rwire5 w5r w5 0.0056
-Xl5 w5 rf_out coil_q15 l={coils*211.5p}
+Xl5 w5 rf_out coil_q15 l={coils*236.2p}
 
 Xpairs hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 pair_coils coils={coils}
 .ends rovphase
@@ -61,12 +61,12 @@ Xpairs hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 pair_coils coils
 * series coil from lpaK to lpbK, each pin behind its drawn stub.
 .subckt pair_coils hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 coils=1
 * 180 deg pair: high-pass shunt coil and low-pass series coil
-Lwire_hp4 hp4 whp4r 18.1p
-Rwire_hp4 whp4r whp4 0.1147
-Xhp4 whp4 gnd4 coil_q15 l={coils*195.3p}
+Lwire_hp4 hp4 whp4r 17.9p
+Rwire_hp4 whp4r whp4 0.1139
+Xhp4 whp4 gnd4 coil_q15 l={coils*191.7p}
 Lwire_lpa4 lpa4 wlpa4r 5.9p
 Rwire_lpa4 wlpa4r wlpa4 0.0508
-Xlp4 wlpa4 wlpb4 coil_q15 l={coils*192.6p}
+Xlp4 wlpa4 wlpb4 coil_q15 l={coils*193.9p}
 Lwire_lpb4 lpb4 wlpb4r 5.9p
 Rwire_lpb4 wlpb4r wlpb4 0.0508
 
@@ -99,19 +99,19 @@ Rwire_lpb2 wlpb2r wlpb2 0.0508
 * (build/gds/rovphase_core_wiring.txt, largest L per ground).
 * scale=0 leaves the grounds ideal; the guards keep R and L above zero.
 .subckt rf_ground_phase gnd0 gnd1 gnd2 gnd3 gnd4 vss scale=1
-* 11.25 deg bit, M1: 61 um of a 16 um wide column down to the south edge
-Rground0 gnd0 ground0 {max(scale*0.7621, 1e-6)}
-Lground0 ground0 vss {max(scale*32.44p, 1e-18)}
-* 22.5 deg bit, Mp: 20 um to the core's west edge
-Rground1 gnd1 ground1 {max(scale*0.4830, 1e-6)}
-Lground1 ground1 vss {max(scale*7.25p, 1e-18)}
-* 45 deg bit, Msla: 28 um to the tongue, then up it
+* 11.25 deg bit, M1: down its column to the south edge
+Rground0 gnd0 ground0 {max(scale*0.3132, 1e-6)}
+Lground0 ground0 vss {max(scale*26.55p, 1e-18)}
+* 22.5 deg bit, Mp: to the core's west edge
+Rground1 gnd1 ground1 {max(scale*0.4624, 1e-6)}
+Lground1 ground1 vss {max(scale*6.81p, 1e-18)}
+* 45 deg bit, Msla: to the tongue, then up it
 Rground2 gnd2 ground2 {max(scale*1.5426, 1e-6)}
 Lground2 ground2 vss {max(scale*16.18p, 1e-18)}
-* 90 deg bit, Msla: 36 um to the tongue, then up it
+* 90 deg bit, Msla: to the tongue, then up it
 Rground3 gnd3 ground3 {max(scale*1.4404, 1e-6)}
 Lground3 ground3 vss {max(scale*17.07p, 1e-18)}
-* 180 deg bit, Mp3: 54 um to the south edge
+* 180 deg bit, Mp3: to the south edge
 Rground4 gnd4 ground4 {max(scale*1.5326, 1e-6)}
-Lground4 ground4 vss {max(scale*17.82p, 1e-18)}
+Lground4 ground4 vss {max(scale*17.88p, 1e-18)}
 .ends rf_ground_phase

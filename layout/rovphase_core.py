@@ -298,7 +298,7 @@ def draw_bypass(leaf, name, nets, dy, driver):
         "sites": sites, "slice": (slice_x, slice_y), "stubs": [], "tongue": None,
         "pads": [(shunt, arm_shunt)], "cuts": [], "taps": [(columns[0].left, columns[-1].right)],
         "returns": [pya.DBox(tap.left, tap.bottom, tap.right, tap.top)],
-        "keep": keep, "section": (rows["gap"][0], rows["gap"][1]),
+        "keep": keep + [arm_shunt["pad"].enlarged(3.0, 3.0)], "section": (rows["gap"][0], rows["gap"][1]),
     }
 
 
@@ -346,7 +346,8 @@ def draw_shunt(leaf, name, nets, driver):
     return cell, {
         "x": (content.left, content.right), "nodes": (nets[0], nets[0]),
         "line": [(None, None)], "sites": sites, "slice": (slice_x, slice_y), "stubs": [], "tongue": None,
-        "pads": [(switch_name, arm)], "cuts": [], "taps": [], "keep": [], "section": (0.0, 0.0),
+        "pads": [(switch_name, arm)], "cuts": [], "taps": [], "keep": [arm["pad"].enlarged(3.0, 3.0)],
+        "section": (0.0, 0.0),
         "returns": [pya.DBox(tap.left, tap.bottom, tap.right, tap.top)],
     }
 
