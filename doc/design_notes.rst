@@ -675,9 +675,10 @@ runs was repeated (runs/serial/post.txt).
 The phase shifter
 -----------------
 
-The entries below belong to rovphase. Its core is not drawn yet, so every
-figure is from the schematic with the wiring, the DC returns and each bit's
-RF ground as estimates in the core and macro netlists.
+The entries below belong to rovphase. Up to "The drawn core", every figure is
+from the schematic with the wiring, the DC returns and each bit's RF ground as
+estimates in the core and macro netlists. The entries from there on come from
+drawing the core.
 
 The split 22.5 deg bit missed its phase budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -981,3 +982,144 @@ of 180 over 31 to 33 GHz at the five corners and within 1.48 deg at the ten
 crossings. The slope now follows the capacitor corner: bcs corners rise with
 frequency and wcs corners fall. The bits bench reads -2.0 to +1.1 deg for the
 bit alone, since there l1 and l2 are missing.
+
+The drawn core
+~~~~~~~~~~~~~~
+
+layout/rovphase_core.py draws the core on the helpers it shares with
+rovstep_core's script (layout/drawing.py) and reads every size from the
+netlists. The line, its slots, its north ground and its height above the south
+edge are rovstep_core's, so the two cores meet end to end. Each bit hangs
+under the line over its own TopMetal2 ground. The 22.5 deg bit's bypass switch
+sits under the line as rovstep's series switches do, and the 11.25 deg
+capacitor sits right under its node. In each pair the four series switches run
+along the line: the high-pass switch on the inside, the stub of the low-pass
+coil's end, then the low-pass switch. The two high-pass capacitors meet in the
+middle under the stub of the high-pass coil, and the bit's ground comes up
+beside that stub as a tongue to the north edge for the coil's return. Every
+coil end is a TopMetal2 pin, on the north edge but for rfi and rfo at the two
+ends of the line. The core is 386.72 x
+86.75 um, 33,548 um2 (``make layout``), and the signed-off configuration of the
+core alone is signoff/rovphase_core.toml. The widest parts are the 90 and
+180 deg pairs, whose four switches lie in one row; below their small
+capacitors the ground is mostly empty, and two rows of switches would be the
+next step to narrow them.
+
+Capacitor edges and TopMetal1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first DRC run failed MIM.e, because the out half of the line's
+TopMetal1 ran 0.3 um above the 22.5 deg bit's shunt capacitor, and TM1.b,
+where a strap into a plate left a notch of about 1 um against the plate's
+edge or against a ground pad. The capacitor plates of the kit's cmim are inset
+by -0.045 to 0.51 um from the MIM, depending on the size.
+
+Fix: every plate keeps 1.75 um under other TopMetal1, a strap crosses a MIM
+edge at least 0.6 um from its corners, ground pads keep TM1.b from any plate
+above them, and the tab into the 180 deg bit's hp plate overlaps the plate
+by 1.8 um, not 0.3 um (TM1.a).
+
+Slits in the ground beside long runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slits that keep the grounds under 30 um across were 3 um wide and up to
+56 um long, which TM2.bR forbids beside metal wider than 2.5 um (5 um of space
+along runs over 50 um), and one slit left a 1.67 um strip against a capacitor's
+window (TM2.a).
+
+Fix: slits longer than 45 um are bridged in the middle (the new ``longest``
+of ``openings_for``; rovstep's grounds are unchanged), windows over large
+capacitors keep slits 2.6 um away, and the pads of the 22.5 and 11.25 deg bits
+are kept clear of slits as the pairs' pads were.
+
+Shorts found by LVS
+~~~~~~~~~~~~~~~~~~~
+
+LVS first reported three kinds of short. The 22.5 deg bit's shunt switch pad,
+a stack from Metal1 to TopMetal2, lay under the series capacitor and joined
+gnd1 to l1a. The driver slices' drops from the gate lines, on Metal2, ran
+through a ground pad (shu0 on gnd0) and then through the stacks that join a
+pair's high-pass switch to its strap (hb on ser3 and shu3). A DC return's
+Metal4 drop to the slices' vss rail landed inside a slice and joined p1 to
+vss. LVS also refused each DC return resistor that reached vss only through a
+substrate tap.
+
+Fix: pads keep clear of the plates above them, each slice is placed where its
+drops miss all Metal2 and Metal3 already drawn under the gate lines, found from
+the cell itself, the DC return taps drop on Metal4 to the vss rail and land
+beside the slices, and every DC return ends on metal tied to vss.
+
+The DC return bench ran on code 0 only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first dc_return bench (benches/phase_dc_return.sp) stepped the 32 codes
+with ``alter`` on levels computed from ``vdd``, which is no vector in the
+control block, so every step stayed at code 0. On Magic's single-finger
+netlist each operating point also needed gmin stepping, and the run was
+stopped after 13 minutes.
+
+Fix: the supply reaches the control block through ``.csparam``, and the core's
+configuration simulates the finger-merged netlist. ``make extracted`` asks
+signoff for Magic's own netlist with ``-D core_extracted=``, since the
+configuration's ``extracted`` key otherwise names the merged netlist that the
+step makes. The row reads 1768.8 ohm at tt and 1922.7 ohm at ss_cold (l1a in
+code 0, limit 2000) in about 90 s per corner (``signoff run
+signoff/rovphase_core.toml -j 2``, extracted).
+
+The drawn core loads the high-pass coils
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted core every RF row misses. sparams at the five corners reads
+30.8 to 35.2 deg RMS phase error, 1.20 to 1.54 dB RMS amplitude error, 11.5 to
+14.7 dB mean loss and 5.6 to 5.7 dB return loss, against 1.31 to 2.73 deg,
+0.27 to 0.49 dB, 8.8 to 11.1 dB and 12.2 to 13.9 dB on the schematic with the
+same wiring and grounds (runs/phase/extracted_sparams.txt). The 45 and 90 deg
+steps are off by 21 and 20 deg at tt. Summed from the merged extraction, each
+pair's hp node carries 12 to 36 fF, from the bottom plate of the capacitor
+whose top plate is ha, the stub and the tongue beside it, and each line node
+at a switch 31 to 55 fF, 9 to 18 fF of it across each series switch as in
+rovstep's drawn core. With 30 fF added to hp2 and hp3 alone, the schematic's 45 and
+90 deg steps move by 13.9 deg each.
+
+Not fixed in the drawing. The bits and coils were sized on the schematic and
+need sizing again with the extraction in the loop, as rovstep's were. As a
+trial, the three high-pass coils retuned by hand for their extracted
+capacitance bring the tt figure from 33.3 to 12.2 deg and the return loss to
+7.6 dB (runs/phase/hp_coils_retuned.txt). Swapping the plates of Cha, so that
+hp is the top plate of both high-pass capacitors, would move that bottom
+plate's capacitance from hp to ha, where the switches' own capacitance
+already sits. The rows stand in signoff/pending until then.
+
+Merged fingers against Magic's single fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One sparams run at tt on each form of the extracted core (runs/phase/
+fingers.txt) gives 33.3 deg, 1.37 dB, 12.7 dB and 5.6 dB merged, and 31.5 deg,
+1.78 dB, 14.1 dB and 5.2 dB with single fingers. The figures are not the same.
+As for rovstep's core, a single-finger device counts the kit's outer fringe
+capacitance once per finger, so the single-finger netlist is the more heavily
+loaded one; rows are signed off on the merged form, which follows the model.
+
+Ground paths of the drawn bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every pin of a bit's ground on the south edge, the worst path from a
+pair's shunt switches came to 18.1 to 19.6 pH, because the switches hang near
+the line and the core is 74.78 um deep below it. The pairs' tongues to the
+north edge are pins of the same ground, so a path may end there, and each
+tongue now fills the room between the high-pass stub and the low-pass stub.
+The worst path of each pair reads 16.2 to 17.9 pH, its other switches 7.2 to
+13.6 pH. The 11.25 deg bit has no tongue, since its node's line section runs
+over it, and its path is 26.55 pH down its column to the south edge. The
+22.5 deg bit reaches the core's west edge in 6.81 pH (build/gds/
+rovphase_core_wiring.txt, ``make layout``). cells/rovphase.spice carries the
+worst path of each bit.
+
+Fault patches of the layout scripts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Moving the helpers out of layout/rovstep_core.py left two of rovstep's fault
+patches behind: phase_cb_to_vss no longer applied, and pd_tied_low called a
+helper that no longer existed, so its build would have crashed. Both were
+made again against the new script, LVS of each patched copy matched, and
+their rows read as their own records say (runs/phase/faults.txt).
