@@ -124,10 +124,12 @@ rf_in -LLL-[22.5]--LLL--[180 pair]--LLL--o--LLL--[90 pair]--LLL--[45 pair]-LLL- 
 
 ### Results
 
-rovphase is not drawn yet. Every figure below is from the schematic: the
-hand-written core netlist over the xschem leaves, with the wiring, the DC
-returns and each bit's RF ground as estimates in cells/rovphase_core.spice
-and cells/rovphase.spice. They come from `signoff run signoff/rovphase.toml
+Every figure below is from the schematic: the hand-written core netlist over
+the xschem leaves, with the wiring, the DC returns and each bit's RF ground as
+estimates in cells/rovphase_core.spice and cells/rovphase.spice. Since the core
+is drawn (below), signoff/rovphase.toml judges every row on its extraction,
+where the bits and coils are not yet sized and the RF rows miss (design notes,
+"The drawn core loads the high-pass coils"). The schematic figures come from `signoff run signoff/rovphase.toml
 -j 4 --out build/work_bits/run` (spec/values.csv of that run). Worst is the
 worst of the five corners. Rows marked own are the project's.
 
@@ -156,15 +158,31 @@ phase-crossings`, runs/phase/crossings_schematic.txt). The loss is over the
 change of the function run the 32 GHz output settles to 2 deg and 0.2 dB
 within 1.97 to 3.66 ns (tools/phase_settling.py on the states runs above).
 
+### Drawn core
+
+![Layout of rovphase_core](doc/img/rovphase_core_layout.png)
+
+The drawn core (tools/plot_layout.py on build/gds/rovphase_core.gds,
+layout/rovphase_core.py): 386.72 x 86.75 um, with the bits west to east in the
+order 22.5, 180, 11.25, 90 and 45 deg under the line, each over its own
+ground, and every coil pin on the north edge. rfi and rfo sit at the same
+height above the south edge and with the same grounds beside them as in
+rovstep_core. `signoff run signoff/rovphase_core.toml` ends with SIGNOFF PASS:
+DRC clean in the kit's KLayout deck, LVS matched by netgen, Magic's extraction,
+the largest DC return of an RF pin over every code (1922.7 ohm at ss_cold,
+limit 2000) and a layout fault.
+
 ### Coils to place
 
 The twelve coils sit outside the core at its coil pins, each with a Q of at
 least 15 at 32 GHz. The line coils were sized by cascading the core's own
 sections at the five corners (tools/phase_coils.py), the pair coils of the
 45 and 90 deg bits in their bits bench, and those of the 180 deg bit in the
-cascade with l1 and l2. cells/rovphase.spice holds them with the estimated
-wiring in series (7.4 to 12.5 pH at each line coil pin and 6 pH at each pair
-coil pin, until the core is drawn). With every coil at 0.95 or 1.05 of its
+cascade with l1 and l2. The table gives them as sized with the planned wiring
+in series (7.4 to 12.5 pH at each line coil pin and 6 pH at each pair coil
+pin); cells/rovphase.spice holds the drawn wiring in their place (0.8 to
+17.9 pH) and moves each coil by the difference, so that coil and wiring
+together stay as sized. With every coil at 0.95 or 1.05 of its
 value the RMS phase error stays between 1.16 and 2.10 deg, the RMS amplitude
 error at most 0.315 dB and the mean loss at most 10.29 dB at tt and
 ss_bcs_cold (`make phase-coils`, runs/phase/coils.txt, schematic). A pair
@@ -186,7 +204,7 @@ alike.
 
 The core brings out rfi and rfo, both ends of every coil, and each bit's RF
 ground gndK (K being the bit's control pin), which the macro joins to vss
-through an estimate of 1.6 ohm and 7 pH each. rfi, the l1 group and the l2
+through the R and L of its drawn path (0.31 to 1.54 ohm and 6.8 to 26.6 pH). rfi, the l1 group and the l2
 group return to vss through an rppd each (1.77, 1.77 and 1.66 kOhm). The
 45 and 90 deg bits carry a 330 ohm rppd across each high-pass capacitor, so
 their ports return through the shunt coil or, once switched, through the
@@ -375,10 +393,12 @@ The project needs `signoff`, the sign-off command installed on this machine.
 It runs the benches at every corner of the locked limits and judges each
 figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 rovstep's configurations, signoff/rovstep.toml and signoff/rovstep_core.toml,
-end with SIGNOFF PASS. signoff/rovphase.toml ends with SIGNOFF OPEN: all that
-fails is listed in signoff/pending, which CI prints (the model rows of
-rovphase, whose cascade model is not built yet), beside the parts not built
-yet (rovphase's model, its drawn core and its crossings). The interface's Icarus bench
+and rovphase's drawn core alone, signoff/rovphase_core.toml, end with SIGNOFF
+PASS. signoff/pending lists what signoff/rovphase.toml still misses, which CI
+prints: the model rows of rovphase, whose cascade model is not built yet, and
+the RF and function rows and two faults on the extracted core until the bits
+are sized on it, beside the parts not built yet (rovphase's model and its
+crossings). The interface's Icarus bench
 and its flow are command benches of signoff/rovstep.toml with rows at one
 corner (ctrl_failures, ctrl_unknown_after_reset, the slack, electrical, route,
 antenna and DRC rows), and a sixth fault shifts the frame least significant
@@ -403,11 +423,11 @@ The datasheet for integrating rovstep is doc/datasheet.rst. rovphase gets its ow
 |---|---|
 | cells/ | leaf schematics and symbols (both macros' bits, the shared driver slice), core, coil and macro netlists |
 | rtl/, tb/, flow/ | the serial interface, its Icarus bench, and its OpenROAD flow configuration |
-| layout/ | KLayout scripts that draw the core and the driver slice from the kit's PCells |
+| layout/ | KLayout scripts that draw both cores and the driver slice from the kit's PCells, on the drawing helpers they share (layout/drawing.py) |
 | tools/ | plot scripts for doc/img, the run without correction branches, the runners of the Icarus bench and the flow, and rovphase's line-coil sizing |
 | benches/ | ngspice testbenches |
 | python/rovstep/ | Touchstone reading, RMS metrics of both macros, envelope and phase demodulation, bench post-processing, rovstep's cascade model and its Monte Carlo |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults) |
-| signoff/ | sign-off configurations (both macros, rovstep's drawn core, the crossings and rovphase's capacitor corners), the locked limits and the pending list |
+| signoff/ | sign-off configurations (both macros, both drawn cores, the crossings and rovphase's capacitor corners), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
 | runs/ | recorded runs with the commands that made them |
