@@ -424,7 +424,7 @@ The datasheet for integrating rovstep is doc/datasheet.rst. rovphase gets its ow
 | cells/ | leaf schematics and symbols (both macros' bits, the shared driver slice), core, coil and macro netlists |
 | rtl/, tb/, flow/ | the serial interface, its Icarus bench, and its OpenROAD flow configuration |
 | layout/ | KLayout scripts that draw both cores and the driver slice from the kit's PCells, on the drawing helpers they share (layout/drawing.py) |
-| tools/ | plot scripts for doc/img, the run without correction branches, the runners of the Icarus bench and the flow, and rovphase's line-coil sizing |
+| tools/ | plot scripts for doc/img, the run without correction branches, the runners of the Icarus bench and the flow, rovphase's line-coil sizing, and a layer-by-layer XOR of two GDS files |
 | benches/ | ngspice testbenches |
 | python/rovstep/ | Touchstone reading, RMS metrics of both macros, envelope and phase demodulation, bench post-processing, rovstep's cascade model and its Monte Carlo |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults) |
