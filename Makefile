@@ -214,15 +214,18 @@ phase-coils: setup netlists
 	{ echo "$$ $(PHASE_COILS_COMMAND)"; $(PHASE_COILS_COMMAND); } > runs/phase/coils.txt
 
 # rovphase's shortest benches (sparams, pd) at the five corners and at the
-# crossings that they leave out, kept under runs/phase with their commands.
-# Not run in CI. A missed row is recorded with its exit status.
+# crossings that they leave out, on the schematic and on the extracted core,
+# kept under runs/phase with their commands. Not run in CI. A missed row is
+# recorded with its exit status.
 .PHONY: phase-crossings
 PHASE_CROSSINGS := ss_bcs_hot,ff_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lowv_hot_bcs,ff_lowv_hot_wcs,sf_bcs_cold,sf_wcs_hot,fs_bcs_cold,fs_wcs_hot
 PHASE_CROSSINGS_SCHEMATIC := signoff sim signoff/crossings/phase_crossings.toml sparams pd --corner $(CORNERS),$(PHASE_CROSSINGS) --schematic --samples 0 -j $(PHASE_JOBS) --out build/phase/crossings/schematic
-phase-crossings: setup netlists
+PHASE_CROSSINGS_EXTRACTED := signoff sim signoff/crossings/phase_crossings.toml sparams pd --corner $(CORNERS),$(PHASE_CROSSINGS) --samples 0 -j $(PHASE_JOBS) --out build/phase/crossings/extracted
+phase-crossings: setup netlists extracted
 	@mkdir -p runs/phase
 	rm -rf build/phase/crossings
 	-{ echo "$$ $(PHASE_CROSSINGS_SCHEMATIC)"; $(PHASE_CROSSINGS_SCHEMATIC); echo "exit status $$?"; } > runs/phase/crossings_schematic.txt
+	-{ echo "$$ $(PHASE_CROSSINGS_EXTRACTED)"; $(PHASE_CROSSINGS_EXTRACTED); echo "exit status $$?"; } > runs/phase/crossings_extracted.txt
 
 # Every transient bench of both macros at tt, at the sign-off reltol of 1e-3
 # and again at 1e-4, kept under runs/convergence with the commands.
