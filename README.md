@@ -1,12 +1,14 @@
 # rovstep and rovphase
 
-Two hard macros for each channel of a Ka-band phased-array beamformer on IHP
-SG13G2, both for 31 to 33 GHz, 50 ohm ports, one 1.08 to 1.32 V supply and
--40 to 85 C. rovstep sets the channel's amplitude and rovphase its phase. They
-share their corners, their coil convention (lumped coils of Q 15 outside the
-core), their driver slice, their control style and their sign-off, and their
-cores sit end to end with one coil between them. Neither draws current once
-its control pins settle.
+rovstep is a 4-bit digital step attenuator (0.5 dB steps to 7.5 dB, phase held
+flat) and rovphase a 5-bit passive phase shifter (11.25 deg steps over 360 deg,
+amplitude held flat). They are hard macros for each channel of a Ka-band
+phased-array beamformer on IHP SG13G2, both for 31 to 33 GHz, 50 ohm ports, one
+1.08 to 1.32 V supply and -40 to 85 C. rovstep sets the channel's amplitude and
+rovphase its phase. They share their corners, their coil convention (lumped
+coils of Q 15 outside the core), their driver slice, their control style and
+their sign-off, and their cores sit end to end with one coil between them.
+Neither draws current once its control pins settle.
 
 ## rovstep
 
