@@ -624,7 +624,7 @@ project's, beyond the specification.
      - dB
      - at most 0.6
    * - Switching time between codes
-     - worst of the 15 changes in the states run, to 0.2 dB
+     - worst of the 20 changes in the states run, to 0.2 dB
      - 1.13 (ff_cold)
      - 1.53
      - 2.53 (ss_cold)
@@ -774,12 +774,14 @@ The 4 dB bit keeps the largest lead at every corner.
 Switching time
 ~~~~~~~~~~~~~~
 
-The states bench steps the control pins through codes 0 to 15, 8 ns per code,
-with a 32 GHz carrier at the input. For each of the 15 code changes we take the
-time from the control edge at the bench's source (ahead of the sg13g2_buf_1,
-so the buffer's delay is included) until the 32 GHz output envelope stays
-within 0.2 dB of the new code's final level. The final level is the level over
-the last 2 ns of the code's slot, as in the envelope error row. The envelope
+The states bench steps the control pins through codes 0 15 0 1 2 1 3 4 3 5 6
+7 8 7 9 10 11 12 11 13 14, 6 ns per code, with a 32 GHz carrier at the input,
+so it holds every code once and every major carry in both directions. For
+each of the 20 code changes we take the time from the control edge at the
+bench's source (ahead of the sg13g2_buf_1, so the buffer's delay is included)
+until the 32 GHz output envelope stays within 0.2 dB of the new code's final
+level. The final level is the level over the last 1 ns of the code's slot, as
+in the envelope error row. The envelope
 is resolved cycle by cycle, so times are in steps of 31 ps. The switching
 time includes the release delay of about 0.5 ns, because the slowest changes
 are those in which a bit releases. It comes from
@@ -788,10 +790,9 @@ which ``make datasheet`` also prints.
 
 Every slice attenuates at once and releases later, so a code change that
 turns some bits to attenuation and others back passes through more
-attenuation than either code, never less. The carry bench steps through
-codes 7 8 7 3 4 3 11 12 11 1 2 1 0 15 0, 6 ns per code, and takes the
+attenuation than either code, never less. The same states run gives the
 largest rise of the 32 GHz envelope, its baseband removed, above the higher
-of the two codes' settled levels. On the first drawn slice, which released
+of the two codes' settled levels over its 20 changes. On the first drawn slice, which released
 as fast as it attenuated, the 7 to 8 carry rose 1.27 dB above code 7 at
 ss_bcs_cold (design notes, "Carries passed through less attenuation").
 
@@ -831,7 +832,7 @@ ss_bcs_cold (design notes, "Carries passed through less attenuation").
 
 Each change also pushes the switches' gate charge into the line, which shows
 at rf_out as a baseband kick of up to 24 mV at ff_cold (carry_video_mv of the
-carry bench). It lies far below the carrier and does not count in the rise.
+states bench). It lies far below the carrier and does not count in the rise.
 
 Phase correction
 ~~~~~~~~~~~~~~~~
@@ -987,7 +988,7 @@ folder and the yield records.
    32 GHz output level, its baseband removed, through the 7 to 8 carry (left)
    and back (right) at each corner, against the higher of the two codes'
    settled levels, with the 0.3 dB bound of the carry row. Extracted core,
-   carry bench of the sign-off run.
+   states bench of the sign-off run.
 
 .. figure:: img/datasheet_correction.png
 
