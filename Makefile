@@ -228,10 +228,11 @@ phase-crossings: setup netlists extracted
 	-{ echo "$$ $(PHASE_CROSSINGS_EXTRACTED)"; $(PHASE_CROSSINGS_EXTRACTED); echo "exit status $$?"; } > runs/phase/crossings_extracted.txt
 
 # Every transient bench of both macros at tt, at the sign-off reltol of 1e-3
-# and again at 1e-4, kept under runs/convergence with the commands.
+# and again at 1e-4, kept under runs/convergence with the commands. The idle,
+# p1db and serial decks set 1e-4 themselves and are left out.
 .PHONY: convergence
-STEP_TRANSIENTS := states wakeup wakeup_ac idle p1db carry_major serial
-PHASE_TRANSIENTS := states pd wakeup idle p1db
+STEP_TRANSIENTS := states wakeup wakeup_ac carry_major
+PHASE_TRANSIENTS := states pd wakeup
 convergence: setup netlists ctrl extracted
 	@mkdir -p runs/convergence
 	rm -rf build/convergence

@@ -25,6 +25,10 @@ xbuf2 d2 d2_in vdd_buf 0 sg13g2_buf_1
 xbuf3 d3 d3_in vdd_buf 0 sg13g2_buf_1
 xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
 
+* The sign-off's reltol of 1e-3 stops this run with a timestep too small at
+* a slow edge; the current window needs no speed, so it runs at 1e-4.
+.options reltol=1e-4
+
 .save i(vddmacro)
 .tran 10p 425n 0 20p
 

@@ -40,6 +40,10 @@ xbuf2 d2 d2_in vdd_buf 0 sg13g2_buf_1
 xbuf3 d3 d3_in vdd_buf 0 sg13g2_buf_1
 xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
 
+* The compression point moved by 0.44 dB between reltol 1e-4 and the
+* sign-off's 1e-3, so this run keeps 1e-4.
+.options reltol=1e-4
+
 .save v(src) v(rf_out)
 .tran 0.5p 31n 0 1p
 

@@ -30,6 +30,10 @@ xbuf3 p3 p3_in vdd_buf 0 sg13g2_buf_1
 xbuf4 p4 p4_in vdd_buf 0 sg13g2_buf_1
 xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
 
+* rovstep's idle run stopped at the sign-off's reltol of 1e-3 with a timestep
+* too small at a slow edge, so this one keeps 1e-4 as well.
+.options reltol=1e-4
+
 .save i(vddmacro)
 .tran 10p 825n 0 20p
 

@@ -42,6 +42,10 @@ xbuf3 p3 p3_in vdd_buf 0 sg13g2_buf_1
 xbuf4 p4 p4_in vdd_buf 0 sg13g2_buf_1
 xbufpd pd pd_in vdd_buf 0 sg13g2_buf_1
 
+* rovstep's compression point moved by 0.44 dB between reltol 1e-4 and the
+* sign-off's 1e-3, so this run keeps 1e-4 as well.
+.options reltol=1e-4
+
 .save v(src) v(rf_out)
 .tran 0.5p 31n 0 1p
 

@@ -83,6 +83,11 @@ xbuf_d1 d1_pin d1_in vdd_buf 0 sg13g2_buf_1
 xbuf_d2 d2_pin d2_in vdd_buf 0 sg13g2_buf_1
 xbuf_d3 d3_pin d3_in vdd_buf 0 sg13g2_buf_1
 
+* The carrier runs at the step that the tolerance allows, up to the maximum
+* step, so this run keeps reltol 1e-4 where the sign-off's 1e-3 read the
+* latch settling 2.9 ns late at tt.
+.options reltol=1e-4
+
 .save v(rf_out) v(le_pin) v(pd_pin) v(rst_n_pin)
 .tran 0.5p 371n 0 50p
 

@@ -690,6 +690,17 @@ figure from 0.069 to 0.086 dB and its power-down error from 0.023 to
 0.003 dB, so the step stays at 1 ps. ``make convergence`` reruns every
 transient bench of both macros at tt at both tolerances (runs/convergence).
 
+A whole ``signoff run signoff/rovstep.toml`` at 1e-3 then showed three runs
+that the looser tolerance does not serve. The idle run stopped at 125 ns with
+a timestep too small at the source of d2. The compression point read
+9.97 dBm against 10.41 dBm at 1e-4. The serial run read the latch settling
+at 4.99 ns against 2.14 ns at tt, because its carrier runs at the step that
+the tolerance allows, up to 50 ps, where the other decks hold 1 ps. These
+three decks (and rovphase's idle and p1db decks) set reltol 1e-4 themselves.
+The same run moved the power-down level against code 15 from 3e-6 to
+0.0034 dB and the 7 to 8 carry's rise from 0.002 to 0.012 dB, both numerical
+floors far under their 0.1 and 0.3 dB bounds.
+
 The carry run is merged into the states run. The states run now steps
 through 0 15 0 1 2 1 3 4 3 5 6 7 8 7 9 10 11 12 11 13 14 and power-down over
 0000 and 0101, 6 ns a slot with the level over the last 1 ns as the carry

@@ -192,6 +192,11 @@ vd2 d2_in 0 0
 vd3 d3_in 0 0
 {buffers}
 
+* The carrier runs at the step that the tolerance allows, up to the maximum
+* step, so this run keeps reltol 1e-4 where the sign-off's 1e-3 read the
+* latch settling 2.9 ns late at tt.
+.options reltol=1e-4
+
 .save v(rf_out) v(le_pin) v(pd_pin) v(rst_n_pin)
 .tran {step:g}p {stop:g}n 0 {max_step:g}p
 
