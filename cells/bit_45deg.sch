@@ -14,80 +14,80 @@ C {ipin.sym} -520 -220 0 0 {name=p6 lab=ser}
 C {ipin.sym} -520 -180 0 0 {name=p7 lab=shu}
 C {iopin.sym} -520 -140 0 1 {name=p8 lab=rfgnd}
 C {iopin.sym} -520 -100 0 1 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mha l=0.13u w=61.75u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X
-as=12.1p ad=12.1p ps=74.02u pd=74.02u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mha l=0.13u w=56.81u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X
+as=11.1644p ad=11.1644p ps=68.32u pd=68.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -330 0 0 {name=l_Mha_d lab=in}
 C {lab_pin.sym} -20 -300 0 1 {name=l_Mha_g lab=gha}
 C {lab_pin.sym} 20 -270 0 0 {name=l_Mha_s lab=ha}
 C {lab_pin.sym} 20 -300 0 0 {name=l_Mha_b lab=vss}
-T {Ron 10.5 ohm at tt; narrower loses more, wider adds port capacitance that the step cannot absorb} 60 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rha w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {Ron 11.5 ohm at tt; narrower loses more, wider adds port capacitance that the step cannot absorb} 60 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rha w=0.5e-6 l=0.91e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -330 0 0 {name=l_Rha_a lab=ser}
 C {lab_pin.sym} -160 -270 0 0 {name=l_Rha_b lab=gha}
-T {3.3 kOhm keeps the gate floating at RF and the gate RC under 1 ns} -135 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=Mhb l=0.13u w=61.75u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X
-as=12.1p ad=12.1p ps=74.02u pd=74.02u
+T {3.3 kOhm keeps the gate floating at RF and the gate RC near 0.3 ns} -135 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=Mhb l=0.13u w=56.81u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X
+as=11.1644p ad=11.1644p ps=68.32u pd=68.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -170 0 0 {name=l_Mhb_d lab=out}
 C {lab_pin.sym} -20 -140 0 1 {name=l_Mhb_g lab=ghb}
 C {lab_pin.sym} 20 -110 0 0 {name=l_Mhb_s lab=hb}
 C {lab_pin.sym} 20 -140 0 0 {name=l_Mhb_b lab=vss}
 T {Ron and off capacitance as Mha, path drawn symmetric} 60 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 -140 0 0 {name=Rhb w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 -140 0 0 {name=Rhb w=0.5e-6 l=0.91e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -170 0 0 {name=l_Rhb_a lab=ser}
 C {lab_pin.sym} -160 -110 0 0 {name=l_Rhb_b lab=ghb}
 T {as Rha} -135 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=Mla l=0.13u w=59.28u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
-as=12p ad=11.26p ps=73.94u pd=68.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=Mla l=0.13u w=54.34u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X
+as=11.0656p ad=10.3246p ps=68.24u pd=62.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -10 0 0 {name=l_Mla_d lab=in}
 C {lab_pin.sym} -20 20 0 1 {name=l_Mla_g lab=gla}
 C {lab_pin.sym} 20 50 0 0 {name=l_Mla_s lab=lpa}
 C {lab_pin.sym} 20 20 0 0 {name=l_Mla_b lab=vss}
-T {Ron 11.0 ohm at tt, matched to the high-pass path so the two states lose alike} 60 -5 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 20 0 0 {name=Rla w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {Ron 12.1 ohm at tt, matched to the high-pass path so the two states lose alike} 60 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 20 0 0 {name=Rla w=0.5e-6 l=0.95e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -10 0 0 {name=l_Rla_a lab=shu}
 C {lab_pin.sym} -160 50 0 0 {name=l_Rla_b lab=gla}
 T {as Rha} -135 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=Mlb l=0.13u w=59.28u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
-as=12p ad=11.26p ps=73.94u pd=68.4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=Mlb l=0.13u w=54.34u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X
+as=11.0656p ad=10.3246p ps=68.24u pd=62.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 150 0 0 {name=l_Mlb_d lab=out}
 C {lab_pin.sym} -20 180 0 1 {name=l_Mlb_g lab=glb}
 C {lab_pin.sym} 20 210 0 0 {name=l_Mlb_s lab=lpb}
 C {lab_pin.sym} 20 180 0 0 {name=l_Mlb_b lab=vss}
 T {as Mla, path drawn symmetric} 60 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 180 0 0 {name=Rlb w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 180 0 0 {name=Rlb w=0.5e-6 l=0.95e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 150 0 0 {name=l_Rlb_a lab=shu}
 C {lab_pin.sym} -160 210 0 0 {name=l_Rlb_b lab=glb}
 T {as Rha} -135 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Msha l=0.13u w=19.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=4.495p ad=3.754p ps=28.34u pd=22.8u
+as=4.4954p ad=3.7544p ps=28.34u pd=22.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 310 0 0 {name=l_Msha_d lab=ha}
 C {lab_pin.sym} -20 340 0 1 {name=l_Msha_g lab=gsha}
 C {lab_pin.sym} 20 370 0 0 {name=l_Msha_s lab=rfgnd}
 C {lab_pin.sym} 20 340 0 0 {name=l_Msha_b lab=vss}
 T {grounds the idle high-pass ends; kept small, its off capacitance loads the T in the reference state} 60 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 340 0 0 {name=Rsha w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 340 0 0 {name=Rsha w=0.5e-6 l=2.97e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 310 0 0 {name=l_Rsha_a lab=shu}
 C {lab_pin.sym} -160 370 0 0 {name=l_Rsha_b lab=gsha}
-T {10 kOhm, shunt gate floats at RF} -135 330 0 0 0.2 0.2 {}
+T {9.9 kOhm, shunt gate floats at RF} -135 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mshb l=0.13u w=19.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=4.495p ad=3.754p ps=28.34u pd=22.8u
+as=4.4954p ad=3.7544p ps=28.34u pd=22.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 470 0 0 {name=l_Mshb_d lab=hb}
 C {lab_pin.sym} -20 500 0 1 {name=l_Mshb_g lab=gshb}
 C {lab_pin.sym} 20 530 0 0 {name=l_Mshb_s lab=rfgnd}
 C {lab_pin.sym} 20 500 0 0 {name=l_Mshb_b lab=vss}
 T {as Msha} 60 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rshb w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rshb w=0.5e-6 l=2.97e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 470 0 0 {name=l_Rshb_a lab=shu}
 C {lab_pin.sym} -160 530 0 0 {name=l_Rshb_b lab=gshb}
 T {as Rsha} -135 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=Msla l=0.13u w=12.35u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.717p ad=2.717p ps=17.02u pd=17.02u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=Msla l=0.13u w=4.94u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.6796p ad=0.9386p ps=11.24u pd=5.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 630 0 0 {name=l_Msla_d lab=lpa}
 C {lab_pin.sym} -20 660 0 1 {name=l_Msla_g lab=gsla}
@@ -97,9 +97,9 @@ T {grounds the idle pi ends; its off capacitance is part of the pi shunt arm} 60
 C {sg13g2_pr/rhigh.sym} -160 660 0 0 {name=Rsla w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 630 0 0 {name=l_Rsla_a lab=ser}
 C {lab_pin.sym} -160 690 0 0 {name=l_Rsla_b lab=gsla}
-T {as Rsha} -135 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=Mslb l=0.13u w=12.35u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-as=2.717p ad=2.717p ps=17.02u pd=17.02u
+T {11 kOhm, shunt gate floats at RF} -135 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=Mslb l=0.13u w=4.94u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.6796p ad=0.9386p ps=11.24u pd=5.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 790 0 0 {name=l_Mslb_d lab=lpb}
 C {lab_pin.sym} -20 820 0 1 {name=l_Mslb_g lab=gslb}
@@ -109,12 +109,12 @@ T {as Msla} 60 795 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -160 820 0 0 {name=Rslb w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 790 0 0 {name=l_Rslb_a lab=ser}
 C {lab_pin.sym} -160 850 0 0 {name=l_Rslb_b lab=gslb}
-T {as Rsha} -135 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=Cha model=cap_cmim w=31.41e-6 l=31.41e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 0 {name=l_Cha_a lab=ha}
-C {lab_pin.sym} 900 -270 0 0 {name=l_Cha_b lab=hp}
-T {1485 fF, a few ohms at 32 GHz, so the centre coil against the switch capacitance sets the lead and the MIM corners barely move it} 925 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -140 0 0 {name=Chb model=cap_cmim w=31.41e-6 l=31.41e-6 m=1 spiceprefix=X}
+T {as Rsla} -135 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=Cha model=cap_cmim w=27.81e-6 l=27.81e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -330 0 0 {name=l_Cha_a lab=hp}
+C {lab_pin.sym} 900 -270 0 0 {name=l_Cha_b lab=ha}
+T {1165 fF, a few ohms at 32 GHz, so the centre coil against the switch capacitance sets the lead and the MIM corners barely move it; its top plate on the coil node hp, so the bottom plate's capacitance sits at ha beside the switch's} 925 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -140 0 0 {name=Chb model=cap_cmim w=27.81e-6 l=27.81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -170 0 0 {name=l_Chb_a lab=hp}
 C {lab_pin.sym} 900 -110 0 0 {name=l_Chb_b lab=hb}
 T {as Cha, T drawn symmetric} 925 -150 0 0 0.2 0.2 {}

@@ -14,115 +14,115 @@ C {ipin.sym} -520 -220 0 0 {name=p6 lab=ser}
 C {ipin.sym} -520 -180 0 0 {name=p7 lab=shu}
 C {iopin.sym} -520 -140 0 1 {name=p8 lab=rfgnd}
 C {iopin.sym} -520 -100 0 1 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mha l=0.13u w=101.27u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X
-as=19.61p ad=19.61p ps=119.6u pd=119.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mha l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+as=15.7586p ad=15.0176p ps=96.74u pd=91.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -330 0 0 {name=l_Mha_d lab=in}
 C {lab_pin.sym} -20 -300 0 1 {name=l_Mha_g lab=gha}
 C {lab_pin.sym} 20 -270 0 0 {name=l_Mha_s lab=ha}
 C {lab_pin.sym} 20 -300 0 0 {name=l_Mha_b lab=vss}
-T {Ron 6.4 ohm at tt; narrower loses more, wider adds port capacitance that the step cannot absorb} 60 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rha w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {Ron 8.3 ohm at tt; narrower loses more, wider adds port capacitance that the step cannot absorb} 60 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 -300 0 0 {name=Rha w=0.5e-6 l=0.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -330 0 0 {name=l_Rha_a lab=ser}
 C {lab_pin.sym} -160 -270 0 0 {name=l_Rha_b lab=gha}
-T {3.3 kOhm keeps the gate floating at RF and the gate RC under 1 ns} -135 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=Mhb l=0.13u w=101.27u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X
-as=19.61p ad=19.61p ps=119.6u pd=119.6u
+T {3.0 kOhm keeps the gate floating at RF and the gate RC near 0.4 ns} -135 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=Mhb l=0.13u w=79.04u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+as=15.7586p ad=15.0176p ps=96.74u pd=91.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -170 0 0 {name=l_Mhb_d lab=out}
 C {lab_pin.sym} -20 -140 0 1 {name=l_Mhb_g lab=ghb}
 C {lab_pin.sym} 20 -110 0 0 {name=l_Mhb_s lab=hb}
 C {lab_pin.sym} 20 -140 0 0 {name=l_Mhb_b lab=vss}
 T {Ron and off capacitance as Mha, path drawn symmetric} 60 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 -140 0 0 {name=Rhb w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 -140 0 0 {name=Rhb w=0.5e-6 l=0.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -170 0 0 {name=l_Rhb_a lab=ser}
 C {lab_pin.sym} -160 -110 0 0 {name=l_Rhb_b lab=ghb}
 T {as Rha} -135 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=Mla l=0.13u w=101.27u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X
-as=19.61p ad=19.61p ps=119.6u pd=119.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=Mla l=0.13u w=81.51u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X
+as=15.8574p ad=15.8574p ps=96.82u pd=96.82u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -10 0 0 {name=l_Mla_d lab=in}
 C {lab_pin.sym} -20 20 0 1 {name=l_Mla_g lab=gla}
 C {lab_pin.sym} 20 50 0 0 {name=l_Mla_s lab=lpa}
 C {lab_pin.sym} 20 20 0 0 {name=l_Mla_b lab=vss}
-T {Ron 6.4 ohm at tt, matched to the high-pass path so the two states lose alike} 60 -5 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 20 0 0 {name=Rla w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {Ron 8.0 ohm at tt, matched to the high-pass path so the two states lose alike} 60 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -160 20 0 0 {name=Rla w=0.5e-6 l=0.81e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -10 0 0 {name=l_Rla_a lab=shu}
 C {lab_pin.sym} -160 50 0 0 {name=l_Rla_b lab=gla}
 T {as Rha} -135 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=Mlb l=0.13u w=101.27u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X
-as=19.61p ad=19.61p ps=119.6u pd=119.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=Mlb l=0.13u w=81.51u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X
+as=15.8574p ad=15.8574p ps=96.82u pd=96.82u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 150 0 0 {name=l_Mlb_d lab=out}
 C {lab_pin.sym} -20 180 0 1 {name=l_Mlb_g lab=glb}
 C {lab_pin.sym} 20 210 0 0 {name=l_Mlb_s lab=lpb}
 C {lab_pin.sym} 20 180 0 0 {name=l_Mlb_b lab=vss}
 T {as Mla, path drawn symmetric} 60 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 180 0 0 {name=Rlb w=0.5e-6 l=1.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 180 0 0 {name=Rlb w=0.5e-6 l=0.81e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 150 0 0 {name=l_Rlb_a lab=shu}
 C {lab_pin.sym} -160 210 0 0 {name=l_Rlb_b lab=glb}
 T {as Rha} -135 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Msha l=0.13u w=24.70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-as=5.434p ad=4.693p ps=34.04u pd=28.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Msha l=0.13u w=29.64u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+as=6.3726p ad=5.6316p ps=39.74u pd=34.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 310 0 0 {name=l_Msha_d lab=ha}
 C {lab_pin.sym} -20 340 0 1 {name=l_Msha_g lab=gsha}
 C {lab_pin.sym} 20 370 0 0 {name=l_Msha_s lab=rfgnd}
 C {lab_pin.sym} 20 340 0 0 {name=l_Msha_b lab=vss}
 T {grounds the idle high-pass ends; kept small, its off capacitance loads the T in the reference state} 60 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 340 0 0 {name=Rsha w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 340 0 0 {name=Rsha w=0.5e-6 l=2.35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 310 0 0 {name=l_Rsha_a lab=shu}
 C {lab_pin.sym} -160 370 0 0 {name=l_Rsha_b lab=gsha}
-T {10 kOhm, shunt gate floats at RF} -135 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mshb l=0.13u w=24.70u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
-as=5.434p ad=4.693p ps=34.04u pd=28.5u
+T {7.9 kOhm, shunt gate floats at RF} -135 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mshb l=0.13u w=29.64u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+as=6.3726p ad=5.6316p ps=39.74u pd=34.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 470 0 0 {name=l_Mshb_d lab=hb}
 C {lab_pin.sym} -20 500 0 1 {name=l_Mshb_g lab=gshb}
 C {lab_pin.sym} 20 530 0 0 {name=l_Mshb_s lab=rfgnd}
 C {lab_pin.sym} 20 500 0 0 {name=l_Mshb_b lab=vss}
 T {as Msha} 60 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rshb w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rshb w=0.5e-6 l=2.35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 470 0 0 {name=l_Rshb_a lab=shu}
 C {lab_pin.sym} -160 530 0 0 {name=l_Rshb_b lab=gshb}
 T {as Rsha} -135 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=Msla l=0.13u w=19.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=4.495p ad=3.754p ps=28.34u pd=22.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=Msla l=0.13u w=44.46u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+as=9.1884p ad=8.4474p ps=56.84u pd=51.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 630 0 0 {name=l_Msla_d lab=lpa}
 C {lab_pin.sym} -20 660 0 1 {name=l_Msla_g lab=gsla}
 C {lab_pin.sym} 20 690 0 0 {name=l_Msla_s lab=rfgnd}
 C {lab_pin.sym} 20 660 0 0 {name=l_Msla_b lab=vss}
 T {grounds the idle pi ends; its off capacitance is part of the pi shunt arm} 60 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 660 0 0 {name=Rsla w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 660 0 0 {name=Rsla w=0.5e-6 l=1.51e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 630 0 0 {name=l_Rsla_a lab=ser}
 C {lab_pin.sym} -160 690 0 0 {name=l_Rsla_b lab=gsla}
-T {as Rsha} -135 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=Mslb l=0.13u w=19.76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=4.495p ad=3.754p ps=28.34u pd=22.8u
+T {5.2 kOhm, shunt gate floats at RF; RC near 0.37 ns with 71 fF of gate} -135 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=Mslb l=0.13u w=44.46u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+as=9.1884p ad=8.4474p ps=56.84u pd=51.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 790 0 0 {name=l_Mslb_d lab=lpb}
 C {lab_pin.sym} -20 820 0 1 {name=l_Mslb_g lab=gslb}
 C {lab_pin.sym} 20 850 0 0 {name=l_Mslb_s lab=rfgnd}
 C {lab_pin.sym} 20 820 0 0 {name=l_Mslb_b lab=vss}
 T {as Msla} 60 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -160 820 0 0 {name=Rslb w=0.5e-6 l=3.40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 820 0 0 {name=Rslb w=0.5e-6 l=1.51e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 790 0 0 {name=l_Rslb_a lab=ser}
 C {lab_pin.sym} -160 850 0 0 {name=l_Rslb_b lab=gslb}
-T {as Rsha} -135 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=Cha model=cap_cmim w=27.09e-6 l=27.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 0 {name=l_Cha_a lab=ha}
-C {lab_pin.sym} 900 -270 0 0 {name=l_Cha_b lab=hp}
-T {1105 fF, a few ohms at 32 GHz, so the centre coil against the switch capacitance sets the lead and the MIM corners barely move it} 925 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -140 0 0 {name=Chb model=cap_cmim w=27.09e-6 l=27.09e-6 m=1 spiceprefix=X}
+T {as Rsla} -135 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=Cha model=cap_cmim w=26.87e-6 l=26.87e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -330 0 0 {name=l_Cha_a lab=hp}
+C {lab_pin.sym} 900 -270 0 0 {name=l_Cha_b lab=ha}
+T {1087 fF, a few ohms at 32 GHz, so the centre coil against the switch capacitance sets the lead and the MIM corners barely move it; its top plate on the coil node hp, so the bottom plate's capacitance sits at ha beside the switch's} 925 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -140 0 0 {name=Chb model=cap_cmim w=26.87e-6 l=26.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -170 0 0 {name=l_Chb_a lab=hp}
 C {lab_pin.sym} 900 -110 0 0 {name=l_Chb_b lab=hb}
 T {as Cha, T drawn symmetric} 925 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 20 0 0 {name=Cla model=cap_cmim w=2.28e-6 l=2.28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 20 0 0 {name=Cla model=cap_cmim w=1.20e-6 l=1.20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -10 0 0 {name=l_Cla_a lab=lpa}
 C {lab_pin.sym} 900 50 0 0 {name=l_Cla_b lab=rfgnd}
-T {8.2 fF, near the smallest drawable; the switch capacitance at lpa and lpb already exceeds the shunt arm} 925 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 180 0 0 {name=Clb model=cap_cmim w=2.28e-6 l=2.28e-6 m=1 spiceprefix=X}
+T {2.4 fF, the smallest drawable; the switch capacitance at lpa and lpb already exceeds the shunt arm} 925 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 180 0 0 {name=Clb model=cap_cmim w=1.20e-6 l=1.20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 150 0 0 {name=l_Clb_a lab=lpb}
 C {lab_pin.sym} 900 210 0 0 {name=l_Clb_b lab=rfgnd}
 T {as Cla, pi drawn symmetric} 925 170 0 0 0.2 0.2 {}

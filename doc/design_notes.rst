@@ -1033,7 +1033,8 @@ the six line coils on the loss, with the phase, amplitude, match and the
 11.25 deg bit's amplitude step held as bounds.
 
 The loss fell to 11.15 dB at ss_hot and 11.43 dB at the crossing ss_bcs_hot
-(``make phase-crossings``, runs/phase/crossings_schematic.txt). That still
+(``make phase-crossings``, runs/phase/crossings_schematic.txt of commit
+6939c49). That still
 misses the aim. Moving the bits and leaving out l0 or l5 in the cascade only
 made it worse (11.38 to 12.05 dB), because every bit but the 180 deg one
 carries 0.1 pF or more of switch capacitance at its ports. The three
@@ -1065,7 +1066,8 @@ sized together with the bit (now 177.9 and 182.9 pH), so the node's
 reactance cancels what is left of the loss difference. No resistor went into
 the reference state, so no loss was added. amp_diff_code1_db now spans -0.20
 to +0.06 dB over the five corners and -0.24 to +0.05 dB over the crossings at
-32 GHz (runs/phase/crossings_schematic.txt). The bit does this only on its
+32 GHz (runs/phase/crossings_schematic.txt of commit 6939c49). The bit does
+this only on its
 node: alone on a bare 50 ohm node the bits bench still reads -0.67 to
 -1.12 dB (runs/phase/bits.txt), so sparams is the figure to watch.
 
@@ -1193,7 +1195,7 @@ capacitance bring the tt figure from 33.3 to 12.2 deg and the return loss to
 7.6 dB (runs/phase/hp_coils_retuned.txt). Swapping the plates of Cha, so that
 hp is the top plate of both high-pass capacitors, would move that bottom
 plate's capacitance from hp to ha, where the switches' own capacitance
-already sits. The rows stand in signoff/pending until then.
+already sits. Both were done next ("Sizing on the extracted core").
 
 Merged fingers against Magic's single fingers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1213,12 +1215,26 @@ pair's shunt switches came to 18.1 to 19.6 pH, because the switches hang near
 the line and the core is 74.78 um deep below it. The pairs' tongues to the
 north edge are pins of the same ground, so a path may end there, and each
 tongue now fills the room between the high-pass stub and the low-pass stub.
-The worst path of each pair reads 16.2 to 17.9 pH, its other switches 7.2 to
-13.6 pH. The 11.25 deg bit has no tongue, since its node's line section runs
-over it, and its path is 26.55 pH down its column to the south edge. The
-22.5 deg bit reaches the core's west edge in 6.81 pH (build/gds/
-rovphase_core_wiring.txt, ``make layout``). cells/rovphase.spice carries the
-worst path of each bit.
+The worst path of each pair then read 16.2 to 17.9 pH and 1.44 to 1.54 ohm,
+most of the ohms in the via stack of a 3 um deep pad.
+
+With the pads 6 um deep and the low-pass shunt pads at least 8 um wide (see
+"Sizing on the extracted core"), the worst path of each bit now reads
+(build/gds/rovphase_core_wiring.txt, ``make layout``):
+
+======  ===============  =========  =======
+ground  worst switch     R (ohm)    L (pH)
+======  ===============  =========  =======
+gnd0    11.25 deg, M1    0.108      22.46
+gnd1    22.5 deg, Mp     0.167      6.70
+gnd2    45 deg, Msla     0.410      14.91
+gnd3    90 deg, Msla     0.317      14.43
+gnd4    180 deg, Mp3     0.391      15.44
+======  ===============  =========  =======
+
+The 11.25 deg bit has no tongue, since its node's line section runs over it,
+and its path runs down its column to the south edge. cells/rovphase.spice
+carries the worst path of each bit.
 
 Fault patches of the layout scripts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1228,3 +1244,92 @@ patches behind: phase_cb_to_vss no longer applied, and pd_tied_low called a
 helper that no longer existed, so its build would have crashed. Both were
 made again against the new script, LVS of each patched copy matched, and
 their rows read as their own records say (runs/phase/faults.txt).
+
+Sizing on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted core missed every RF row (above, "The drawn core loads the
+high-pass coils"). The bits and coils were sized again with the extraction in
+the loop: each trial was drawn, extracted, merged and run through the sparams
+bench at the five corners with the drawn wiring and grounds in, and the search
+was scored on the RMS phase and amplitude errors, the mean loss and the
+return loss. The search's scripts were scratch work and are not kept; what
+they left is in the cells, the macro and the drawing. What changed:
+
+- The plates of the first high-pass capacitor of each pair are swapped, so
+  that hp is the top plate of both high-pass capacitors and the bottom
+  plate's capacitance sits at ha with the switches' own.
+- All twelve coils are smaller, since the drawn core carries capacitance
+  at every coil node that the schematic did not: the line coils l0 to l5 from
+  130.3, 265.5, 179.1, 185.1, 346.5, 236.2 pH to 66.2, 165.2, 139.2, 79.2,
+  328.9, 176.1 pH; the high-pass shunt coils hp4, hp3, hp2 from 191.7, 199.3,
+  582.3 to 73.1, 147.0, 243.5 pH; the low-pass series coils lp4, lp3, lp2
+  from 193.9, 340.8, 309.5 to 137.4, 307.3, 222.9 pH.
+- 180 deg bit: T series switches 108.7 to 160.6 um, pi series switches 108.7
+  to 200.1 um, the T's capacitors 112 to 247 fF, the pi's 118 to 134 fF, the
+  shunt switches 9.9 to 4.9 um; series gate resistors 2.8 to 1.9 kOhm.
+- 11.25 deg bit: switch 97.5 to 140 um, capacitor 77 to 80 fF. 22.5 deg bit:
+  rsil 15 to 5.2 ohm, series capacitor 133 to 210 fF, bypass switch 120 to
+  107.5 um, shunt capacitor 43 to 64 fF, shunt switch 65 to 80 um.
+- 45 deg bit: series switches 61.8/59.3 to 56.8/54.3 um, low-pass shunt
+  switches 12.4 to 4.9 um, high-pass capacitors 1485 to 1165 fF. 90 deg bit:
+  series switches 101.3 to 79.0/81.5 um, shunt switches 24.7/19.8 to
+  29.6/44.5 um, high-pass capacitors 1105 to 1087 fF, low-pass capacitors
+  8.2 to 2.4 fF.
+- Drawing: each shunt switch's ground pad 3 to 6 um deep, which cut the
+  pairs' ground resistance from about 1.5 to 0.3 to 0.4 ohm; a wide low-pass
+  shunt switch moves outward, clear of the high-pass shunt's gate resistor,
+  on a pad at least 8 um wide; the windows in the ground reach 2 um past
+  each large capacitor's top plate, and two that would stand closer than
+  TM2.a merge. The core grew from 33,548 to 37,916 um2.
+
+A slit in the ground that stopped 0.045 um short of a bit's own TopMetal2
+left a notch under TM2.b in the merged metal; the drawing now fills any such
+notch between two parallel edges of the same polygon, on the same net.
+
+Before and after, worst corner of five, extracted (before: runs/phase/
+extracted_sparams.txt; after: runs/phase/extracted_sparams_sized.txt for the
+sparams rows, and ``signoff run signoff/rovphase.toml -j 6``, whole, on this
+sizing, for the rest; that run read SIGNOFF FAIL only for its stale pending
+rows and the two fault patches made again below):
+
+====================  =====================  =========================
+row                   before                 after
+====================  =====================  =========================
+rms_phase_err         35.2 deg               3.85 deg, ff_cold
+rms_amp_err           1.54 dB                0.34 dB, ss_cold
+mean_insertion_loss   14.7 dB                11.85 dB, ss_hot
+return_loss           5.6 dB                 10.68 dB, ss_bcs_cold
+function              not run                2.73 deg, ss_cold
+lowv_yield            not run                3.89 deg, ss_cold
+switching_time        not run                3.5 ns, ss_cold
+wakeup                not run                3.35 ns, ss_cold
+====================  =====================  =========================
+
+The stretch row of 3 deg RMS phase error is missed at four corners of five
+(2.89 to 3.85 deg); it gates nothing. The two circuit faults of the high-pass
+capacitors and the 22.5 deg shunt capacitor no longer applied to the resized
+cells and were made again; on patched copies they read 37.7 to 45.7 deg and
+8.06 to 8.55 deg against 5.625, and LVS of the patched 22.5 deg drawing
+matched.
+
+Crossings of the phase shifter on both views
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make phase-crossings`` runs sparams and pd at the five corners and the ten
+crossings (signoff/crossings/phase_crossings.toml) on the schematic and on
+the extracted core (runs/phase/crossings_schematic.txt and
+crossings_extracted.txt). On the extracted core, with the sizing above, every
+row holds at all fifteen: RMS phase error 4.06 deg at ff_wcs_cold, RMS
+amplitude error 0.34 dB at ss_cold, return loss 10.53 dB at ss_bcs_hot,
+pd error 0.0006 deg, and mean loss 11.97 dB at ss_bcs_hot, 0.03 dB inside the
+12 dB limit and 0.97 dB over the 11 dB aim. That aim is missed and stands in
+signoff/pending with its figures.
+
+On the schematic the same sizing misses: 23.8 to 26.0 deg RMS phase error,
+0.72 to 1.26 dB RMS amplitude error, return loss down to 5.6 dB, while the
+loss holds at 11.42 dB. The coils are now sized for the 12 to 55 fF that the
+drawing puts at every coil node, which the schematic does not carry, so the
+schematic is no longer a view that the rows judge; rovphase's rows are
+signed off on the extracted core only, as rovstep's are.
+

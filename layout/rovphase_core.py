@@ -30,13 +30,15 @@ ISLAND_GAP = 5.0     # between two bits' grounds; TM2.bR asks 5 um along runs ov
 BUS = 0.7            # switch drain and source buses
 LINE_GAP = 4.0       # break in the line over the 22.5 deg bit's bypass switch
 TAIL = 3.0           # row under the slices for the pd and vdd rails
-PAD = 3.0            # depth of the ground pad under a shunt switch
+PAD = 6.0            # depth of the ground pad under a shunt switch
+LOW_PAD = 8.0        # least width of a low-pass shunt switch's pad, the farthest from the tongue
 CLEAR = 0.6          # lower metal of one part to the next
 MARGIN = 0.5         # a bit's content to the edge of its ground
 MID = 3.4            # a pair's centre to its inner series switches
 CAP_GAP = 3.6        # between a pair's two high-pass capacitors
 STRAP = 0.7          # vss straps down the gaps
 WINDOW = 15.0        # capacitors at least this wide get an opening in the ground above them
+WINDOW_MARGIN = 2.0  # the opening beyond the top plate
 
 LOW, HIGH = -HALF, HALF
 NORTH_EDGE = snap(HIGH + SLOT + NORTH)
@@ -147,7 +149,7 @@ def gate_lines(cell, lines, slice_x, slice_y, driver, dy=0.0):
         via(cell, "Via2", x_port, track)
 
 
-def shunt_switch(cell, device, x_centre, drain_top, side):
+def shunt_switch(cell, device, x_centre, drain_top, side, pad_width=4.0):
     """A shunt switch hanging from its drain bar at drain_top, its sources on a ground pad below.
 
     Returns the drain bar, the pad, the pad's stack, the source columns as a bar and the gate end."""
@@ -158,7 +160,7 @@ def shunt_switch(cell, device, x_centre, drain_top, side):
     columns, gate = switch(cell, device, x_centre, y_switch, y_bar, y_pad, side)
     drains = columns[1::2]
     drain = rect(cell, "Metal1", drains[0].left, y_bar, drains[-1].right, y_bar + 0.5)
-    half = max(4.0, columns[-1].right - columns[0].left) / 2
+    half = max(pad_width, columns[-1].right - columns[0].left) / 2
     pad = pya.DBox(snap(x_centre - half), snap(y_pad - PAD), snap(x_centre + half), y_pad)
     stack = ground_pad(cell, pad.left, pad.bottom, pad.right, pad.top)
     sources = wiring.Bar(("Metal1",), snap(y_switch - y_pad), snap(columns[-1].right - columns[0].left))
@@ -488,7 +490,7 @@ def draw_pair(leaf, name, nets, driver):
         drain = shunt_h["drain"]
         box("Metal1", strap_outer - 1.5, drain.bottom, u_ph, drain.top)
         stack_box("Metal1", strap_layer, strap_outer - 1.5, drain.bottom, strap_outer - 0.2, drain.top + 1.0)
-        shunt_gate(cell, leaf, half["shunt_h"], shunt_h, s, lines)
+        hp_gate = shunt_gate(cell, leaf, half["shunt_h"], shunt_h, s, lines)
         pads.append((half["shunt_h"], shunt_h))
         block_bottom = min(block_bottom, shunt_h["pad"].bottom)
 
@@ -506,9 +508,16 @@ def draw_pair(leaf, name, nets, driver):
 
         # The switch may lie under the capacitor, but its pad keeps clear of the bottom plate, and
         # the stack on its drains clear of the gate lines.
+        # A wide switch moves outward, clear of the high-pass shunt's gate resistor and tap, and its
+        # drain bar reaches back under the stub.
         pl = leaf.size(half["shunt_l"])
         drain_top = snap(min(BLOCK_TOP - 1.5, mim_l.bottom - 0.6 + 3.7, plate_l.bottom - 1.7 + 4.0))
-        shunt_l = shunt_switch(cell, pl, x(u_stub + STUB / 2), drain_top, s)
+        half_l = max(LOW_PAD, extent(nmos(ly, pl), "Activ").width()) / 2
+        hp_outer = max(abs(hp_gate.left), abs(hp_gate.right))
+        u_sl = snap(max(u_stub + STUB / 2, hp_outer + 1.0 + half_l))
+        shunt_l = shunt_switch(cell, pl, x(u_sl), drain_top, s, LOW_PAD)
+        drain_l = shunt_l["drain"]
+        box("Metal1", u_stub + 0.3, drain_l.bottom, abs(drain_l.left if s > 0 else drain_l.right), drain_l.top)
         box("TopMetal1", u_stub, drain_top, u_stub + STUB, tm_south[1])
         stack_box("Metal1", "TopMetal1", u_stub + 0.3, drain_top - 0.5, u_stub + STUB - 0.3, drain_top + 1.5)
         shunt_gate(cell, leaf, half["shunt_l"], shunt_l, s, lines)
@@ -577,11 +586,13 @@ def draw_pair(leaf, name, nets, driver):
     # island cuts: the slot around the hp stub below the line, and windows over large capacitors
     cuts = [pya.DBox(-1.5 - SLOT, junction.bottom - SLOT, 1.5 + SLOT, ISLAND_TOP)]
     keep = []
-    for port in plates:
-        mim, plate = plates[port]
-        if mim.width() >= WINDOW:
-            cuts.append(plate.enlarged(0.6, 0.6))
-            keep.append(plate.enlarged(2.6, 2.6))
+    windows = [plates[port][1].enlarged(WINDOW_MARGIN, WINDOW_MARGIN) for port in plates
+               if plates[port][0].width() >= WINDOW]
+    # Two windows with less than TM2.a between them become one.
+    if len(windows) == 2 and windows[1].left - windows[0].right < 2.5:
+        windows = [windows[0] + windows[1]]
+    cuts += windows
+    keep += [window.enlarged(2.0, 2.0) for window in windows]
     for switch_name, arm in pads:
         keep.append(arm["pad"].enlarged(3.0, 3.0))
 
@@ -783,6 +794,20 @@ def draw_core():
                                 wiring.Bar(("TopMetal2",), snap(NORTH_EDGE - ISLAND_TOP), snap(x1 - x0))))
             best = min(options, key=lambda bars: sum(bar.inductance(TECH) for bar in bars))
             paths.append(wiring.GroundPath("%s_%s" % (model, device), gnd, (arm["sources"], arm["stack"]) + best))
+
+    # Where an island's window stops just short of a bit's own TopMetal2, the two leave a notch
+    # under TM2.b's 2 um in the merged metal: fill it, on the same net as both sides.
+    tm2 = layer(ly, "TopMetal2")
+    for pair in pya.Region(core.begin_shapes_rec(tm2)).merged().notch_check(int(2.0 / ly.dbu)).each():
+        a, b = pair.first.bbox(), pair.second.bbox()
+        if a.width() == 0 and b.width() == 0:
+            core.shapes(tm2).insert(pya.Box(min(a.left, b.left), max(a.bottom, b.bottom),
+                                            max(a.left, b.left), min(a.top, b.top)))
+        elif a.height() == 0 and b.height() == 0:
+            core.shapes(tm2).insert(pya.Box(max(a.left, b.left), min(a.bottom, b.bottom),
+                                            min(a.right, b.right), max(a.bottom, b.bottom)))
+        else:
+            raise ValueError("a TopMetal2 notch that is not between two parallel edges: %s" % pair)
 
     outline = (west_edge, SOUTH, east_edge, NORTH_EDGE)
     for index, (name, nets, model, cell, ports, dy, dx) in enumerate(bits):

@@ -258,8 +258,12 @@ def test_the_phase_macro_carries_the_drawn_estimate():
     for name, (nodes, length, stub, printed) in report.wires.items():
         inductance = wiring.wire_inductance(length, stub, line["printed"].value * PH, tech)
         assert within_print(inductance / PH, printed), name
-        resistance = wiring.wire_resistance(length, line["width"], stub, tech)
-        assert within_print(resistance, report.resistances[name]), name
+        # the lengths are printed to 0.01 um, so the recomputed R may move by their rounding
+        spans = [wiring.wire_resistance(max(0.0, length + d) if length else 0.0, line["width"],
+                                        (stub[0] + d, stub[1]) if stub else None, tech)
+                 for d in (-0.005, 0.005)]
+        half = 0.5 * 10 ** -report.resistances[name].decimals + 1e-12
+        assert min(spans) - half <= report.resistances[name].value <= max(spans) + half, name
         suffix = name[len("Lwire"):]
         (l_nodes, l_value), (r_nodes, r_value) = macro[name], macro["Rwire" + suffix]
         assert (l_nodes[0], r_nodes[1]) == nodes and l_nodes[1] == r_nodes[0], name
