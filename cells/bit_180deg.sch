@@ -94,11 +94,11 @@ C {sg13g2_pr/rhigh.sym} -160 500 0 0 {name=Rgs4 w=0.5e-6 l=0.50e-6 model=rhigh b
 C {lab_pin.sym} -160 470 0 0 {name=l140 lab=shu}
 C {lab_pin.sym} -160 530 0 0 {name=l141 lab=gs4}
 T {as Rgs1} -135 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C3 model=cap_cmim w=9.39e-6 l=9.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C3 model=cap_cmim w=9.09e-6 l=9.09e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 0 {name=l150 lab=lpa}
 C {lab_pin.sym} 480 330 0 0 {name=l151 lab=rfgnd}
-T {134 fF shunt arm: with the switch capacitance the pi lags by the rest of the step} 505 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=C4 model=cap_cmim w=9.39e-6 l=9.39e-6 m=1 spiceprefix=X}
+T {125 fF shunt arm: with the switch capacitance the pi lags by the rest of the step} 505 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=C4 model=cap_cmim w=9.09e-6 l=9.09e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 470 0 0 {name=l160 lab=lpb}
 C {lab_pin.sym} 480 530 0 0 {name=l161 lab=rfgnd}
 T {as C3, the pi drawn symmetric} 505 490 0 0 0.2 0.2 {}

@@ -12,10 +12,10 @@ C {iopin.sym} -520 -300 0 1 {name=p4 lab=rfgnd}
 C {iopin.sym} -520 -260 0 1 {name=p5 lab=vss}
 T {In the reference state the series capacitor leads by about 11 deg; switched, Mb bypasses it and the shunt arm lags by about 11 deg.} -560 -480 0 0 0.2 0.2 {}
 T {Both states hold a MIM capacitor in the path, so a capacitor corner moves them the same way and the step holds; over the band the lead falls as the lag rises.} -560 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=Ra w=6e-6 l=3.17e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -160 -60 0 0 {name=Ra w=6e-6 l=2.00e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -90 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -160 -30 0 0 {name=l2 lab=m}
-T {5.2 ohm: the reference path loses what Mb and the shunt arm lose when switched, and rises with heat as Ron does} -135 -70 0 0 0.2 0.2 {}
+T {3.8 ohm in the reference path, rising with heat as Ron does. Less than an even loss asks for (the switched state stays 0.4 to 0.6 dB lower on the extracted core), since every ohm here adds to the mean loss, the tighter row} -135 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 -60 0 0 {name=Cs model=cap_cmim w=11.77e-6 l=11.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -90 0 0 {name=l3 lab=m}
 C {lab_pin.sym} 160 -30 0 0 {name=l4 lab=out}

@@ -110,11 +110,11 @@ C {sg13g2_pr/rhigh.sym} -160 820 0 0 {name=Rslb w=0.5e-6 l=1.51e-6 model=rhigh b
 C {lab_pin.sym} -160 790 0 0 {name=l_Rslb_a lab=ser}
 C {lab_pin.sym} -160 850 0 0 {name=l_Rslb_b lab=gslb}
 T {as Rsla} -135 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=Cha model=cap_cmim w=26.87e-6 l=26.87e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=Cha model=cap_cmim w=26.30e-6 l=26.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 0 {name=l_Cha_a lab=hp}
 C {lab_pin.sym} 900 -270 0 0 {name=l_Cha_b lab=ha}
-T {1087 fF, a few ohms at 32 GHz, so the centre coil against the switch capacitance sets the lead and the MIM corners barely move it; its top plate on the coil node hp, so the bottom plate's capacitance sits at ha beside the switch's} 925 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -140 0 0 {name=Chb model=cap_cmim w=26.87e-6 l=26.87e-6 m=1 spiceprefix=X}
+T {1042 fF, a few ohms at 32 GHz, so the centre coil against the switch capacitance sets the lead and the MIM corners barely move it; its top plate on the coil node hp, so the bottom plate's capacitance sits at ha beside the switch's} 925 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -140 0 0 {name=Chb model=cap_cmim w=26.30e-6 l=26.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -170 0 0 {name=l_Chb_a lab=hp}
 C {lab_pin.sym} 900 -110 0 0 {name=l_Chb_b lab=hb}
 T {as Cha, T drawn symmetric} 925 -150 0 0 0.2 0.2 {}

@@ -32,13 +32,13 @@ Rwire1b w1br l1b 0.0435
 
 Lwire2a l2a w2ar 4.2p
 Rwire2a w2ar w2a 0.0404
-Xl2 w2a w2b coil_q15 l={coils*139.2p}
-Lwire2b w2b w2br 7.9p
-Rwire2b w2br l2b 0.0674
+Xl2 w2a w2b coil_q15 l={coils*138.4p}
+Lwire2b w2b w2br 8.7p
+Rwire2b w2br l2b 0.0731
 
-Lwire3a l2b w3ar 8.1p
-Rwire3a w3ar w3a 0.0690
-Xl3 w3a w3b coil_q15 l={coils*79.2p}
+Lwire3a l2b w3ar 9.0p
+Rwire3a w3ar w3a 0.0755
+Xl3 w3a w3b coil_q15 l={coils*115.1p}
 Lwire3b w3b w3br 4.2p
 Rwire3b w3br l3b 0.0404
 
@@ -60,8 +60,8 @@ Xpairs hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 pair_coils coils
 * series coil from lpaK to lpbK, each pin behind its drawn stub.
 .subckt pair_coils hp2 lpa2 lpb2 hp3 lpa3 lpb3 hp4 lpa4 lpb4 gnd2 gnd3 gnd4 coils=1
 * 180 deg pair: high-pass shunt coil and low-pass series coil
-Lwire_hp4 hp4 whp4r 20.5p
-Rwire_hp4 whp4r whp4 0.1260
+Lwire_hp4 hp4 whp4r 20.4p
+Rwire_hp4 whp4r whp4 0.1255
 Xhp4 whp4 gnd4 coil_q15 l={coils*73.1p}
 Lwire_lpa4 lpa4 wlpa4r 5.9p
 Rwire_lpa4 wlpa4r wlpa4 0.0508
@@ -82,7 +82,7 @@ Rwire_lpb3 wlpb3r wlpb3 0.0508
 * 45 deg pair
 Lwire_hp2 hp2 whp2r 15.9p
 Rwire_hp2 whp2r whp2 0.1044
-Xhp2 whp2 gnd2 coil_q15 l={coils*243.5p}
+Xhp2 whp2 gnd2 coil_q15 l={coils*253.0p}
 Lwire_lpa2 lpa2 wlpa2r 5.9p
 Rwire_lpa2 wlpa2r wlpa2 0.0508
 Xlp2 wlpa2 wlpb2 coil_q15 l={coils*222.9p}
@@ -99,8 +99,8 @@ Rwire_lpb2 wlpb2r wlpb2 0.0508
 * scale=0 leaves the grounds ideal; the guards keep R and L above zero.
 .subckt rf_ground_phase gnd0 gnd1 gnd2 gnd3 gnd4 vss scale=1
 * 11.25 deg bit, M1: down its column to the south edge
-Rground0 gnd0 ground0 {max(scale*0.1080, 1e-6)}
-Lground0 ground0 vss {max(scale*22.46p, 1e-18)}
+Rground0 gnd0 ground0 {max(scale*0.0897, 1e-6)}
+Lground0 ground0 vss {max(scale*20.92p, 1e-18)}
 * 22.5 deg bit, Mp: to the core's west edge
 Rground1 gnd1 ground1 {max(scale*0.1670, 1e-6)}
 Lground1 ground1 vss {max(scale*6.70p, 1e-18)}
@@ -112,5 +112,5 @@ Rground3 gnd3 ground3 {max(scale*0.3174, 1e-6)}
 Lground3 ground3 vss {max(scale*14.43p, 1e-18)}
 * 180 deg bit, Mp3: to the south edge
 Rground4 gnd4 ground4 {max(scale*0.3911, 1e-6)}
-Lground4 ground4 vss {max(scale*15.44p, 1e-18)}
+Lground4 ground4 vss {max(scale*15.48p, 1e-18)}
 .ends rf_ground_phase

@@ -497,10 +497,13 @@ All values come from ``signoff run signoff/rovstep.toml`` on the extracted
 core: Magic's extraction of the drawn rovstep_core (capacitance only), with
 the fingers of each transistor merged back into the kit's multi-finger
 device, between the five coils, the estimated line inductance and each bit's
-RF ground estimate. The run is the one in ``bash .ci/run`` on a fresh clone
-of commit 7937b97, and the committed copy of its figures is
-runs/signoff/values.csv. The DC return row is from ``signoff run
-signoff/rovstep_core.toml`` in the same CI run (runs/signoff/core_values.csv).
+RF ground estimate. The run is ``signoff run signoff/rovstep.toml -j 4`` on
+commit 28692ce, whose rovstep files are those of this one, and the committed
+copy of its figures is runs/signoff/values.csv. The DC return row is from
+``signoff run signoff/rovstep_core.toml`` on the same commit
+(runs/signoff/core_values.csv). The transient rows run with ngspice's reltol
+at 1e-3; where a figure is a few thousandths of a dB, that is the solver's
+tolerance (runs/convergence/tt.txt).
 The switching time, the carry plots and the error without correction come
 from the same run's records, as described in their own sections. Both ports
 see 50 ohm.
@@ -618,23 +621,23 @@ project's, beyond the specification.
      - at most 0.7
    * - Envelope RMS error, transient
      - 32 GHz, 15 codes and pd against code 0
-     - 0.068 (tt)
-     - 0.068
-     - 0.313 (ss_bcs_cold)
+     - 0.069 (tt)
+     - 0.069
+     - 0.316 (ss_bcs_cold)
      - dB
      - at most 0.6
    * - Switching time between codes
      - worst of the 20 changes in the states run, to 0.2 dB
-     - 1.13 (ff_cold)
-     - 1.53
-     - 2.53 (ss_cold)
+     - 1.50 (ff_cold)
+     - 1.84
+     - 3.00 (ss_cold)
      - ns
      -
    * - Rise above both codes
-     - largest over the major carries in both directions
-     - 0.005 (ss_hot)
-     - 0.006
-     - 0.019 (ff_cold)
+     - largest over the 20 changes of the states run
+     - 0.012 (ss_hot)
+     - 0.012
+     - 0.013 (ss_cold)
      - dB
      - at most 0.3 (own)
    * - Wake-up from power-down
@@ -647,15 +650,15 @@ project's, beyond the specification.
    * - Wake-up, AC-coupled ports
      - as above, 0.5 pF at both ports
      - 1.51 (ff_cold)
-     - 1.94
+     - 1.91
      - 3.38 (ss_cold)
      - ns
      - at most 10 (own)
    * - Power-down level
      - pd over code 0000 against code 15, DC- and AC-coupled
-     -
-     - 0.000003
-     - 0.0003 (ss_hot)
+     - 0.0026 (ff_cold)
+     - 0.0034
+     - 0.0036 (ss_bcs_cold)
      - dB
      - at most 0.1 (own)
    * - Static supply current
@@ -720,11 +723,11 @@ The figures at each corner, with the step and phase of each bit alone at
      - 13.7
      - 12.3
    * - Envelope RMS error (dB)
-     - 0.068
-     - 0.121
-     - 0.273
-     - 0.182
-     - 0.313
+     - 0.069
+     - 0.115
+     - 0.277
+     - 0.184
+     - 0.316
    * - Wake-up (ns)
      - 1.88
      - 2.54
@@ -732,17 +735,17 @@ The figures at each corner, with the step and phase of each bit alone at
      - 3.16
      - 2.23
    * - Wake-up, AC-coupled (ns)
-     - 1.94
+     - 1.91
      - 2.69
      - 1.51
      - 3.38
      - 2.35
    * - Switching time (ns)
-     - 1.53
-     - 2.13
-     - 1.13
-     - 2.53
-     - 1.69
+     - 1.84
+     - 2.41
+     - 1.50
+     - 3.00
+     - 2.09
    * - 0.5 dB bit: step (dB), phase (deg)
      - 0.449, 0.26
      - 0.459, 0.08
@@ -805,29 +808,29 @@ ss_bcs_cold (design notes, "Carries passed through less attenuation").
      - Largest rise above both codes
      - Its change
    * - tt
-     - 1.53 ns
-     - 3 to 4
-     - 0.006 dB
-     - 3 to 4
+     - 1.84 ns
+     - 15 to 0
+     - 0.012 dB
+     - 0 to 15
    * - ss_hot
-     - 2.13 ns
-     - 3 to 4
-     - 0.005 dB
-     - 7 to 8
+     - 2.41 ns
+     - 15 to 0
+     - 0.012 dB
+     - 0 to 15
    * - ff_cold
-     - 1.13 ns
-     - 7 to 8
-     - 0.019 dB
-     - 3 to 4
+     - 1.50 ns
+     - 15 to 0
+     - 0.013 dB
+     - 0 to 15
    * - ss_cold
-     - 2.53 ns
-     - 3 to 4
-     - 0.009 dB
-     - 1 to 2
+     - 3.00 ns
+     - 15 to 0
+     - 0.013 dB
+     - 0 to 1
    * - ss_bcs_cold
-     - 1.69 ns
-     - 3 to 4
-     - 0.005 dB
+     - 2.09 ns
+     - 15 to 0
+     - 0.012 dB
      - 0 to 15
 
 Each change also pushes the switches' gate charge into the line, which shows
@@ -842,7 +845,7 @@ show this we removed, in the merged extraction of the core, the two cap_cmim
 capacitors and the series rsil of every bit, together with the wiring
 capacitance of the branch node, and ran the sign-off run's own sparams decks
 in ngspice at the five corners with that netlist in place of the core
-(``make uncorrected`` on the CI run above, record
+(``make uncorrected`` on the sign-off run above, record
 runs/uncorrected/sparams.txt). This was not done through ``signoff sim``,
 which refuses a netlist that no longer matches the schematic.
 
@@ -1014,6 +1017,6 @@ Layout
 
 The core is 145.6 x 86.8 um, 12,627 um2 (rovstep_core.area_um2), DRC clean in
 the kit's KLayout deck, and its LVS matches in netgen, from ``signoff run
-signoff/rovstep_core.toml`` in the CI run above. The
+signoff/rovstep_core.toml`` on the same commit. The
 extraction holds only the core's own metal, so any metal that the chip runs
 over the RF line or the coil stubs is not in these figures.

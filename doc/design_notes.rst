@@ -748,6 +748,27 @@ The before figures are those of the CI run of 7937b97 (runs/signoff). The
 largest rise is now the 0 to 15 change at four corners, where the carry run
 had it elsewhere: the two runs join their carries through other codes.
 
+``make convergence`` on commit 28692ce (runs/convergence/tt.txt, every
+transient bench of both macros at tt, each set at once with -j 8) gave at
+1e-3 and 1e-4: rovstep's states 285 and 490 s (function 0.0694 and
+0.0682 dB, carry_rise 0.0118 and 0.0067 dB), wakeup_ac 99 and 211 s,
+wakeup 46 and 95 s, carry_major 39 and 86 s (0.0115 and 0.0025 dB); rovphase's
+states 197 and 333 s (function 1.65 and 1.78 deg, switching time 2.34 and
+2.38 ns), wakeup 101 and 159 s, pd 65 and 81 s. Every row reads the same
+verdict at both; the dB figures under 0.02 dB are the solver's floor.
+
+The slowest corner of each bench in the whole runs used for the documents
+(``signoff run`` on commit 28692ce with the files of this sizing; rovstep at
+-j 4 beside rovphase's runs, rovphase at -j 6): rovstep's serial 481 s (tt),
+states 354 s (ss_hot), p1db 208 s (tt), wakeup_ac 124 s (ss_bcs_cold),
+ctrl_flow 97 s, wakeup 65 s (ss_cold), carry_major 40 s, idle 31 s, model
+18 s, sparams 10 s, ctrl_tb 3 s; rovphase's p1db 252 s (tt), states 244 s
+(ss_hot), wakeup 84 s, idle 81 s, sparams 62 s (ss_hot), pd 37 s. The whole
+runs took 18 min 46 s for rovstep and 9 min 27 s for rovphase. CI runs the
+two macros' configurations side by side, rovstep's on five eighths of the
+cores and rovphase's on the rest, so the serial run at tt and rovstep's
+states runs set its length.
+
 The flow stalled in synthesis without a terminal
 -----------------------------------------------
 
@@ -920,7 +941,7 @@ A bench's own supply parameter
 
 The 180 deg pair's first bench set ``.param vdd=1.2`` itself, which overrode
 the corner header's supply, so its slow corners ran at 1.2 V and gave 3.37 dB
-of loss at ss_hot. At 1.08 V the same bit loses 3.71 dB (runs/phase/bits.txt).
+of loss at ss_hot. At 1.08 V the same bit loses 3.71 dB (runs/phase/bits.txt of commit 6939c49).
 Decks now take vdd from the header alone, as rovstep's do.
 
 Each phase bit's RF ground was node 0
@@ -1069,7 +1090,7 @@ to +0.06 dB over the five corners and -0.24 to +0.05 dB over the crossings at
 32 GHz (runs/phase/crossings_schematic.txt of commit 6939c49). The bit does
 this only on its
 node: alone on a bare 50 ohm node the bits bench still reads -0.67 to
--1.12 dB (runs/phase/bits.txt), so sparams is the figure to watch.
+-1.12 dB (runs/phase/bits.txt of commit 6939c49), so sparams is the figure to watch.
 
 The 180 deg step sloped across the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1225,11 +1246,11 @@ With the pads 6 um deep and the low-pass shunt pads at least 8 um wide (see
 ======  ===============  =========  =======
 ground  worst switch     R (ohm)    L (pH)
 ======  ===============  =========  =======
-gnd0    11.25 deg, M1    0.108      22.46
+gnd0    11.25 deg, M1    0.090      20.92
 gnd1    22.5 deg, Mp     0.167      6.70
 gnd2    45 deg, Msla     0.410      14.91
 gnd3    90 deg, Msla     0.317      14.43
-gnd4    180 deg, Mp3     0.391      15.44
+gnd4    180 deg, Mp3     0.391      15.48
 ======  ===============  =========  =======
 
 The 11.25 deg bit has no tongue, since its node's line section runs over it,
@@ -1281,37 +1302,61 @@ they left is in the cells, the macro and the drawing. What changed:
   shunt switch moves outward, clear of the high-pass shunt's gate resistor,
   on a pad at least 8 um wide; the windows in the ground reach 2 um past
   each large capacitor's top plate, and two that would stand closer than
-  TM2.a merge. The core grew from 33,548 to 37,916 um2.
+  TM2.a merge. The core grew from 33,548 to 37,916 um2, and to 38,485 um2
+  with the second pass below.
 
 A slit in the ground that stopped 0.045 um short of a bit's own TopMetal2
 left a notch under TM2.b in the merged metal; the drawing now fills any such
 notch between two parallel edges of the same polygon, on the same net.
 
+That first pass met every row, but left three of the bits' own budgets
+open on the extracted core: the 11.25 deg bit's step was 7.6 to 9.8 deg
+against 11.25 and its two states 0.12 to 0.31 dB apart (budget 0.25 dB), and
+the 180 deg step 1.7 to 3.0 deg short at 32 GHz (runs/phase/
+extracted_sparams_sized.txt). A second pass by hand, one part at a time on
+the same loop (runs/attempts/phase_slope_1.txt to phase_slope_3.txt and
+phase_loss_4.txt):
+
+- 11.25 deg bit: capacitor 80 to 91 fF for the step, switch 140 to 170 um,
+  and l3 79.2 to 115.1 pH (l2 139.2 to 138.4 pH, for the longer wiring),
+  whose reactance at the bit's node turns the switched state's extra loss
+  into no amplitude step, as on the schematic.
+- 45 deg high-pass capacitors 1165 to 1223 fF and hp2 243.5 to 253 pH,
+  90 deg high-pass capacitors 1087 to 1042 fF, each step onto its value.
+- 180 deg pi capacitors 134 to 125 fF, which centres the corners' spread of
+  the step on 180 deg.
+- 22.5 deg rsil 5.2 to 3.8 ohm, 0.07 dB off the mean loss at ss_hot.
+
 Before and after, worst corner of five, extracted (before: runs/phase/
-extracted_sparams.txt; after: runs/phase/extracted_sparams_sized.txt for the
-sparams rows, and ``signoff run signoff/rovphase.toml -j 6``, whole, on this
-sizing, for the rest; that run read SIGNOFF FAIL only for its stale pending
-rows and the two fault patches made again below):
+extracted_sparams.txt; after: ``signoff run signoff/rovphase.toml -j 6`` on
+this sizing, runs/signoff/phase_values.csv, SIGNOFF OPEN on the two model
+rows only):
 
 ====================  =====================  =========================
 row                   before                 after
 ====================  =====================  =========================
-rms_phase_err         35.2 deg               3.85 deg, ff_cold
-rms_amp_err           1.54 dB                0.34 dB, ss_cold
-mean_insertion_loss   14.7 dB                11.85 dB, ss_hot
-return_loss           5.6 dB                 10.68 dB, ss_bcs_cold
-function              not run                2.73 deg, ss_cold
-lowv_yield            not run                3.89 deg, ss_cold
-switching_time        not run                3.5 ns, ss_cold
-wakeup                not run                3.35 ns, ss_cold
+rms_phase_err         35.2 deg               2.61 deg, ss_bcs_cold
+rms_amp_err           1.54 dB                0.38 dB, ss_cold
+mean_insertion_loss   14.7 dB                11.79 dB, ss_hot
+return_loss           5.6 dB                 10.54 dB, ss_cold
+function              not run                2.17 deg, ss_bcs_cold
+lowv_yield            not run                1.68 deg, ss_cold
+switching_time        not run                3.50 ns, ss_cold
+wakeup                not run                3.32 ns, ss_cold
 ====================  =====================  =========================
 
-The stretch row of 3 deg RMS phase error is missed at four corners of five
-(2.89 to 3.85 deg); it gates nothing. The two circuit faults of the high-pass
-capacitors and the 22.5 deg shunt capacitor no longer applied to the resized
-cells and were made again; on patched copies they read 37.7 to 45.7 deg and
-8.06 to 8.55 deg against 5.625, and LVS of the patched 22.5 deg drawing
-matched.
+The 11.25 deg bit's states now lie 0.04 to 0.23 dB apart (ss_hot worst),
+within its 0.25 dB. The 180 deg step is within 1.33 deg of 180 at 32 GHz at
+every corner, but across the band it falls by 3.3 deg at the slow corners
+and by under 1 deg at the fast ones, so over 31 to 33 GHz its error reaches
+1.74 deg (ss_cold, 31 GHz) against the 1.5 deg aim; three attempts are
+recorded and the aim stands in signoff/pending. The switching time holds
+3.5 ns at ss_cold against 4, and the dip during the 180 deg change reads 32.5
+to 43.6 dB (dip_db of the states runs). The stretch row of 3 deg RMS phase
+error holds at the five corners (1.54 to 2.61 deg). The two circuit faults
+of the high-pass capacitors and the 22.5 deg shunt capacitor no longer
+applied to the resized cells and were made again (their figures in their
+own first lines), and LVS of the patched 22.5 deg drawing matched.
 
 Crossings of the phase shifter on both views
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1319,16 +1364,16 @@ Crossings of the phase shifter on both views
 ``make phase-crossings`` runs sparams and pd at the five corners and the ten
 crossings (signoff/crossings/phase_crossings.toml) on the schematic and on
 the extracted core (runs/phase/crossings_schematic.txt and
-crossings_extracted.txt). On the extracted core, with the sizing above, every
-row holds at all fifteen: RMS phase error 4.06 deg at ff_wcs_cold, RMS
-amplitude error 0.34 dB at ss_cold, return loss 10.53 dB at ss_bcs_hot,
-pd error 0.0006 deg, and mean loss 11.97 dB at ss_bcs_hot, 0.03 dB inside the
-12 dB limit and 0.97 dB over the 11 dB aim. That aim is missed and stands in
-signoff/pending with its figures.
+crossings_extracted.txt). On the extracted core every row holds at all
+fifteen: RMS phase error 3.15 deg at ss_bcs_hot, RMS amplitude error 0.38 dB
+at ss_cold, return loss 10.47 dB at ss_bcs_hot, pd error 0.0006 deg, and mean
+loss 11.96 dB at ss_bcs_hot, 0.04 dB inside the 12 dB limit and 0.96 dB over
+the 11 dB aim. That aim is missed and stands in signoff/pending with its
+figures, as does the stretch aim of 3 deg, missed at ss_bcs_hot alone.
 
-On the schematic the same sizing misses: 23.8 to 26.0 deg RMS phase error,
-0.72 to 1.26 dB RMS amplitude error, return loss down to 5.6 dB, while the
-loss holds at 11.42 dB. The coils are now sized for the 12 to 55 fF that the
+On the schematic the same sizing misses: 22.8 to 25.8 deg RMS phase error,
+0.71 to 1.23 dB RMS amplitude error, return loss down to 5.75 dB, while the
+loss holds at 11.39 dB. The coils are now sized for the 12 to 55 fF that the
 drawing puts at every coil node, which the schematic does not carry, so the
 schematic is no longer a view that the rows judge; rovphase's rows are
 signed off on the extracted core only, as rovstep's are.

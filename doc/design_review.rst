@@ -458,3 +458,96 @@ the schematic of the first whole circuit.
        wake-up run prints its held phase against code 31 too (row
        wakeup_held). The logic fault is that slip.
      - pd_error; the pd_slice0_low fault.
+
+Review of the first phase shifter and the serial interface
+----------------------------------------------------------
+
+The landed first whole circuit of rovphase (on the schematic), the serial
+control interface and the compact rovstep core were read as netlists,
+benches, waveforms and documents, rovphase's figures were recomputed from its
+Touchstone files and its function run's output demodulated on their own, and
+CI was rerun on a clean clone in an environment without TERM. The findings
+and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - In CI without TERM the flow's synthesis stalled in Yosys's first ABC
+       pass, both processes idle, until the bench was ended after 30
+       minutes; nine rows had no value and rovstep ended SIGNOFF FAIL. The
+       flow script had set TMPDIR to its run folder's long path, so ABC
+       echoed a long line; with TERM set or a short TMPDIR it passed.
+     - high
+     - The flow gives Yosys a fresh short TMPDIR under /tmp, removed
+       afterwards, and each stock flow step runs under a guard: a step with
+       no CPU and no log growth over 24 polls 5 s apart is ended and rerun,
+       at most twice, and flow_reruns prints the count (design notes, "The
+       flow stalled in synthesis without a terminal").
+     - tests/test_stall.py: synthesis from a 130-character run folder with
+       TERM unset, a step that stalls once (rerun, pass) and one that
+       always stalls (clear failure); the final clean-clone CI runs with
+       TERM unset.
+   * - V2
+     - Mean insertion loss was 11.89 dB at ss_hot against 12 on the
+       schematic, one crossing already over 12 dB, with no room for the
+       drawing.
+     - high
+     - A loss budget by part from the sections bench (design notes, "Loss
+       budget of the phase shifter"); 330 ohm across the 45 and 90 deg
+       high-pass capacitors let two DC returns go; larger switches; the line
+       coils sized on the loss; then the bits and coils sized again on the
+       extracted core. The 11 dB aim was missed after three attempts on the
+       schematic (11.15 dB at ss_hot) and one on the extracted core, and
+       stands in signoff/pending; the row holds on the extracted core at
+       11.79 dB (ss_hot) and 11.96 dB at the worst crossing (ss_bcs_hot).
+     - mean_insertion_loss at every corner on the extracted core;
+       ``make phase-crossings`` on both views (runs/phase); runs/attempts
+       phase_loss_1 to phase_loss_4.
+   * - V3
+     - Every odd code lay 0.85 to 0.9 dB below its even neighbour at
+       ss_cold and ss_hot, set by the 11.25 deg bit.
+     - medium
+     - A wider switch with the line coils on either side of the bit's node
+       sized with it, first on the schematic and again on the extracted
+       core (l3 79.2 to 115.1 pH). The bit's two states lie 0.04 to 0.23 dB
+       apart at the five corners on the extracted core, within the 0.25 dB
+       budget.
+     - rms_amp_err; amp_diff_code1_db printed by sparams at every corner.
+   * - V4
+     - The 180 deg step ran from +0.03 to -3.14 deg of error across 31 to
+       33 GHz at ss_cold, so every corner's worst frequency was a band edge.
+     - medium
+     - The pair sized on its step at 31, 32 and 33 GHz on the schematic,
+       and on the extracted core with the pi capacitors set to centre the
+       corners' spread. At the slow corners the step still falls 3.3 deg
+       across the band, so the worst error is 1.74 deg (ss_cold, 31 GHz)
+       against the 1.5 deg aim after three recorded attempts; the aim stands
+       in signoff/pending. The RMS phase error row reads at most 2.61 deg.
+     - rms_phase_err and its worst frequency; runs/attempts phase_slope_1
+       to phase_slope_3 (code 16 against code 0 from the Touchstone files).
+   * - V5
+     - A change of the 180 deg pair dipped the output 35 to 45 dB for a few
+       hundred picoseconds and settled in about 2.5 to 3 ns at tt, with no
+       figure for it while the function row assumes each slot settled.
+     - medium
+     - The states run prints settle_ns, the longest time from a code change
+       to staying within 2 deg and 0.2 dB of the new code, with its slot and
+       the dip; the own row switching_time holds it at most 4 ns at every
+       corner. It reads 1.72 to 3.50 ns (ss_cold) on the extracted core,
+       with dips of 32.5 to 43.6 dB.
+     - switching_time at every corner in ``signoff run
+       signoff/rovphase.toml``.
+   * - V6
+     - Checked and sound: the recomputed sparams figures, power-down, the
+       serial interface's RTL and its flow's slack, and the serial bench's
+       Yosys netlist without the routed buffers.
+     - none
+     - None.
+     -

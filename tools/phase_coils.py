@@ -20,7 +20,7 @@ from rovstep.wrdata import read_sweep_table  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ss_bcs_cold")
 COILS = ("l0", "l1", "l2", "l3", "l4", "l5")
 #: Wiring in series with each line coil, as in cells/rovphase.spice.
-WIRES = {"l0": 4.0e-12, "l1": 13.2e-12, "l2": 12.1e-12, "l3": 12.3e-12, "l4": 8.4e-12,
+WIRES = {"l0": 4.0e-12, "l1": 13.2e-12, "l2": 12.9e-12, "l3": 13.2e-12, "l4": 8.4e-12,
          "l5": 0.8e-12}
 #: Sections in line order: (columns of sections_N.txt, control bit).
 SECTIONS = (("S_1_1 S_2_1 S_1_2 S_2_2", 1), ("S_3_3 S_4_3 S_3_4 S_4_4", 4),

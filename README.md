@@ -42,12 +42,12 @@ Every figure below comes from the extracted core: Magic's extraction of the
 drawn rovstep_core (capacitance only), with the fingers of each transistor
 merged back into the kit's multi-finger device, between the five coils, the
 estimated inductance of the drawn RF line and each bit's RF ground estimate.
-They were made by `signoff run signoff/rovstep.toml` in `bash .ci/run` on a
-fresh clone of commit 7937b97, and the full table per corner is
+They were made by `signoff run signoff/rovstep.toml -j 4` on commit 28692ce,
+whose rovstep files are those of this one, and the full table per corner is
 runs/signoff/values.csv. Worst is the worst of the five corners tt, ss_hot,
 ff_cold, ss_cold and ss_bcs_cold. The DC return row is the drawn core's own,
-from `signoff run signoff/rovstep_core.toml` at tt, ss_cold and ff_cold in the
-same CI run. Rows marked own are the project's, beyond the specification.
+from `signoff run signoff/rovstep_core.toml` at tt, ss_cold and ff_cold on the
+same commit. Rows marked own are the project's, beyond the specification.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -56,18 +56,23 @@ same CI run. Rows marked own are the project's, beyond the specification.
 | Reference insertion loss, 32 GHz | at most 10 dB | 6.44 dB | 7.23 dB (ss_bcs_cold) |
 | Return loss, 16 states, both ports | at least 8 dB | 13.4 dB | 11.5 dB (ff_cold) |
 | RMS amplitude error, 30 mismatch samples | at most 0.7 dB | | 0.209 dB (ss_cold, sample 15) |
-| Envelope RMS error, 15 codes and pd, transient | at most 0.6 dB | 0.068 dB | 0.313 dB (ss_bcs_cold) |
+| Envelope RMS error, 15 codes and pd, transient | at most 0.6 dB | 0.069 dB | 0.316 dB (ss_bcs_cold) |
 | Wake-up from power-down | at most 10 ns | 1.88 ns | 3.16 ns (ss_cold) |
-| Wake-up, ports AC-coupled through 0.5 pF (own) | at most 10 ns | 1.94 ns | 3.38 ns (ss_cold) |
+| Wake-up, ports AC-coupled through 0.5 pF (own) | at most 10 ns | 1.91 ns | 3.38 ns (ss_cold) |
 | Static supply current | at most 1 uA (tt) | 0.024 uA | |
 | Input 1 dB compression, reference state | at least 8 dBm (stretch, tt) | 10.4 dBm | |
 | Model against transistors | within 0.15 dB | 0.0036 dB | 0.0082 dB (ss_hot) |
 | RMS amplitude error of the model (own) | at most 0.6 dB | 0.082 dB | 0.327 dB (ss_bcs_cold) |
-| Rise above both codes over the major carries (own) | at most 0.3 dB | 0.006 dB | 0.019 dB (ff_cold) |
-| Rise over the 7 to 8 carry and back (own, tt) | at most 0.3 dB | 0.002 dB | |
-| Power-down level against code 15 (own) | at most 0.1 dB | 0.000003 dB | 0.0003 dB (ss_hot) |
-| Power-down level against code 15, AC-coupled (own) | at most 0.1 dB | 0.000003 dB | 0.0002 dB (ss_hot) |
+| Rise above both codes over the carries of the states run (own) | at most 0.3 dB | 0.012 dB | 0.013 dB (ss_cold) |
+| Rise over the 7 to 8 carry and back (own, tt) | at most 0.3 dB | 0.012 dB | |
+| Power-down level against code 15 (own) | at most 0.1 dB | 0.0034 dB | 0.0036 dB (ss_bcs_cold) |
+| Power-down level against code 15, AC-coupled (own) | at most 0.1 dB | 0.0027 dB | 0.0029 dB (ss_cold) |
 | DC return of the RF line (core, own) | at most 2 kOhm | 1.18 kOhm | 1.70 kOhm (ss_cold) |
+
+The transient rows run with ngspice's reltol at 1e-3 (design notes, "CI past
+its aim with two macros"); at 1e-4 the power-down level reads 0.000003 dB
+and the carry rises 0.007 and 0.002 dB at tt (runs/convergence/tt.txt), so
+the figures of a few thousandths of a dB above are the solver's tolerance.
 
 Both configurations end with SIGNOFF PASS. The core is 145.6 x 86.8 um,
 12,627 um2 (rovstep_core.area_um2 of the same run, against 23,967 um2 as
@@ -126,93 +131,95 @@ rf_in -LLL-[22.5]--LLL--[180 pair]--LLL--o--LLL--[90 pair]--LLL--[45 pair]-LLL- 
 
 ### Results
 
-Every figure below is from the schematic: the hand-written core netlist over
-the xschem leaves, with the wiring, the DC returns and each bit's RF ground as
-estimates in cells/rovphase_core.spice and cells/rovphase.spice. Since the core
-is drawn (below), signoff/rovphase.toml judges every row on its extraction,
-where the bits and coils are not yet sized and the RF rows miss (design notes,
-"The drawn core loads the high-pass coils"). The schematic figures come from `signoff run signoff/rovphase.toml
--j 4 --out build/work_bits/run` (spec/values.csv of that run). Worst is the
-worst of the five corners. Rows marked own are the project's.
+Every figure below is from the extracted core: Magic's extraction of
+layout/rovphase_core.py with the fingers merged, inside the macro
+cells/rovphase.spice with the drawn wiring, each bit's drawn RF ground and the
+twelve coils. The figures come from `signoff run signoff/rovphase.toml -j 6`
+on commit 28692ce with this sizing (its spec/values.csv and table.md are kept
+in runs/signoff/phase_values.csv and phase_table.md). Worst is the worst of
+the five corners. Rows marked own are the project's.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| RMS phase error, 31 codes, 31-33 GHz | at most 5.625 deg (stretch 3) | 1.19 deg | 1.90 deg (ss_bcs_cold) |
-| RMS amplitude error, 32 codes against their mean | at most 0.6 dB | 0.218 dB | 0.305 dB (ss_hot) |
-| Mean insertion loss, 32 codes, 32 GHz | at most 12 dB | 9.56 dB | 11.15 dB (ss_hot) |
-| Return loss, 32 codes, both ports | at least 8 dB | 12.9 dB | 12.4 dB (ss_hot) |
-| RMS phase error, 30 mismatch samples | at most 5.625 deg | | 2.04 deg (ss_cold, sample 3) |
-| Function run, RMS phase error over 12 codes and pd | at most 5.625 deg | 0.66 deg | 1.26 deg (ss_bcs_cold) |
-| Power-down against code 31 (own pd bench) | at most 5.625 deg | 0.0012 deg | 0.032 deg (ss_hot) |
-| Wake-up from power-down, 2 deg and 0.2 dB | at most 10 ns | 2.54 ns | 4.13 ns (ss_cold) |
-| Held phase in the wake-up run against code 31 (own) | at most 5.625 deg | 0.0004 deg | 0.031 deg (ss_hot) |
-| Static supply current | at most 1 uA (tt) | 0.042 uA | |
-| Input 1 dB compression, code 0 | at least 8 dBm (stretch, tt) | 10.1 dBm | |
+| RMS phase error, 31 codes, 31-33 GHz | at most 5.625 deg (stretch 3) | 1.78 deg | 2.61 deg (ss_bcs_cold) |
+| RMS amplitude error, 32 codes against their mean | at most 0.6 dB | 0.265 dB | 0.381 dB (ss_cold) |
+| Mean insertion loss, 32 codes, 32 GHz | at most 12 dB | 10.00 dB | 11.79 dB (ss_hot) |
+| Return loss, 32 codes, both ports | at least 8 dB | 11.0 dB | 10.5 dB (ss_cold) |
+| RMS phase error, 30 mismatch samples | at most 5.625 deg | | 1.68 deg (ss_cold, sample 17) |
+| Function run, RMS phase error over 12 codes and pd | at most 5.625 deg | 1.49 deg | 2.17 deg (ss_bcs_cold) |
+| Switching time, code change to 2 deg and 0.2 dB (own) | at most 4 ns | 2.34 ns | 3.50 ns (ss_cold) |
+| Power-down against code 31 (own pd bench) | at most 5.625 deg | 0.0006 deg | 0.0006 deg (ff_cold) |
+| Wake-up from power-down, 2 deg and 0.2 dB | at most 10 ns | 2.10 ns | 3.32 ns (ss_cold) |
+| Held phase in the wake-up run against code 31 (own) | at most 5.625 deg | 0.0006 deg | 0.0007 deg (ss_hot) |
+| Static supply current | at most 1 uA (tt) | 0.050 uA | |
+| Input 1 dB compression, code 0 | at least 8 dBm (stretch, tt) | 12.6 dBm | |
 | Model against transistors, model's own RMS phase error | within 0.5 deg, at most 5.625 deg | not built | |
 
 The cascade model is not built yet, so its two rows stand open in
-signoff/pending, and the configuration ends with SIGNOFF OPEN. At the ten
-crossings of transistors against passives the mean insertion loss reaches
-11.43 dB (ss_bcs_hot) and the RMS phase error 2.51 deg (`make
-phase-crossings`, runs/phase/crossings_schematic.txt). The loss is over the
-11 dB that we aimed for on the schematic to leave room for the drawing
-(design notes, "Mean insertion loss over the 11 dB aim"). After each code
-change of the function run the 32 GHz output settles to 2 deg and 0.2 dB
-within 1.97 to 3.66 ns (settle_ns of the states runs above).
+signoff/pending, and the configuration ends with SIGNOFF OPEN. When the
+180 deg pair changes, the output dips 32.5 to 43.6 dB below its level for a
+few hundred picoseconds before it settles (dip_db of the states runs). At the
+ten crossings of transistors against passives every row holds on the
+extracted core: the RMS phase error reaches 3.15 deg, the return loss
+10.5 dB and the mean insertion loss 11.96 dB, all at ss_bcs_hot, the loss
+0.04 dB inside its limit and over the 11 dB that we aimed for (`make
+phase-crossings`, runs/phase/crossings_extracted.txt; design notes,
+"Crossings of the phase shifter on both views"). The coils are sized for the
+capacitance that the drawing adds at every coil node, so the schematic alone,
+which lacks it, misses the RF rows (runs/phase/crossings_schematic.txt) and
+is not a view that the rows judge.
 
 ### Drawn core
 
 ![Layout of rovphase_core](doc/img/rovphase_core_layout.png)
 
 The drawn core (tools/plot_layout.py on build/gds/rovphase_core.gds,
-layout/rovphase_core.py): 386.72 x 86.75 um, with the bits west to east in the
-order 22.5, 180, 11.25, 90 and 45 deg under the line, each over its own
-ground, and every coil pin on the north edge. rfi and rfo sit at the same
-height above the south edge and with the same grounds beside them as in
-rovstep_core. `signoff run signoff/rovphase_core.toml` ends with SIGNOFF PASS:
-DRC clean in the kit's KLayout deck, LVS matched by netgen, Magic's extraction,
-the largest DC return of an RF pin over every code (1922.7 ohm at ss_cold,
-limit 2000) and a layout fault.
+layout/rovphase_core.py): 443.6 x 86.75 um (38,485 um2), with the bits west
+to east in the order 22.5, 180, 11.25, 90 and 45 deg under the line, each
+over its own ground, and every coil pin on the north edge, each pair's four
+coil pins together over the pair (lpaK, hpK, the tongue gndK, lpbK). rfi and rfo sit at the same height above the
+south edge and with the same grounds beside them as in rovstep_core. `signoff
+run signoff/rovphase_core.toml` ends with SIGNOFF PASS: DRC clean in the
+kit's KLayout deck, LVS matched by netgen, Magic's extraction, the largest DC
+return of an RF pin over every code (row dc_return, at most 2000 ohm) and a
+layout fault.
 
 ### Coils to place
 
 The twelve coils sit outside the core at its coil pins, each with a Q of at
-least 15 at 32 GHz. The line coils were sized by cascading the core's own
-sections at the five corners (tools/phase_coils.py), the pair coils of the
-45 and 90 deg bits in their bits bench, and those of the 180 deg bit in the
-cascade with l1 and l2. The table gives them as sized with the planned wiring
-in series (7.4 to 12.5 pH at each line coil pin and 6 pH at each pair coil
-pin); cells/rovphase.spice holds the drawn wiring in their place (0.8 to
-17.9 pH) and moves each coil by the difference, so that coil and wiring
-together stay as sized. With every coil at 0.95 or 1.05 of its
-value the RMS phase error stays between 1.16 and 2.10 deg, the RMS amplitude
-error at most 0.315 dB and the mean loss at most 10.29 dB at tt and
-ss_bcs_cold (`make phase-coils`, runs/phase/coils.txt, schematic). A pair
-tracks a common coil error but not one coil alone (design notes, "The 180 deg
-pair could not be split 90 and 90"), so the coils of one pair must be drawn
-alike.
+least 15 at 32 GHz. They were sized with the extracted core in the loop,
+with the drawn wiring of cells/rovphase.spice in series (0.8 to 20.5 pH a
+pin; design notes, "Sizing on the extracted core"). A pair tracks a common
+coil error but not one coil alone (design notes, "The 180 deg pair could not
+be split 90 and 90"), so the coils of one pair must be drawn alike. `make
+phase-coils` runs sparams at tt and ss_bcs_cold with every coil at 0.95, 1
+and 1.05 of its value (runs/phase/coils.txt, extracted): the RMS phase
+error stays between 1.70 and 2.76 deg, the RMS amplitude error at most
+0.386 dB and the mean loss at most 10.78 dB.
 
 | Coil | Between | Inductance |
 |---|---|---|
-| l0 | rf_in pad and rfi | 127.3 pH |
-| l1 | l1a and l1b | 259.9 pH |
-| l2 | l2a and l2b | 177.9 pH |
-| l3 | l2b and l3b | 182.9 pH |
-| l4 | l4a and l4b | 331.2 pH |
-| l5 | rfo and rf_out pad | 224.5 pH |
-| hp4, lp4 | hp4 to gnd4; lpa4 and lpb4 (180 deg) | 203.6 pH; 193.7 pH |
-| hp3, lp3 | hp3 to gnd3; lpa3 and lpb3 (90 deg) | 207 pH; 340.6 pH |
-| hp2, lp2 | hp2 to gnd2; lpa2 and lpb2 (45 deg) | 590 pH; 309.3 pH |
+| l0 | rf_in pad and rfi | 66.2 pH |
+| l1 | l1a and l1b | 165.2 pH |
+| l2 | l2a and l2b | 138.4 pH |
+| l3 | l2b and l3b | 115.1 pH |
+| l4 | l4a and l4b | 328.9 pH |
+| l5 | rfo and rf_out pad | 176.1 pH |
+| hp4, lp4 | hp4 to gnd4; lpa4 and lpb4 (180 deg) | 73.1 pH; 137.4 pH |
+| hp3, lp3 | hp3 to gnd3; lpa3 and lpb3 (90 deg) | 147.0 pH; 307.3 pH |
+| hp2, lp2 | hp2 to gnd2; lpa2 and lpb2 (45 deg) | 253.0 pH; 222.9 pH |
 
 The core brings out rfi and rfo, both ends of every coil, and each bit's RF
 ground gndK (K being the bit's control pin), which the macro joins to vss
-through the R and L of its drawn path (0.31 to 1.54 ohm and 6.8 to 26.6 pH). rfi, the l1 group and the l2
-group return to vss through an rppd each (1.77, 1.77 and 1.66 kOhm). The
-45 and 90 deg bits carry a 330 ohm rppd across each high-pass capacitor, so
-their ports return through the shunt coil or, once switched, through the
-low-pass path to l2b. Every line node stays within 2 kOhm of vss in every
-code, so the RF pins may be AC-coupled (design notes, "Mean insertion loss
-over the 11 dB aim").
+through the R and L of its drawn path, as layout/rovphase_core.py prints
+them: 0.090 ohm and 20.92 pH for gnd0, 0.167 ohm and 6.70 pH for gnd1,
+0.410 ohm and 14.91 pH for gnd2, 0.317 ohm and 14.43 pH for gnd3, and
+0.391 ohm and 15.48 pH for gnd4. rfi, the l1 group and the l2 group return
+to vss through an rppd each (1.77, 1.77 and 1.66 kOhm). The 45 and 90 deg
+bits carry a 330 ohm rppd across each high-pass capacitor, so their ports
+return through the shunt coil or, once switched, through the low-pass path
+to l2b. Every line node stays within 2 kOhm of vss in every code (row
+dc_return), so the RF pins may be AC-coupled.
 
 ## rovstep's cascade model and yield
 
@@ -314,7 +321,8 @@ rovphase:
 | vdd, vss | supply | 1.08 to 1.32 V and ground |
 | rfi, rfo, l1a, l1b, l2a, l2b, l3b, l4a, l4b (core) | analog | line coil pins (l3 runs from l2b to l3b) |
 | hp2, lpa2, lpb2, hp3, lpa3, lpb3, hp4, lpa4, lpb4 (core) | analog | pair coil pins of the 45, 90 and 180 deg bits |
-| gnd0 to gnd4 (core) | ground | RF ground of the bit that pK drives |
+| vss (core) | ground | TopMetal2 along the core's north edge between the coil pins, and beside rfi and rfo (ground, signal, ground) |
+| gnd0 to gnd4 (core) | ground | RF ground of the bit that pK drives, TopMetal2 along the south edge, the core's ends and each pair's tongue to the north edge |
 
 ## Serial control interface
 
@@ -396,11 +404,10 @@ It runs the benches at every corner of the locked limits and judges each
 figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 rovstep's configurations, signoff/rovstep.toml and signoff/rovstep_core.toml,
 and rovphase's drawn core alone, signoff/rovphase_core.toml, end with SIGNOFF
-PASS. signoff/pending lists what signoff/rovphase.toml still misses, which CI
-prints: the model rows of rovphase, whose cascade model is not built yet, and
-the RF and function rows and two faults on the extracted core until the bits
-are sized on it, beside the parts not built yet (rovphase's model and its
-crossings). The interface's Icarus bench
+PASS. signoff/rovphase.toml ends with SIGNOFF OPEN: signoff/pending, which CI
+prints, lists its two model rows, whose cascade model is not built yet, beside
+the parts not built yet (rovphase's model and datasheet) and two aims missed
+outside the rows (rovphase's 11 dB loss aim and its 3 deg stretch aim). The interface's Icarus bench
 and its flow are command benches of signoff/rovstep.toml with rows at one
 corner (ctrl_failures, ctrl_unknown_after_reset, the slack, electrical, route,
 antenna and DRC rows), and a sixth fault shifts the frame least significant
@@ -417,7 +424,7 @@ faults are the 180 deg bit's high-pass capacitors at half area and the
 rms_phase_err, on sparams), and pd of the 11.25 deg slice tied to vss
 (pd_error, on the 10 ns pd bench).
 
-The datasheet for integrating rovstep is doc/datasheet.rst. rovphase gets its own once its core is drawn.
+The datasheet for integrating rovstep is doc/datasheet.rst. rovphase's is not written yet and stands in signoff/pending.
 
 ## Files
 

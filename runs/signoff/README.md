@@ -1,11 +1,16 @@
-# Sign-off run
+# Sign-off runs
 
-table.md and values.csv are written by `signoff run signoff/rovstep.toml` (in
-build/signoff/rovstep/spec/), and core_table.md and core_values.csv by
-`signoff run signoff/rovstep_core.toml` (in build/signoff/rovstep_core/spec/),
-on the extracted core with each bit's RF ground estimate in. All four files
-are copied here unchanged from `bash .ci/run` in a fresh clone of commit
-7937b97, which took 27 min 8 s on 8 cores. Both verdicts were SIGNOFF PASS:
-rovstep with 17 of 17 rows met and its five planted faults caught, and
-rovstep_core with DRC clean, LVS matched, the dc_return row met, the layout
-fault caught and rovstep_core.area_um2 = 12627.
+Each file is copied unchanged from the spec/ folder of a whole `signoff run`
+(build/signoff/NAME/spec/) on commit 28692ce with the files of the commit
+that holds this note in its working tree, on 8 cores:
+
+| Files | Run | Verdict |
+|---|---|---|
+| table.md, values.csv | `signoff run signoff/rovstep.toml -j 4` (18 min 46 s, beside other runs) | SIGNOFF PASS, 32 rows met, six planted faults caught |
+| core_table.md, core_values.csv | `signoff run signoff/rovstep_core.toml -j 1` | SIGNOFF PASS, DRC clean, LVS matched, dc_return met, layout fault caught, rovstep_core.area_um2 = 12627 |
+| phase_table.md, phase_values.csv | `signoff run signoff/rovphase.toml -j 6` (9 min 27 s) | SIGNOFF OPEN: every row met but model_agreement and model_rms_phase_err, whose model bench is not built (signoff/pending); three planted faults caught |
+| phase_core_table.md, phase_core_values.csv | `signoff run signoff/rovphase_core.toml -j 1` | SIGNOFF PASS, DRC clean, LVS matched, dc_return met, layout fault caught, rovphase_core.area_um2 = 38485 |
+
+All rows are judged on the extracted cores (Magic's extraction, fingers
+merged) with the drawn wiring and each bit's RF ground estimate in. CI runs
+the same four configurations in `bash .ci/run`.

@@ -6,16 +6,29 @@
 | insertion loss -20log\|S21\| of the reference state at 32 GHz | at most 10 | 7.2305 | dB | ss_bcs_cold | 6.4408 | 7.2305 | met |
 | smallest of -20log\|S11\| and -20log\|S22\| over the 16 states and 31-33 GHz | at least 8 | 11.544 | dB | ff_cold | 11.544 | 14.49 | met |
 | RMS amplitude error of each of 30 fixed-seed mismatch samples at 1.08 V, slow, -40 C | at most 0.7 | 0.2089 | dB | ss_cold sample 15 | 0.19293 | 0.2089 | met |
-| RMS error of the 32 GHz output envelope over the 15 attenuated codes and power-down, each against its ideal step from the reference code | at most 0.6 | 0.06795 | dB | tt | 0.06795 | 0.06795 | met |
-| as function_typical, at every corner | at most 0.6 | 0.31296 | dB | ss_bcs_cold | 0.06795 | 0.31296 | met |
+| RMS error of the 32 GHz output envelope over the 15 attenuated codes and power-down, each against its ideal step from the reference code | at most 0.6 | 0.069356 | dB | tt | 0.069356 | 0.069356 | met |
+| as function_typical, at every corner | at most 0.6 | 0.31584 | dB | ss_bcs_cold | 0.069356 | 0.31584 | met |
 | time from power-down release to the 32 GHz output envelope staying within 0.2 dB of its final reference-state level | at most 10 | 3.1625 | ns | ss_cold | 1.5375 | 3.1625 | met |
 | largest static supply current over the 16 codes and power-down, from a settled transient | at most 1 | 0.024375 | uA | tt | 0.024375 | 0.024375 | met |
 | absolute difference between the model's cascaded and the whole circuit's simulated 16-state RMS amplitude error | at most 0.15 | 0.0082463 | dB | ss_hot | 0.00013455 | 0.0082463 | met |
 | input 1 dB compression point of the reference state at 32 GHz | at least 8 | 10.406 | dBm | tt | 10.406 | 10.406 | met (stretch) |
-| largest rise of the 32 GHz output envelope (baseband taken out) during a code change above the higher of the two codes' settled levels, over the major carries in both directions | at most 0.3 | 0.018683 | dB | ff_cold | 0.0047594 | 0.018683 | met |
-| as carry_rise, over the 7 to 8 carry and back alone | at most 0.3 | 0.00249 | dB | tt | 0.00249 | 0.00249 | met |
-| distance of the level held in power-down over code 0000 from that of code 15 just before it | at most 0.1 | 0.00029557 | dB | ss_hot | 1.0337e-06 | 0.00029557 | met |
-| as pd_held, at the typical corner | at most 0.1 | 3.1413e-06 | dB | tt | 3.1413e-06 | 3.1413e-06 | met |
-| as pd_held, with both RF ports AC-coupled through 0.5 pF | at most 0.1 | 0.000198 | dB | ss_hot | 2.9102e-06 | 0.000198 | met |
+| mismatches of the interface against the self-checking bench's reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed interface at the slow Liberty, with a 5% derate | at least 0 | 1.0897 | ns | tt | 1.0897 | 1.0897 | met |
+| worst hold slack of the routed interface at the slow Liberty, with a 5% derate | at least 0 | 0.6823 | ns | tt | 0.6823 | 0.6823 | met |
+| worst setup slack of the routed interface at the fast Liberty, with a 5% derate | at least 0 | 1.6165 | ns | tt | 1.6165 | 1.6165 | met |
+| worst hold slack of the routed interface at the fast Liberty, with a 5% derate | at least 0 | 0.2558 | ns | tt | 0.2558 | 0.2558 | met |
+| violations left by the detailed router | at most 0 | 0 |  | tt | 0 | 0 | met |
+| RMS error, against their codes, of the 32 GHz levels set through the serial interface: codes 10 and 5, power-down from the pd pin, from the frame and from reset, each against code 0 | at most 0.6 | 0.01863 | dB | tt | 0.01863 | 0.01863 | met |
+| time from rising le at the pin to the 32 GHz output within 0.2 dB of its new level, out of power-down into code 0, where all four bits release | at most 10 | 2.1418 | ns | tt | 2.1418 | 2.1418 | met |
+| slew, capacitance and fanout violations at the slow Liberty | at most 0 | 0 |  | tt | 0 | 0 | met |
+| slew, capacitance and fanout violations at the fast Liberty | at most 0 | 0 |  | tt | 0 | 0 | met |
+| antenna violations of the routed interface | at most 0 | 0 |  | tt | 0 | 0 | met |
+| errors of the platform's KLayout deck on the interface's GDS, density rules left out (they are the chip's, after fill) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| largest rise of the 32 GHz output envelope (baseband taken out) during a code change above the higher of the two codes' settled levels, over the major carries in both directions | at most 0.3 | 0.013362 | dB | ss_cold | 0.011512 | 0.013362 | met |
+| as carry_rise, over the 7 to 8 carry and back alone | at most 0.3 | 0.011541 | dB | tt | 0.011541 | 0.011541 | met |
+| distance of the level held in power-down over code 0000 from that of code 15 just before it | at most 0.1 | 0.0035876 | dB | ss_bcs_cold | 0.0033673 | 0.0035876 | met |
+| as pd_held, at the typical corner | at most 0.1 | 0.0033673 | dB | tt | 0.0033673 | 0.0033673 | met |
+| as pd_held, with both RF ports AC-coupled through 0.5 pF | at most 0.1 | 0.0028548 | dB | ss_cold | 0.0026216 | 0.0028548 | met |
 | as wakeup, with both RF ports AC-coupled through 0.5 pF | at most 10 | 3.3812 | ns | ss_cold | 1.5062 | 3.3812 | met |
 | RMS amplitude error of the 15 attenuated states of the cascade model, as rms_amp_err | at most 0.6 | 0.32658 | dB | ss_bcs_cold | 0.081584 | 0.32658 | met |
