@@ -176,6 +176,17 @@ def via_up(cell, bottom, top, x, y):
             rect(cell, METALS[index], x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
+def supply_rails(cell, drops, y_pd, y_vdd, pd_x, vdd_x, bottom):
+    """The pd rail on Metal3 and the vdd rail on Metal4 across the drops, each fed from its
+    Metal2 pin at the south edge (bottom)."""
+    rect(cell, "Metal3", min(drops) - 0.35, y_pd - 0.3, max(drops) + 0.35, y_pd + 0.3)
+    rect(cell, "Metal4", min(drops) - 0.35, y_vdd - 0.3, max(drops) + 0.35, y_vdd + 0.3)
+    pin(cell, "Metal2", rect(cell, "Metal2", pd_x - 0.35, bottom, pd_x + 0.35, y_pd + 0.35), "pd")
+    via_up(cell, "Metal2", "Metal3", pd_x, y_pd)
+    pin(cell, "Metal2", rect(cell, "Metal2", vdd_x - 0.35, bottom, vdd_x + 0.35, y_vdd + 0.35), "vdd")
+    via_up(cell, "Metal2", "Metal4", vdd_x, y_vdd)
+
+
 def ground_pad(cell, x0, y0, x1, y1):
     """A Metal1 pad stacked up to TopMetal2. Returns a wiring.Stack of its footprint and cuts."""
     counts = bus(cell, "Metal1", "TopMetal2", x0, y0, x1, y1)

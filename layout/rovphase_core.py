@@ -10,7 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (  # noqa: E402
     ROOT, bus, capacitor, clear_spans, cut_array, extent, gate_resistor, ground_pad, inside, layer, line,
     load_driver_slice, netlist, new_layout, nmos, openings_for, pcell, pin, place, ptap, read_subckt,
-    resistor_ends, rect, rhigh, rppd, rsil, save, snap, stack, switch, switch_rows, through_switch, too_wide, um, via,
+    resistor_ends, rect, rhigh, rppd, rsil, save, snap, stack, supply_rails, switch, switch_rows, through_switch,
+    too_wide, um, via,
     via_up, wiring, write_report,
 )
 
@@ -735,12 +736,7 @@ def draw_core():
         pin(core, "Metal2", rect(core, "Metal2", d_x - 0.35, SOUTH, d_x + 0.35, y + driver["d"].top), slice_nets[0])
         drops += [pd_x, vdd_x, d_x]
         control_pins.append(d_x)
-    rect(core, "Metal3", min(drops) - 0.35, y_pd - 0.3, max(drops) + 0.35, y_pd + 0.3)
-    rect(core, "Metal4", min(drops) - 0.35, y_vdd - 0.3, max(drops) + 0.35, y_vdd + 0.3)
-    pin(core, "Metal2", rect(core, "Metal2", pd_pin_x - 0.35, SOUTH, pd_pin_x + 0.35, y_pd + 0.35), "pd")
-    via_up(core, "Metal2", "Metal3", pd_pin_x, y_pd)
-    pin(core, "Metal2", rect(core, "Metal2", vdd_pin_x - 0.35, SOUTH, vdd_pin_x + 0.35, y_vdd + 0.35), "vdd")
-    via_up(core, "Metal2", "Metal4", vdd_pin_x, y_vdd)
+    supply_rails(core, drops, y_pd, y_vdd, pd_pin_x, vdd_pin_x, SOUTH)
 
     # ground islands, one per bit, from the line's slot to the south edge
     paths = []

@@ -10,7 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (  # noqa: E402
     BAR, ROOT, bus, bus_box, capacitor, clear_spans, cmim, cut_array, extent, gate_resistor, ground_pad,
     inside, layer, line, load_driver_slice, new_layout, nmos, openings_for, pin, place, ptap, read_leaf, read_subckt,
-    resistor_ends, rect, rhigh, rsil, save, snap, stack, switch, switch_rows, through_switch, too_wide, via,
+    resistor_ends, rect, rhigh, rsil, save, snap, stack, supply_rails, switch, switch_rows, through_switch, too_wide,
+    via,
     via_up, wiring, write_report,
 )
 
@@ -437,12 +438,7 @@ def draw_core(name):
         rect(core, "Metal2", vdd_x - 0.35, y_vdd - 0.35, vdd_x + 0.35, y + driver["vdd"].top)
         via_up(core, "Metal2", "Metal4", vdd_x, y_vdd)
         drops += [pd_x, vdd_x, x + driver["d"].center().x]
-    rect(core, "Metal3", min(drops) - 0.35, y_pd - 0.3, max(drops) + 0.35, y_pd + 0.3)
-    rect(core, "Metal4", min(drops) - 0.35, y_vdd - 0.3, max(drops) + 0.35, y_vdd + 0.3)
-    pin(core, "Metal2", rect(core, "Metal2", pd_pin_x - 0.35, core_bottom, pd_pin_x + 0.35, y_pd + 0.35), "pd")
-    via_up(core, "Metal2", "Metal3", pd_pin_x, y_pd)
-    pin(core, "Metal2", rect(core, "Metal2", vdd_pin_x - 0.35, core_bottom, vdd_pin_x + 0.35, y_vdd + 0.35), "vdd")
-    via_up(core, "Metal2", "Metal4", vdd_pin_x, y_vdd)
+    supply_rails(core, drops, y_pd, y_vdd, pd_pin_x, vdd_pin_x, core_bottom)
 
     # control inputs straight down to the south edge
     control_pins = [pd_pin_x, vdd_pin_x]

@@ -37,7 +37,8 @@ def test_shunt_node_between_two_ports():
     assert np.allclose(-(1 - gamma) / (1 + gamma) / (2 + (1 - gamma) / (1 + gamma)), s[:, 0, 0])
 
 
-def test_cascade_of_ideal_bits_shifts_by_their_steps():
+def ideal_sections():
+    """Each bit a lossless delay of its own step; the 11.25 deg node empty in both codes."""
     sections = {0: [], 1: []}
     for names, bit in phase_coils.SECTIONS:
         step = 11.25 * (1 << bit)
@@ -48,6 +49,11 @@ def test_cascade_of_ideal_bits_shifts_by_their_steps():
         else:
             sections[0].append(through())
             sections[1].append(through(delay_deg=step))
+    return sections
+
+
+def test_cascade_of_ideal_bits_shifts_by_their_steps():
+    sections = ideal_sections()
     values = dict.fromkeys(phase_coils.COILS, 0.0)
     wires = dict(phase_coils.WIRES)
     phase_coils.WIRES.update(dict.fromkeys(phase_coils.COILS, 0.0))
@@ -61,15 +67,7 @@ def test_cascade_of_ideal_bits_shifts_by_their_steps():
 
 
 def test_order_and_dropped_coils():
-    sections = {0: [], 1: []}
-    for names, bit in phase_coils.SECTIONS:
-        step = 11.25 * (1 << bit)
-        if len(names.split()) == 1:
-            sections[0].append(np.ones(len(GRID_HZ), dtype=complex))
-            sections[1].append(np.ones(len(GRID_HZ), dtype=complex))
-        else:
-            sections[0].append(through())
-            sections[1].append(through(delay_deg=step))
+    sections = ideal_sections()
     values = dict.fromkeys(phase_coils.COILS, 100e-12)
     order = (4, 3, 2, 1, 0)
     s = phase_coils.cascade(GRID_HZ, sections, values, order=order, dropped=phase_coils.COILS)

@@ -154,6 +154,14 @@ def test_a_missing_report_fails(tmp_path):
 # --- the drawn layout against the macro ----------------------------------------------------------
 
 
+def ground_value(words):
+    """(nodes, value) of an Rground or Lground line, written as scale times its value."""
+    value = " ".join(words[3:])
+    match = re.fullmatch(r"\{max\(scale\*([0-9.]+)(p?), [0-9.e-]+\)\}", value)
+    assert match, f"{words[0]}: {value} is not written as scale times a value"
+    return tuple(words[1:3]), float(match.group(1)) * (PH if match.group(2) else 1)
+
+
 def macro_values(text):
     """{element: value} of the macro's wiring inductors and its rf_ground elements, in ohm and H."""
     values = {}
@@ -162,10 +170,7 @@ def macro_values(text):
         if words and re.fullmatch(r"Lwire\w+", words[0]):
             values[words[0]] = (tuple(words[1:3]), float(words[3].rstrip("p")) * PH)
         elif words and re.fullmatch(r"[RL]ground\d", words[0]):
-            value = " ".join(words[3:])
-            match = re.fullmatch(r"\{max\(scale\*([0-9.]+)(p?), [0-9.e-]+\)\}", value)
-            assert match, f"{words[0]}: {value} is not written as scale times a value"
-            values[words[0]] = (tuple(words[1:3]), float(match.group(1)) * (PH if match.group(2) else 1))
+            values[words[0]] = ground_value(words)
     return values
 
 
@@ -173,11 +178,14 @@ def within_print(value, printed):
     return abs(value - printed.value) <= 0.5 * 10 ** -printed.decimals + 1e-12
 
 
+def drawn(report_path, macro_path, read_macro):
+    """The kit's interconnect, the layout's wiring report and the macro's values."""
+    assert report_path.is_file(), f"{report_path} is missing: run make layout"
+    return wiring.read_interconnect(), wiring.read_report(report_path), read_macro(macro_path.read_text())
+
+
 def test_the_macro_carries_the_drawn_estimate():
-    assert REPORT.is_file(), f"{REPORT} is missing: run make layout"
-    tech = wiring.read_interconnect()
-    report = wiring.read_report(REPORT)
-    macro = macro_values(MACRO.read_text())
+    tech, report, macro = drawn(REPORT, MACRO, macro_values)
 
     # the estimate recomputed from the printed geometry gives the printed values
     line = report.line
@@ -240,18 +248,12 @@ def phase_macro_values(text):
             number = words[3]
             values[words[0]] = (tuple(words[1:3]), float(number.rstrip("p")) * (PH if number.endswith("p") else 1))
         elif words and re.fullmatch(r"[RL]ground\d", words[0]):
-            value = " ".join(words[3:])
-            match = re.fullmatch(r"\{max\(scale\*([0-9.]+)(p?), [0-9.e-]+\)\}", value)
-            assert match, f"{words[0]}: {value} is not written as scale times a value"
-            values[words[0]] = (tuple(words[1:3]), float(match.group(1)) * (PH if match.group(2) else 1))
+            values[words[0]] = ground_value(words)
     return values
 
 
 def test_the_phase_macro_carries_the_drawn_estimate():
-    assert PHASE_REPORT.is_file(), f"{PHASE_REPORT} is missing: run make layout"
-    tech = wiring.read_interconnect()
-    report = wiring.read_report(PHASE_REPORT)
-    macro = phase_macro_values(PHASE_MACRO.read_text())
+    tech, report, macro = drawn(PHASE_REPORT, PHASE_MACRO, phase_macro_values)
 
     # each wire is its L then its R, from the report's first node to its second
     line = report.line
