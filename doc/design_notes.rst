@@ -1126,8 +1126,9 @@ coil's end, then the low-pass switch. The two high-pass capacitors meet in the
 middle under the stub of the high-pass coil, and the bit's ground comes up
 beside that stub as a tongue to the north edge for the coil's return. Every
 coil end is a TopMetal2 pin, on the north edge but for rfi and rfo at the two
-ends of the line. The core is 386.72 x
-86.75 um, 33,548 um2 (``make layout``), and the signed-off configuration of the
+ends of the line. As first drawn the core was 386.72 x
+86.75 um, 33,548 um2 (``make layout``; 443.63 x 86.75 um, 38,485 um2 after
+"Sizing on the extracted core"), and the signed-off configuration of the
 core alone is signoff/rovphase_core.toml. The widest parts are the 90 and
 180 deg pairs, whose four switches lie in one row; below their small
 capacitors the ground is mostly empty, and two rows of switches would be the
