@@ -1310,6 +1310,12 @@ A slit in the ground that stopped 0.045 um short of a bit's own TopMetal2
 left a notch under TM2.b in the merged metal; the drawing now fills any such
 notch between two parallel edges of the same polygon, on the same net.
 
+The wiring test then failed on the 180 deg high-pass stub: it recomputes each
+wire's R from the lengths as the report prints them, to 0.01 um, and the stub
+of 34.375 um printed as 34.38 um gave 0.12606 ohm against the printed
+0.1260 ohm. The test now takes the R of the lengths 0.005 um either side as
+its bounds, so it holds the report to what its rounding allows.
+
 That first pass met every row, but left three of the bits' own budgets
 open on the extracted core: the 11.25 deg bit's step was 7.6 to 9.8 deg
 against 11.25 and its two states 0.12 to 0.31 dB apart (budget 0.25 dB), and
@@ -1324,6 +1330,9 @@ phase_loss_4.txt):
   into no amplitude step, as on the schematic.
 - 45 deg high-pass capacitors 1165 to 1223 fF and hp2 243.5 to 253 pH,
   90 deg high-pass capacitors 1087 to 1042 fF, each step onto its value.
+  A 45 deg capacitor of 29.0 um a side or more would not draw: the driver
+  slice under the pair has no room left (layout/rovphase_core.py stops with
+  that error), so the capacitors stay at 28.5 um and hp2 finishes the step.
 - 180 deg pi capacitors 134 to 125 fF, which centres the corners' spread of
   the step on 180 deg.
 - 22.5 deg rsil 5.2 to 3.8 ohm, 0.07 dB off the mean loss at ss_hot.
