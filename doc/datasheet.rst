@@ -429,11 +429,11 @@ the time from le at the pin to the output within 0.2 dB of its new level.
      - le to within 0.2 dB
    * - tt
      - 0.019 dB
-     - -0.027 dB
+     - -0.028 dB
      - 2.14 ns
    * - ss_hot
      - 0.141 dB
-     - 0.162 dB
+     - 0.161 dB
      - 2.94 ns
    * - ff_cold
      - 0.156 dB
@@ -444,8 +444,8 @@ the time from le at the pin to the output within 0.2 dB of its new level.
      - -0.296 dB
      - 3.51 ns
    * - ss_bcs_cold
-     - 0.353 dB
-     - -0.438 dB
+     - 0.354 dB
+     - -0.439 dB
      - 2.63 ns
 
 The rows serial_error (at most 0.6 dB) and serial_latch_settle (at most
@@ -497,8 +497,8 @@ All values come from ``signoff run signoff/rovstep.toml`` on the extracted
 core: Magic's extraction of the drawn rovstep_core (capacitance only), with
 the fingers of each transistor merged back into the kit's multi-finger
 device, between the five coils, the estimated line inductance and each bit's
-RF ground estimate. The run is ``signoff run signoff/rovstep.toml -j 4`` on
-commit 28692ce, whose rovstep files are those of this one, and the committed
+RF ground estimate. The run is ``signoff run signoff/rovstep.toml -j 7`` on
+the rovstep files of this commit, in its working tree, and the committed
 copy of its figures is runs/signoff/values.csv. The DC return row is from
 ``signoff run signoff/rovstep_core.toml`` on the same commit
 (runs/signoff/core_values.csv). The transient rows run with ngspice's reltol
@@ -621,8 +621,8 @@ project's, beyond the specification.
      - at most 0.7
    * - Envelope RMS error, transient
      - 32 GHz, 15 codes and pd against code 0
-     - 0.069 (tt)
-     - 0.069
+     - 0.070 (tt)
+     - 0.070
      - 0.316 (ss_bcs_cold)
      - dB
      - at most 0.6
@@ -708,7 +708,7 @@ The figures at each corner, with the step and phase of each bit alone at
      - 0.085
      - 0.114
      - 0.320
-     - 0.202
+     - 0.203
      - 0.327
    * - RMS phase error (deg)
      - 1.33
@@ -723,7 +723,7 @@ The figures at each corner, with the step and phase of each bit alone at
      - 13.7
      - 12.3
    * - Envelope RMS error (dB)
-     - 0.069
+     - 0.070
      - 0.115
      - 0.277
      - 0.184
@@ -876,7 +876,7 @@ which refuses a netlist that no longer matches the schematic.
      - 1.16 deg
      - 14.5 deg
      - 12.2 deg
-     - 0.506 dB
+     - 0.507 dB
    * - ss_bcs_cold
      - 3.45 deg
      - 15.0 deg
@@ -897,7 +897,7 @@ each simulated with its ground estimate between 50 ohm ports in both of its
 states, with the five coils and the wiring inductance as ABCD matrices, and
 applies the RMS formulas of the sparams bench to the 16 codes.
 The model bench runs it beside the whole macro at each corner. It agrees
-with the macro's RMS amplitude error to 0.0082 dB or better, against the
+with the macro's RMS amplitude error to 0.0083 dB or better, against the
 0.15 dB that the specification allows. The sections couple to each other by
 -48.8 to -50.4 dB (section_coupling_db), which the cascade leaves out.
 
@@ -914,18 +914,18 @@ with the macro's RMS amplitude error to 0.0082 dB or better, against the
      - 0.082
      - 0.122
      - 0.316
-     - 0.200
+     - 0.201
      - 0.327
    * - Model against macro (dB)
      - 0.0036
-     - 0.0082
-     - 0.0039
+     - 0.0083
+     - 0.0040
      - 0.0020
      - 0.0001
    * - Model RMS phase error (deg)
      - 1.33
      - 1.31
-     - 2.22
+     - 2.23
      - 1.16
      - 3.43
 

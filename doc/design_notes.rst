@@ -669,8 +669,8 @@ target (runs/serial).
 The same run showed the release out of power-down still creeping 0.084 dB
 between 4.25 and 5.75 ns after le at ss_cold. The bench's drift check, first
 set at 0.05 dB, failed that corner although the creep lies inside the 0.2 dB
-band. The bound is now half the band, and the post-processing of the kept
-runs was repeated (runs/serial/post.txt).
+band. The bound is now half the band, and ``make serial`` passes at every
+corner with it (runs/serial).
 
 CI past its aim with two macros
 -------------------------------
@@ -1152,14 +1152,15 @@ Slits in the ground beside long runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The slits that keep the grounds under 30 um across were 3 um wide and up to
-56 um long, which TM2.bR forbids beside metal wider than 2.5 um (5 um of space
+56 um long, which TM2.bR forbids beside metal wider than 5 um (5 um of space
 along runs over 50 um), and one slit left a 1.67 um strip against a capacitor's
 window (TM2.a).
 
-Fix: slits longer than 45 um are bridged in the middle (the new ``longest``
-of ``openings_for``; rovstep's grounds are unchanged), windows over large
-capacitors keep slits 2.6 um away, and the pads of the 22.5 and 11.25 deg bits
-are kept clear of slits as the pairs' pads were.
+Fix: slits longer than 45 um are bridged in the middle (``longest`` of
+``openings_for``), windows over large capacitors keep slits 2.6 um away, and
+the pads of the 22.5 and 11.25 deg bits are kept clear of slits as the pairs'
+pads were. rovstep's grounds take the same bridges ("Slits past TM2.bR in
+rovstep's grounds").
 
 Shorts found by LVS
 ~~~~~~~~~~~~~~~~~~~
@@ -1388,3 +1389,29 @@ drawing puts at every coil node, which the schematic does not carry, so the
 schematic is no longer a view that the rows judge; rovphase's rows are
 signed off on the extracted core only, as rovstep's are.
 
+
+Slits past TM2.bR in rovstep's grounds
+--------------------------------------
+
+Two slits in the 1 dB bit's ground island of rovstep_core, 3 um wide and
+60.8 and 50.1 um long, ran between TopMetal2 wider than 5 um, where TM2.bR
+asks 5 um of space along runs over 50 um. ``signoff run
+signoff/rovstep_core.toml`` passed them: the kit's KLayout deck checks
+TM2.bR, and in the same way M1.e, M1.f, Mn.e and Mn.f, as a separation
+between the layer and its own wide part with shielding on, and the layer's
+own edges, which lie on that part's, shield it. The rules report nothing in
+that form; a test cell of two 20 um TopMetal2 plates 3 um apart over 80 um
+passes the deck.
+
+Fix: ``openings_for`` in layout/drawing.py bridges every slit longer than
+45 um in its middle by default, in both cores. rovstep_core gains two 4 um
+bridges in that island; rovphase_core's drawing is unchanged (a layer-by-layer
+XOR shows no difference), and so are both cores' wiring reports, since no
+ground path crosses a slit. tests/test_wide_metal_space.py runs the five
+rules as space checks of each merged metal, a slit within one shape
+included, on both cores; it names the two places above on the drawing
+without the bridges and none now. signoff/pending holds the item as
+wide_metal_space, since signoff's DRC can't judge it. With the bridges in,
+``signoff run signoff/rovstep.toml`` moves every rovstep row by at most
+0.001 dB or 0.001 deg on the extracted core (runs/signoff/values.csv), and
+``signoff run signoff/rovstep_core.toml`` gives the same DC return as before.

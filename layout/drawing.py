@@ -390,12 +390,13 @@ def clear_spans(x0, x1, pins, clearance=2.0):
     return spans
 
 
-def openings_for(box, keep, slit=3.0, longest=None):
+def openings_for(box, keep, slit=3.0, longest=45.0):
     """Openings that leave no part of a ground box wider than 30 um both ways, clear of `keep`.
 
     Vertical slits every 24 um at most, each broken where it would cross a kept box, so the
     pieces stay joined along the ends and through the kept parts. A slit longer than `longest`
-    is broken too, with a bridge of 4 um in its middle (TM2.bR)."""
+    is broken too, with a bridge of 4 um in its middle: TM2.bR asks 5 um of space beside metal
+    wider than 5 um along a run of more than 50 um, and a slit is 3 um wide."""
     holes = []
     if box.width() <= 29.0 or box.height() <= 29.0:
         return holes
@@ -412,12 +413,11 @@ def openings_for(box, keep, slit=3.0, longest=None):
                     if kept.top + 1.0 < y1:
                         pieces.append((max(y0, kept.top + 1.0), y1))
                 spans = pieces
-        if longest is not None:
-            while any(y1 - y0 > longest for y0, y1 in spans):
-                y0, y1 = next(span for span in spans if span[1] - span[0] > longest)
-                middle = snap((y0 + y1) / 2)
-                spans.remove((y0, y1))
-                spans += [(y0, middle - 2.0), (middle + 2.0, y1)]
+        while any(y1 - y0 > longest for y0, y1 in spans):
+            y0, y1 = next(span for span in spans if span[1] - span[0] > longest)
+            middle = snap((y0 + y1) / 2)
+            spans.remove((y0, y1))
+            spans += [(y0, middle - 2.0), (middle + 2.0, y1)]
         holes += [pya.DBox(x - slit / 2, y0, x + slit / 2, y1) for y0, y1 in spans if y1 - y0 >= 3.0]
     return holes
 

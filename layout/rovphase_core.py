@@ -750,7 +750,7 @@ def draw_core():
         for cut in ports["cuts"]:
             region -= pya.Region(cut.moved(shift).to_itype(ly.dbu))
         keep = [box.moved(shift) for box in ports["keep"]]
-        for hole in openings_for(main, keep, longest=45.0):
+        for hole in openings_for(main, keep):
             region -= pya.Region(hole.to_itype(ly.dbu))
         if too_wide(region, ly):
             raise ValueError(gnd + ": the ground island is still wider than 30 um both ways somewhere")

@@ -42,8 +42,8 @@ Every figure below comes from the extracted core: Magic's extraction of the
 drawn rovstep_core (capacitance only), with the fingers of each transistor
 merged back into the kit's multi-finger device, between the five coils, the
 estimated inductance of the drawn RF line and each bit's RF ground estimate.
-They were made by `signoff run signoff/rovstep.toml -j 4` on commit 28692ce,
-whose rovstep files are those of this one, and the full table per corner is
+They were made by `signoff run signoff/rovstep.toml -j 7` on the rovstep
+files of this commit, in its working tree, and the full table per corner is
 runs/signoff/values.csv. Worst is the worst of the five corners tt, ss_hot,
 ff_cold, ss_cold and ss_bcs_cold. The DC return row is the drawn core's own,
 from `signoff run signoff/rovstep_core.toml` at tt, ss_cold and ff_cold on the
@@ -56,12 +56,12 @@ same commit. Rows marked own are the project's, beyond the specification.
 | Reference insertion loss, 32 GHz | at most 10 dB | 6.44 dB | 7.23 dB (ss_bcs_cold) |
 | Return loss, 16 states, both ports | at least 8 dB | 13.4 dB | 11.5 dB (ff_cold) |
 | RMS amplitude error, 30 mismatch samples | at most 0.7 dB | | 0.209 dB (ss_cold, sample 15) |
-| Envelope RMS error, 15 codes and pd, transient | at most 0.6 dB | 0.069 dB | 0.316 dB (ss_bcs_cold) |
+| Envelope RMS error, 15 codes and pd, transient | at most 0.6 dB | 0.070 dB | 0.316 dB (ss_bcs_cold) |
 | Wake-up from power-down | at most 10 ns | 1.88 ns | 3.16 ns (ss_cold) |
 | Wake-up, ports AC-coupled through 0.5 pF (own) | at most 10 ns | 1.91 ns | 3.38 ns (ss_cold) |
 | Static supply current | at most 1 uA (tt) | 0.024 uA | |
 | Input 1 dB compression, reference state | at least 8 dBm (stretch, tt) | 10.4 dBm | |
-| Model against transistors | within 0.15 dB | 0.0036 dB | 0.0082 dB (ss_hot) |
+| Model against transistors | within 0.15 dB | 0.0036 dB | 0.0083 dB (ss_hot) |
 | RMS amplitude error of the model (own) | at most 0.6 dB | 0.082 dB | 0.327 dB (ss_bcs_cold) |
 | Rise above both codes over the carries of the states run (own) | at most 0.3 dB | 0.012 dB | 0.013 dB (ss_cold) |
 | Rise over the 7 to 8 carry and back (own, tt) | at most 0.3 dB | 0.012 dB | |
@@ -238,7 +238,7 @@ agreement_db, the difference of the two RMS amplitude errors. The coupling
 between sections that the cascade leaves out is printed as
 section_coupling_db. On the compact core it is -48.8 to -50.4 dB over the
 five corners (-83 dB as first drawn), and the model agrees with the whole
-macro to 0.0001 to 0.0082 dB (bench model of the CI run above, extracted). A project row holds the model's own RMS
+macro to 0.0001 to 0.0083 dB (bench model of the CI run above, extracted). A project row holds the model's own RMS
 amplitude error to 0.6 dB, so a slip in a section shows in the model as well.
 
 Mismatch spread comes from transistor Monte Carlo of the sections. `make
@@ -256,15 +256,15 @@ extracted core):
 | Corner | Nominal | Mean | Sigma | Largest | Largest phase | Within 0.6 dB and 7 deg |
 |---|---|---|---|---|---|---|
 | tt | 0.082 dB | 0.082 dB | 0.0032 dB | 0.095 dB | 1.45 deg | 10,000 of 10,000 |
-| ss_hot | 0.122 dB | 0.123 dB | 0.0050 dB | 0.143 dB | 1.42 deg | 10,000 of 10,000 |
+| ss_hot | 0.122 dB | 0.122 dB | 0.0050 dB | 0.143 dB | 1.42 deg | 10,000 of 10,000 |
 | ff_cold | 0.316 dB | 0.316 dB | 0.0046 dB | 0.337 dB | 2.36 deg | 10,000 of 10,000 |
-| ss_cold | 0.201 dB | 0.201 dB | 0.0038 dB | 0.215 dB | 1.25 deg | 10,000 of 10,000 |
+| ss_cold | 0.201 dB | 0.201 dB | 0.0038 dB | 0.216 dB | 1.25 deg | 10,000 of 10,000 |
 | ss_bcs_cold | 0.327 dB | 0.327 dB | 0.0039 dB | 0.341 dB | 3.55 deg | 10,000 of 10,000 |
 
 At ss_cold every model sample is also within the 0.7 dB low-voltage bar. The
 whole macro's 30 mismatch samples there (the lowv_yield samples, rerun by
-`make yield`) give a mean of 0.201 dB, a sigma of 0.0044 dB and at most
-0.209 dB, beside the model's 0.201, 0.0038 and 0.215 dB.
+`make yield`) give a mean of 0.202 dB, a sigma of 0.0044 dB and at most
+0.209 dB, beside the model's 0.201, 0.0038 and 0.216 dB.
 
 ## rovstep's coils
 
@@ -351,7 +351,7 @@ the parallel pins, and the pd pin forces power-down in both modes.
 | sdi setup / hold at the pin | 0.23 / 0.22 ns | same |
 | sdo delay from falling sclk | 0.30 to 0.80 ns | same |
 | le to rf_out within 0.2 dB | 1.70 to 3.51 ns (ss_cold) | `make serial`, extracted core, runs/serial |
-| RMS level error through the interface | 0.019 dB (tt) to 0.353 dB (ss_bcs_cold) | same |
+| RMS level error through the interface | 0.019 dB (tt) to 0.354 dB (ss_bcs_cold) | same |
 | Icarus bench, 342,593 checks | 0 failures, 0 unknown outputs after reset | `make tb`, runs/ctrl/tb.txt |
 
 To load N channels, shift 8 N bits, the frame of the farthest channel first,
@@ -406,8 +406,10 @@ rovstep's configurations, signoff/rovstep.toml and signoff/rovstep_core.toml,
 and rovphase's drawn core alone, signoff/rovphase_core.toml, end with SIGNOFF
 PASS. signoff/rovphase.toml ends with SIGNOFF OPEN: signoff/pending, which CI
 prints, lists its two model rows, whose cascade model is not built yet, beside
-the parts not built yet (rovphase's model and datasheet) and two aims missed
-outside the rows (rovphase's 11 dB loss aim and its 3 deg stretch aim). The interface's Icarus bench
+the parts not built yet (rovphase's model and datasheet), three aims missed
+outside the rows (rovphase's 11 dB loss aim, its 3 deg stretch aim and its
+180 deg step's 1.5 deg over the band) and one item that signoff can't judge
+(wide_metal_space, below). The interface's Icarus bench
 and its flow are command benches of signoff/rovstep.toml with rows at one
 corner (ctrl_failures, ctrl_unknown_after_reset, the slack, electrical, route,
 antenna and DRC rows), and a sixth fault shifts the frame least significant
@@ -423,6 +425,12 @@ faults are the 180 deg bit's high-pass capacitors at half area and the
 22.5 deg bit's shunt capacitor joined to its ground past its switch (both
 rms_phase_err, on sparams), and pd of the 11.25 deg slice tied to vss
 (pd_error, on the 10 ns pd bench).
+
+The kit's KLayout deck, which signoff's DRC runs, writes its rules on space
+beside wide metal (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) in a form that reports
+nothing, so tests/test_wide_metal_space.py runs those rules on both drawn
+cores in `make test`. It finds no place in either core; the item stands in
+signoff/pending (wide_metal_space) with its reason.
 
 The datasheet for integrating rovstep is doc/datasheet.rst. rovphase's is not written yet and stands in signoff/pending.
 
