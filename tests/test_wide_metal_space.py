@@ -9,6 +9,7 @@ The values come from the kit's rule table."""
 
 import json
 import os
+import sys
 from pathlib import Path
 
 import pytest
@@ -16,10 +17,11 @@ import pytest
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import drawing  # noqa: E402  (the layout scripts' layer table)
+
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-          "TopMetal2": (134, 0)}
-IND = (27, 0)  # TM2.bR is not checked within IND
+IND = 27  # TM2.bR is not checked within IND, a layer the cores do not draw
 CORES = ["rovstep_core", "rovphase_core"]
 
 
@@ -86,9 +88,9 @@ def test_no_metal_too_close_beside_wide_metal(core):
     top = layout.top_cell()
     found = {}
     for rule, metal, space, width, run in rules():
-        region = db.Region(top.begin_shapes_rec(layout.layer(*METALS[metal])))
+        region = db.Region(top.begin_shapes_rec(drawing.layer(layout, metal)))
         if rule == "TM2.bR":
-            region -= db.Region(top.begin_shapes_rec(layout.layer(*IND)))
+            region -= db.Region(top.begin_shapes_rec(layout.layer(IND, 0)))
         places = [str(pair.bbox().center().to_dtype(layout.dbu)) for pair in
                   too_close(region, space, width, run, layout.dbu)]
         if places:
